@@ -1,0 +1,53 @@
+# ----------------------------------------------------------------------------
+# build.py  draw every cell and write its GDS and LEF
+# ----------------------------------------------------------------------------
+
+import argparse
+import sys
+from pathlib import Path
+
+import gdstk
+
+from layout import lef
+from layout.cells import bf_dlyasym, bf_fill, bf_inv_1, bf_tap
+from tech import template as template_table
+
+CELLS = {
+    "bf_inv_1":   (bf_inv_1, lambda t: bf_inv_1.draw(t)),
+    "bf_tap":     (bf_tap, lambda t: bf_tap.draw(t)),
+    "bf_fill_1":  (bf_fill, lambda t: bf_fill.draw(t, "bf_fill_1")),
+    "bf_fill_2":  (bf_fill, lambda t: bf_fill.draw(t, "bf_fill_2")),
+    "bf_fill_4":  (bf_fill, lambda t: bf_fill.draw(t, "bf_fill_4")),
+    "bf_dlyasym": (bf_dlyasym, lambda t: bf_dlyasym.draw(t)),
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="draw the bf cells")
+    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    parser.add_argument("--gds", default="build/gds")
+    parser.add_argument("--lef", default="build/lef")
+    args = parser.parse_args(argv)
+
+    template = template_table.load()
+    gds_dir, lef_dir = Path(args.gds), Path(args.lef)
+    gds_dir.mkdir(parents=True, exist_ok=True)
+    lef_dir.mkdir(parents=True, exist_ok=True)
+    (lef_dir / f"{template.site_name}.lef").write_text(lef.site(template))
+
+    for name in args.cells:
+        if name not in CELLS:
+            sys.exit(f"unknown cell {name}")
+        module, draw = CELLS[name]
+        drawing = draw(template)
+        library = gdstk.Library("bf_slices", unit=1e-6, precision=1e-9)
+        library.add(drawing.cell)
+        library.write_gds(gds_dir / f"{name}.gds")
+        source = "layout/cells/" + module.__name__.rsplit(".", 1)[1] + ".py"
+        text = lef.macro(drawing, module.PORTS, module.CLASS, source)
+        (lef_dir / f"{name}.lef").write_text(text)
+        print(f"{name:12s} {drawing.width:6.2f} x {template.bit_pitch:.2f} um")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,169 @@
+# ----------------------------------------------------------------------------
+# template.py  slice template loaded and checked against the rules
+# ----------------------------------------------------------------------------
+
+import math
+import re
+import tomllib
+from pathlib import Path
+
+from tech import rules as rule_table
+from tech.rules import RuleError, kit_root
+
+TABLE = Path(__file__).with_name("template.toml")
+TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+
+
+class TemplateError(Exception):
+    pass
+
+
+class Template(dict):
+    def __getattr__(self, name):
+        try:
+            return self[name]
+        except KeyError:
+            raise AttributeError(name) from None
+
+    def track_y(self, index):
+        return round(self.track_pitch * (index + 0.5), 6)
+
+
+def lef_pitches(pdk_root=None):
+    """Routing pitch of each layer in the PDK technology LEF."""
+    path = kit_root(pdk_root) / TECH_LEF
+    if not path.is_file():
+        raise RuleError(f"technology LEF {path} not found")
+    pitches = {}
+    for name, body in re.findall(r"^LAYER\s+(\S+)(.*?)^END\s+\1", path.read_text(), re.S | re.M):
+        match = re.search(r"^\s*PITCH\s+([\d.]+)", body, re.M)
+        if match:
+            pitches[name] = float(match.group(1))
+    return pitches
+
+
+# --- checks ------------------------------------------------------------------
+
+def on_grid(value, grid):
+    return abs(value / grid - round(value / grid)) < 1e-6
+
+
+def at_least(problems, what, value, bound, rule):
+    if value < bound - 1e-9:
+        problems.append(f"{what} {value:g} is below {bound:g} ({rule})")
+
+
+def check(values, rules, pitches):
+    problems = []
+    grid = rules["grid"]
+
+    for key, value in values.items():
+        if isinstance(value, float) and not on_grid(value, grid):
+            problems.append(f"{key} {value:g} is off the {grid:g} um grid")
+
+    # site and tracks
+    if abs(values["site_width"] - pitches["Metal2"]) > 1e-9:
+        problems.append(f"site_width {values['site_width']:g} is not the Metal2 pitch {pitches['Metal2']:g}")
+    if abs(values["track_pitch"] - pitches["Metal1"]) > 1e-9:
+        problems.append(f"track_pitch {values['track_pitch']:g} is not the Metal1 pitch {pitches['Metal1']:g}")
+    at_least(problems, "track_pitch", values["track_pitch"], rules["M1.a"] + rules["M1.b"], "M1.a + M1.b")
+    at_least(problems, "track_pitch", values["track_pitch"], rules["Mn.a"] + rules["Mn.b"], "Mn.a + Mn.b")
+    if abs(values["bit_pitch"] - values["tracks_per_row"] * values["track_pitch"]) > 1e-9:
+        problems.append("bit_pitch is not tracks_per_row times track_pitch")
+    if not on_grid(values["bit_pitch"], values["site_width"] / 2):
+        problems.append("bit_pitch is not on the half-site grid")
+    if abs(values["slice_height"] - values["rows_per_slice"] * values["bit_pitch"]) > 1e-9:
+        problems.append("slice_height is not rows_per_slice times bit_pitch")
+
+    # rails
+    at_least(problems, "rail_width", values["rail_width"], rules["M1.a"], "M1.a")
+    if not on_grid(values["rail_width"] / 2, grid):
+        problems.append("rail_width / 2 is off the grid")
+
+    # activ margins
+    at_least(problems, "activ_side_margin", values["activ_side_margin"], rules["Act.b"] / 2, "Act.b / 2")
+    at_least(problems, "activ_edge_margin", values["activ_edge_margin"], rules["Act.b"] / 2, "Act.b / 2")
+
+    # implants at the sides
+    at_least(problems, "psd_side_overhang", values["activ_side_margin"] + values["psd_side_overhang"],
+             rules["pSD.c"], "pSD.c, with activ_side_margin")
+    at_least(problems, "psd_tie_inset", values["psd_tie_inset"], rules["pSD.b"] / 2, "pSD.b / 2")
+    at_least(problems, "psd_tie_inset", values["psd_tie_inset"] + values["activ_side_margin"],
+             rules["pSD.d"], "pSD.d, to the NMOS of the next cell")
+    at_least(problems, "nwell_side_overhang", values["site_width"] + 2 * values["nwell_side_overhang"],
+             rules["NW.a"], "NW.a, for a one-site cell")
+
+    # rails against the device bands
+    rail_clear = values["rail_width"] / 2 + rules["M1.b"]
+    strap_end = rules["Cnt.c"] - rules["M1.c1"]
+    at_least(problems, "nmos_bottom", values["nmos_bottom"] + strap_end, rail_clear, "M1.b to the VSS rail")
+    at_least(problems, "pmos_top", values["bit_pitch"] - values["pmos_top"] + strap_end, rail_clear,
+             "M1.b to the VDD rail")
+    at_least(problems, "nmos_bottom", values["nmos_bottom"], values["activ_edge_margin"], "activ_edge_margin")
+
+    # NWell and pSD edge against the bands
+    if abs(values["psd_bottom"] - values["nwell_bottom"]) > 1e-9:
+        problems.append("psd_bottom is not on the NWell edge")
+    limits = band_limits(values, rules)
+    nmos_clear = max(rules["NW.d"], rules["pSD.j"], rules["pSD.d"])
+    at_least(problems, "nwell_bottom", values["nwell_bottom"] - limits["nmos_top"], nmos_clear,
+             "NW.d, pSD.j and pSD.d to the NMOS band")
+    pmos_clear = max(rules["NW.c"], rules["pSD.i"], rules["pSD.c"])
+    at_least(problems, "nwell_bottom", limits["pmos_bottom"] - values["nwell_bottom"], pmos_clear,
+             "NW.c, pSD.i and pSD.c to the PMOS band")
+    at_least(problems, "nmos band", limits["nmos_top"] - values["nmos_bottom"], rules["Act.a"], "Act.a")
+    at_least(problems, "pmos band", values["pmos_top"] - limits["pmos_bottom"], rules["Act.a"], "Act.a")
+
+    # gate tracks
+    tracks = values["gate_tracks"]
+    if any(not 0 < index < values["tracks_per_row"] - 1 for index in tracks):
+        problems.append("a gate track is a rail track")
+
+    # contacted gate pitch
+    contact_to_gate = values["diffusion_to_gate"] - rules["Cnt.a"] / 2 - rules["Gat.a"] / 2
+    at_least(problems, "diffusion_to_gate", contact_to_gate, rules["Cnt.f"], "Cnt.f")
+    pad_half = (rules["V1.a"] + 2 * rules["V1.c"]) / 2
+    strap_half = rules["Cnt.a"] / 2
+    at_least(problems, "diffusion_to_gate", values["diffusion_to_gate"] - pad_half - strap_half,
+             rules["M1.b"], "M1.b between a gate pad and a contact strap")
+
+    # configuration and routing tracks
+    word = list(values["word_line_tracks"].values())
+    routing = list(values["routing_tracks"])
+    if len(set(word + routing)) != len(word) + len(routing):
+        problems.append("a word-line track is also a routing track")
+    if any(not 0 < index < values["tracks_per_row"] - 1 for index in word + routing):
+        problems.append("a Metal3 track lies on a rail")
+
+    # taps
+    reach = min(rules["LU.a"], rules["LU.b"])
+    if values["tap_spacing"] / 2 > reach:
+        problems.append(f"tap_spacing / 2 {values['tap_spacing'] / 2:g} exceeds {reach:g} (LU.a, LU.b)")
+
+    return problems
+
+
+def band_limits(values, rules):
+    """Highest NMOS top and lowest PMOS bottom that keep gate contacts clear."""
+    pitch = values["track_pitch"]
+    lowest = min(values["gate_tracks"])
+    highest = max(values["gate_tracks"])
+    reach = rules["Cnt.a"] / 2 + rules["Cnt.e"]
+    return {
+        "nmos_top": round(pitch * (lowest + 0.5) - reach, 6),
+        "pmos_bottom": round(pitch * (highest + 0.5) + reach, 6),
+    }
+
+
+def load(path=TABLE, rules=None, pitches=None, pdk_root=None):
+    rules = rules or rule_table.load(pdk_root)
+    pitches = pitches or lef_pitches(pdk_root)
+    with open(path, "rb") as handle:
+        values = tomllib.load(handle)
+    problems = check(values, rules, pitches)
+    if problems:
+        raise TemplateError("template breaks the rules:\n  " + "\n  ".join(problems))
+    template = Template(values)
+    template.update(band_limits(values, rules))
+    template["rules"] = rules
+    return template
