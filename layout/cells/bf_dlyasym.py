@@ -21,7 +21,7 @@ STAGES = [
     cmos.Stage("nand2", ["y2", "A"],  "y3", 0.60, 0.60, pads=[(CHAIN_TRACK, "jumper"), (A_TRACK, "via")], jog=AB_TRACK),
     cmos.Stage("nor2",  ["y3", "AB"], "y4", 0.40, 1.20, pads=[(CHAIN_TRACK, "jumper"), (AB_TRACK, "via")], jog=A_TRACK),
     cmos.Stage("nand2", ["y4", "A"],  "y5", 0.60, 0.60, pads=[(CHAIN_TRACK, "jumper"), (A_TRACK, "via")], jog=AB_TRACK),
-    cmos.Stage("nor2",  ["y5", "AB"], "Z",  0.50, 1.40, pads=[(CHAIN_TRACK, "jumper"), (AB_TRACK, "via")], jog=A_TRACK),
+    cmos.Stage("nor2",  ["y5", "AB"], "Z",  0.30, 1.40, pads=[(CHAIN_TRACK, "jumper"), (AB_TRACK, "via")], jog=A_TRACK),
 ]
 
 

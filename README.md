@@ -29,4 +29,4 @@ The table below lists where each view of a cell lives.
 
 After a deliberate layout change, `make views` copies the rebuilt LEF over the committed files. Sign-off compares the two on every run.
 
-The slice template is described in `doc/template.rst` and the design review in `doc/design_review.rst`.
+The slice template and the design review are documented under `doc/`.
