@@ -24,10 +24,10 @@ def frame(drawing, width, upper_psd=True):
     drawing.pin("Metal1", "VSS", vss)
     drawing.pin("Metal1", "VDD", vdd)
 
-    drawing.rect("NWell", -t.nwell_side_overhang, t.nwell_bottom,
-                 width + t.nwell_side_overhang, height + t.nwell_top_overhang)
+    prim.region(drawing, "NWell", -t.nwell_side_overhang, t.nwell_bottom,
+                width + t.nwell_side_overhang, height + t.nwell_top_overhang)
     if upper_psd:
-        drawing.rect("pSD", -t.psd_side_overhang, t.psd_bottom, width + t.psd_side_overhang, height)
+        prim.region(drawing, "pSD", -t.psd_side_overhang, t.psd_bottom, width + t.psd_side_overhang, height)
     drawing.boundary(width, height)
 
 
@@ -112,10 +112,8 @@ class Stage:
             raise prim.LayoutError(f"{drawing.name}: {self.kind} devices leave their bands")
 
         # gate bars
-        length = rules["Gat.a"]
         for x in gates:
-            drawing.rect("GatPoly", x - length / 2, t.nmos_bottom - rules["Gat.c"],
-                         x + length / 2, t.pmos_top + rules["Gat.c"])
+            prim.gate_bar(drawing, x, t.nmos_bottom - rules["Gat.c"], t.pmos_top + rules["Gat.c"])
 
         # rails
         strap = rules["Cnt.a"] / 2

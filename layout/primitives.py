@@ -158,11 +158,11 @@ def tap(drawing, kind, left, right, bottom, net):
 # --- via -----------------------------------------------------------------------
 
 def via(drawing, level, x, y, net=None, lower_long="y", upper_long="x"):
-    """Via1 or Via2 with both metal covers; covers run long in the named direction."""
+    """Via1 to Via4 with both metal covers; covers run long in the named direction."""
     rules = drawing.rules
     if level == 1:
         size, lower = rules["V1.a"], (rules["V1.c"], rules["V1.c1"])
-    elif level == 2:
+    elif level in (2, 3, 4):
         size, lower = rules["Vn.a"], (rules["Vn.c"], rules["Vn.c1"])
     else:
         raise LayoutError(f"{drawing.name}: no Via{level} primitive")
@@ -176,6 +176,40 @@ def via(drawing, level, x, y, net=None, lower_long="y", upper_long="x"):
         ex, ey = (end, side) if long == "x" else (side, end)
         boxes.append(drawing.rect(metal, x - half - ex, y - half - ey, x + half + ex, y + half + ey, net))
     return boxes
+
+
+# --- wells, implants and gates ----------------------------------------------------
+
+def region(drawing, layer, x0, y0, x1, y1):
+    """NWell or pSD rectangle, refused below its minimum width."""
+    rules = drawing.rules
+    least = {"NWell": rules["NW.a"], "pSD": rules["pSD.a"]}
+    if layer not in least:
+        raise LayoutError(f"{drawing.name}: {layer} is not a well or implant")
+    if min(x1 - x0, y1 - y0) < least[layer] - 1e-9:
+        raise LayoutError(f"{drawing.name}: {layer} {x0, y0, x1, y1} is narrower than {least[layer]}")
+    return drawing.rect(layer, x0, y0, x1, y1)
+
+
+def window_region(drawing, layer, outer, window):
+    """NWell or pSD rectangle with a rectangular window cut out of it."""
+    rules = drawing.rules
+    space = {"NWell": rules["NW.b"], "pSD": rules["pSD.b"]}[layer]
+    x0, y0, x1, y1 = outer
+    wx0, wy0, wx1, wy1 = window
+    if not (x0 < wx0 < wx1 < x1 and y0 < wy0 < wy1 < y1):
+        raise LayoutError(f"{drawing.name}: {layer} window {window} is not inside {outer}")
+    if min(wx1 - wx0, wy1 - wy0) < space - 1e-9:
+        raise LayoutError(f"{drawing.name}: {layer} window {window} is narrower than {space}")
+    pieces = [(x0, y0, x1, wy0), (x0, wy1, x1, y1), (x0, wy0, wx0, wy1), (wx1, wy0, x1, wy1)]
+    return [region(drawing, layer, *piece) if index < 2 else drawing.rect(layer, *piece)
+            for index, piece in enumerate(pieces)]
+
+
+def gate_bar(drawing, x, bottom, top):
+    """GatPoly of the minimum length joining the fingers of one input."""
+    length = drawing.rules["Gat.a"]
+    return drawing.rect("GatPoly", x - length / 2, bottom, x + length / 2, top)
 
 
 # --- wire ----------------------------------------------------------------------

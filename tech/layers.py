@@ -19,6 +19,10 @@ USED = [
     "Metal2.drawing", "Metal2.pin", "Metal2.text",
     "Via2.drawing",
     "Metal3.drawing", "Metal3.pin", "Metal3.text",
+    "Via3.drawing",
+    "Metal4.drawing", "Metal4.pin", "Metal4.text",
+    "Via4.drawing",
+    "Metal5.drawing", "Metal5.pin", "Metal5.text",
     "prBoundary.boundary",
 ]
 

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import json
+import math
 import os
 from pathlib import Path
 
@@ -96,6 +97,8 @@ def parse(text, used=USED):
         table = json.loads(text)["drc_rules"]
     except (ValueError, KeyError, TypeError) as error:
         raise RuleError(f"rule file is not a drc_rules table: {error}") from None
+    if not isinstance(table, dict):
+        raise RuleError("rule file is not a drc_rules table: drc_rules is not an object")
 
     by_name = {document_name(key): value for key, value in table.items()}
     rules = {}
@@ -103,7 +106,7 @@ def parse(text, used=USED):
         if name not in by_name:
             raise RuleError(f"rule {name} is missing from the rule file")
         value = by_name[name]
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise RuleError(f"rule {name} is not a number: {value!r}")
         rules[name] = float(value)
     return rules

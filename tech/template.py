@@ -135,6 +135,12 @@ def check(values, rules, pitches):
     if any(not 0 < index < values["tracks_per_row"] - 1 for index in word + routing):
         problems.append("a Metal3 track lies on a rail")
 
+    at_least(problems, "config_pin_inset", values["config_pin_inset"], rules["Mn.b"] / 2, "Mn.b / 2")
+    site = values["site_width"]
+    for name, offset in values["bit_line_offsets"].items():
+        if not on_grid(offset - site / 2, site):
+            problems.append(f"bit line {name} at {offset:g} is off the Metal2 pitch")
+
     # taps
     reach = min(rules["LU.a"], rules["LU.b"])
     if values["tap_spacing"] / 2 > reach:

@@ -10,7 +10,6 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).with_name("cases")
 
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))

@@ -75,7 +75,6 @@ def test_integer_value_is_read_as_float():
 
 # Python's json reads a bare NaN, and a NaN rule would make every
 # "at least" comparison in the template check pass.
-@pytest.mark.xfail(strict=True, reason="rules.parse accepts NaN as a rule value")
 def test_nan_is_not_a_number():
     text = SMALL.replace('"NW_a":          0.62', '"NW_a":          NaN')
     assert "NaN" in text
@@ -97,8 +96,6 @@ def test_text_without_table_fails(text):
         rules.parse(text)
 
 
-@pytest.mark.xfail(strict=True, reason="rules.parse raises AttributeError, not RuleError, "
-                                       "when drc_rules is not an object")
 @pytest.mark.parametrize("text", ['{"drc_rules": ["NW_a", 0.62]}', '{"drc_rules": null}'])
 def test_table_that_is_not_an_object_fails(text):
     with pytest.raises(rules.RuleError, match="not a drc_rules table"):

@@ -33,7 +33,7 @@ def draw(template):
     island_height = max(tie + 2 * rules["pSD.c1"], rules["pSD.a"],
                         rules["pSD.k"] / (width - 2 * inset))
     island_height = prim.snap(math.ceil(island_height / grid) * grid, grid)
-    island = drawing.rect("pSD", inset, inset, width - inset, inset + island_height)
+    island = prim.region(drawing, "pSD", inset, inset, width - inset, inset + island_height)
     margin = rules["pSD.c1"]
     strip, _ = prim.tap(drawing, "substrate", island[0] + margin, island[2] - margin,
                         island[1] + margin, "VSS")
@@ -48,10 +48,7 @@ def draw(template):
     window = (centre - window_width / 2, window_bottom,
               centre + window_width / 2, window_bottom + window_height)
     left, right = -t.psd_side_overhang, width + t.psd_side_overhang
-    drawing.rect("pSD", left, t.psd_bottom, right, window[1])
-    drawing.rect("pSD", left, window[3], right, height)
-    drawing.rect("pSD", left, window[1], window[0], window[3])
-    drawing.rect("pSD", window[2], window[1], right, window[3])
+    prim.window_region(drawing, "pSD", (left, t.psd_bottom, right, height), window)
 
     margin = rules["pSD.d1"]
     strip, _ = prim.tap(drawing, "nwell", window[0] + margin, window[2] - margin,

@@ -1,3 +1,7 @@
+# ----------------------------------------------------------------------------
+# tech.lef  technology LEF case for the pitch tests
+# ----------------------------------------------------------------------------
+
 VERSION 5.8 ;
 
 LAYER Metal1

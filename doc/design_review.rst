@@ -1,0 +1,199 @@
+=============
+Design review
+=============
+
+benchfabric is a library of pitch-matched slice cells for the IHP SG13G2 PDK,
+drawn with the 1.2 V sg13_lv devices for a digit-serial reconfigurable fabric,
+together with the ring oscillators, configuration chain, switch-box array and
+pad ring of a shuttle die that measures how well configuration and routing
+cells hold matched delays. Its plan, benchfabric architecture, was examined for
+faults before design work began and again after the first cells were drawn.
+
+The table below lists each fault with a failing case. Rows R1 to R10 and P1
+come from the first review of the plan, D1 to D3 were found by sign-off runs
+while the first cells were drawn, and S1 and S2 come from the second review of
+the plan. Section numbers refer to benchfabric architecture. The sign-off
+checks named in the last column pass in
+``signoff run signoff/slices.toml --only drc,abutment,lvs,pex,lef,original,logic``
+on bf_inv_1, bf_tap, bf_fill_1, bf_fill_2, bf_fill_4 and bf_dlyasym.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - R1
+     - Every ring oscillator had two inversions in its loop (the NAND2 enable
+       plus an inverter behind the non-inverting mux, buffer or delay-line
+       stages). An even loop latches, so no period could be measured.
+     - serious
+     - Every loop holds exactly one inversion, the bf_nand2_1 enable. The
+       structure generator counts the inversions of each loop from the Verilog
+       functions and refuses an even count (section 10.1).
+     - Not built yet. A unit test of the generator with an odd and an even
+       loop, and the ring bench at tt and ss, will cover it.
+   * - R2
+     - Word and bit lines that ran to the sides of bf_cfgbit joined WL of two
+       bits placed side by side (and BL of rows above and below), so the
+       routed block would fail LVS.
+     - serious
+     - Configuration pins end Mn.b / 2 inside the cell's sides and edges.
+       Lines run edge to edge only inside an array drawn as its own cell
+       (section 4).
+     - Not built yet. Abutment of two bf_cfgbit on different WL nets with
+       LVS, and LVS of the routed block, will cover it.
+   * - R3
+     - The Liberty ring prediction doubled a sum that already held rise and
+       fall, giving twice the period (605.8 ps against 310.0 ps on a
+       five-stage probe ring). On the kit's 7 by 7 index every ring operating
+       point fell in the first grid cell, where interpolation was 3 to 11 %
+       low, and a pin capacitance 1.31 times off moved the prediction by 8 %
+       while still passing sign-off.
+     - serious
+     - The period is the sum over stages of cell_rise plus cell_fall, taken
+       once. Inner index points sit in the ring operating range, and pin
+       capacitance is charge over swing under a ramp. The 5 % limit is the sum
+       of ramp bias (2.5 %), interpolation residual (1 %) and pin capacitance
+       error (1.5 %) (sections 8 and 11).
+     - Not built yet. A unit test against a five-stage hand calculation, with
+       a doubled sum that must fail, the between-grid-point table test, a
+       bf_inv_1 ring calibration at tt and ss and the ring bench will cover
+       it.
+   * - R4
+     - Characterisation with 7 by 7 tables and setup and hold bisected at
+       every point needed 14,000 to 16,000 runs a corner for constraints
+       alone, one to two hours on two cores against a 12-minute budget. The
+       stage budgets added up to the whole 60 minutes of CI.
+     - serious
+     - Table sizes are set from the measured cost of one run, and constraints
+       use 3 by 3 tables with seeded bisection. Budgets are in core-minutes and
+       add up to 46 minutes on two cores (sections 8 and 14).
+     - Not built yet. CI's printed stage times will cover it, with the
+       characterisation stage measured when the characteriser is built.
+   * - R5
+     - The planted faults could not be caught as set up. Without a fault build
+       sign-off re-simulated the clean layout, ``signoff extract`` refused a
+       layout-only patch, a full ``make`` in each copy overran CI, and the
+       storage node of bf_cfgbit had no label for a bench to probe.
+     - serious
+     - Each fault has a narrow build that redraws and re-extracts only what
+       its patch touches. Bench and logic faults patch schematic and layout
+       alike, the storage node is labelled on metal, and a bench prints a
+       failing figure when an edge is missing (sections 6.1 and 13).
+     - Not built yet. The sign-off faults check with all four planted faults
+       will cover it.
+   * - R6
+     - In a probe run of the plan review, bf_cfgbit with its feedback cut
+       kept its value through a 10 us hold (end-point droop 19 to 196 mV at ss
+       with BL toggling, 49 mV at tt for a stored 1), so a 5 % droop limit
+       passed the broken cell.
+     - moderate
+     - BL is held at the complement of the stored value, both values are run,
+       the largest excursion over the hold is judged at 25 C and 125 C, and
+       the limit is 10 mV (section 11).
+     - Not built yet. Spec row cfgbit_retention with the feedback-cut fault
+       will cover it.
+   * - R7
+     - ngspice trnoise does not repeat from run to run, even with a fixed seed
+       (sigma over mean of 3.089e-3, 3.085e-3 and 3.193e-3 on one deck), so a
+       limit near the figure would pass and fail on the same build.
+     - moderate
+     - The limit is 1 %, four times the expected figure, and the report gives
+       the spread of three runs beside the figure (section 11).
+     - Not built yet. The ring_*_noise spec rows and the matched-delay report
+       will cover it.
+   * - R8
+     - OpenROAD ``tapcell -distance 36`` places taps 72 um apart in inner rows
+       and none within 36 um of a row end, which breaks LU.a and LU.b
+       (20 um to a tie).
+     - moderate
+     - ``tapcell -distance 18`` is used, and the script places the taps at
+       both row ends (section 9).
+     - Not built yet. DRC of the routed block will cover it, or a tool: row
+       with the project's own tap-distance check on the DEF if sign-off does
+       not judge LU rules there.
+   * - R9
+     - The kit's rule file holds text ("No value" for LBE_h), names rules with
+       an underscore, and carries LU and Seal rules outside chapter 5. A
+       loader that reads every entry as a number stops every build.
+     - moderate
+     - Only the listed rules are read, each key's first underscore becomes a
+       dot, and each rule is cited with its chapter of SG13G2 Layout Rules
+       (section 3).
+     - Unit tests in tests/test_rules.py and tests/test_template.py.
+   * - R10
+     - DRC of the die took at least 400 core-seconds on a bare pad ring, and
+       the noise bench at 200 periods on five rings took up to 2,800
+       core-seconds. Together they filled the sign-off stage.
+     - moderate
+     - The die has its own sign-off configuration and budget line. The noise
+       bench runs 100 periods of each ring core without its divider (sections
+       10.4 and 14).
+     - Not built yet. CI's printed stage times will cover it once the die and
+       the noise bench exist.
+   * - P1
+     - A tap cell whose pSD stopped 0.10 um short of its sides broke pSD.a and
+       pSD.b when abutted to itself in every flip. A probe made while the plan
+       was written found it.
+     - serious
+     - pSD that reaches a cell side spans the whole cell width, and pSD that
+       does not stays clear of the side, so that neighbours merge in every
+       flip (section 4).
+     - Sign-off abutment check.
+   * - D1
+     - A bf_tap with its ties centred on the row edges, or with its
+       substrate-tie pSD past the VSS edge, broke pSD.j (pSD within 0.30 um of
+       an NFET gate in the next row) and pSD.a (a pSD neck at a staggered tap)
+       in the abutment check.
+     - serious
+     - The substrate tie sits on its own pSD island, pSD.b / 2 inside every
+       edge of bf_tap, and the NWell tie sits in a pSD window in the PMOS
+       band. The upper pSD of every cell spans its width plus
+       psd_side_overhang. This replaces the ties on the row edge of
+       section 4.
+     - Sign-off abutment check.
+   * - D2
+     - Drawn as the alternating NAND2 and NOR2 chain of section 6.4, the delay
+       line takes AB for its NOR side inputs from its first stage, which is
+       the only source of AB. The stage after it would then be a NOR2 with
+       both inputs on AB.
+     - moderate
+     - The rising path is INV, INV, NAND2, NOR2, NAND2, NOR2, with A on the
+       NAND2 side inputs and AB on the NOR2 side inputs. A falling input
+       passes two stages, the first inverter and the last NOR2.
+     - Sign-off logic check at tt and ss now. The dlyasym bench (spec row
+       dline_ratio) is not built yet and will cover the rise-to-fall ratio.
+   * - D3
+     - The kit's rule file has no Mn.c1 (the Metal2 endcap over Via1), so
+       the rule table cannot give the via primitive its upper endcap.
+     - minor
+     - The via primitive takes the upper endcap from Vn.c1, which holds the
+       same 0.05 um endcap.
+     - Sign-off drc check.
+   * - S1
+     - The 4 by 4 switch-box array cannot load or read back its 384
+       configuration bits on the die (16 tiles of 4 tracks by 6 switches, each
+       with its bf_cfgbit). bf_chain16 loads only its own sixteen bits, and
+       even a 20 by 20 matrix of word and bit lines needs 80 lines against
+       about 50 pads on a 1.4 mm ring. DRC and LVS still pass, so the array
+       could ship unusable.
+     - serious
+     - None yet. bf_array4x4 will get a bf_cfgff data chain on BL and RBL and
+       a strobed row-select chain for WL and RWL, both reached from pads.
+     - Not built yet. A bench that loads the array, reads it back and passes
+       a signal through it will cover it.
+   * - S2
+     - A mux ring (five inverting gates and one transmission gate, a period
+       of about 300 ps at tt) runs about as fast as a bf_cfgff scan
+       flop with Q fed back to D can toggle. The divider may then miss edges,
+       while every ring row still passes because it measures the loop itself.
+     - serious
+     - None yet. The mux loops will be lengthened with identical
+       non-inverting stages until the period is at least twice the toggle
+       limit of the flop, and the division ratio will be fixed.
+     - Not built yet. A spec row requiring pad period over ring period to
+       equal the division ratio at every corner will cover it.
