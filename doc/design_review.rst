@@ -11,8 +11,9 @@ faults before design work began and again after the first cells were drawn.
 
 The table below lists each fault with a failing case. Rows R1 to R10 and P1
 come from the first review of the plan, D1 to D3 were found by sign-off runs
-while the first cells were drawn, and S1 and S2 come from the second review of
-the plan. Section numbers refer to benchfabric architecture. The sign-off
+while the first cells were drawn, S1 and S2 come from the second review of
+the plan, and A1 to A5 come from the review of the changes made while the
+first cells were drawn. Section numbers refer to benchfabric architecture. The sign-off
 checks named in the last column pass in
 ``signoff run signoff/slices.toml --only drc,abutment,lvs,pex,lef,original,logic``
 on bf_inv_1, bf_tap, bf_fill_1, bf_fill_2, bf_fill_4 and bf_dlyasym.
@@ -197,3 +198,51 @@ on bf_inv_1, bf_tap, bf_fill_1, bf_fill_2, bf_fill_4 and bf_dlyasym.
        limit of the flop, and the division ratio will be fixed.
      - Not built yet. A spec row requiring pad period over ring period to
        equal the division ratio at every corner will cover it.
+   * - A1
+     - The changed plan gave the NWell-tie window of bf_tap as 0.62 by
+       0.40 um, which encloses 0.248 um2 of pSD-free area and breaks pSD.l
+       (0.25 um2) in every tap. The drawn window is 0.70 by 0.36 um
+       (0.252 um2), which the drc check passes.
+     - serious
+     - The window primitive refuses a pSD window that encloses less than
+       pSD.l, so no later tap can be drawn with the stated size.
+     - Unit test of the window primitive just under pSD.l; sign-off drc
+       check on bf_tap.
+   * - A2
+     - Three Metal2 crossing tracks between the device bands are too few for
+       bf_cfgbit (the storage node must pass under RBL) and for the mirrored
+       paths of bf_mux4 (five nets in one cut). Found by reasoning, not by a
+       run.
+     - moderate
+     - None yet. In-cell Metal2 may use any track from 1 to 10 as an
+       obstruction, and BL and RBL sit over outer contacts at opposite ends
+       of bf_cfgbit. The template is settled again when those cells are
+       drawn.
+     - Not built yet. The drc and lvs checks of bf_cfgbit and bf_mux4 will
+       cover it.
+   * - A3
+     - The changed plan put RWL at y = 0.63 um, which is track 1 and not
+       track 2 (y = 1.05 um). The routing set {3, 5, 7, 8} becomes
+       {3, 4, 6, 8} in an MX row.
+     - minor
+     - Routing uses tracks {3, 5, 6, 8}, and tech/template.py refuses a
+       word-line or routing set that an MX flip does not map onto itself.
+     - Unit tests of the template check with unmirrored sets.
+   * - A4
+     - Every template track lies half a pitch off the default tracks of the
+       PDK technology LEF, so a 0.20 um word line blocks two router tracks.
+       A trial route on both grids closed with no violation.
+     - minor
+     - The block script makes its tracks with a 0.21 um offset on Metal1, 3
+       and 5 and a 0.24 um offset on Metal2 and 4.
+     - Not built yet. The routed block will cover it.
+   * - A5
+     - Bypassing any one stage of bf_dlyasym leaves Z stuck low, or inverted
+       for the last stage, so no bypass gives a finite ratio. The planted
+       fault is caught only if the bench turns a missing edge into a failing
+       figure.
+     - minor
+     - The dlyasym bench prints a failing ratio when Z has no edge or the
+       wrong polarity.
+     - Not built yet. The dlyasym bench, its tests with stuck and inverted
+       outputs, and the dlyasym_bypass fault will cover it.

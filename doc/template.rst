@@ -163,14 +163,21 @@ Configuration lines and routing use fixed tracks in every row.
      - 1.68 from the left side of bf_cfgbit
    * - Horizontal routing
      - Metal3
-     - tracks 3, 5, 7 and 8
+     - tracks 3, 5, 6 and 8
    * - Vertical routing
      - Metal4
      - channel and block routing
 
+Track k is centred at 0.42 (k + 0.5) um. Because an MX row turns track k into
+track 11 - k, the word-line pair and the routing set each map onto themselves.
 tech/template.py refuses a Metal3 track that is shared between a word line and
-a routing track or that lies under a rail. Word-line and bit-line pins of a row
-cell must end Mn.b / 2 (5.17) inside its sides and edges, so that two
+a routing track, that lies under a rail, or that breaks this symmetry. The
+template's tracks lie half a pitch off the default tracks of the PDK
+technology LEF (Metal1 and Metal3 at multiples of 0.42 um, Metal2 at multiples
+of 0.48 um), so the block's place-and-route script must make its tracks with a
+0.21 um offset on Metal1, Metal3 and Metal5 and a 0.24 um offset on Metal2 and
+Metal4. Word-line and bit-line pins of a row cell must end Mn.b / 2 (5.17)
+inside its sides and edges (config_pin_inset), so that two
 configuration cells placed side by side never join their lines. Lines that run
 from edge to edge exist only inside an array drawn as its own cell. bf_cfgbit,
 the first cell with these pins, is not drawn yet.

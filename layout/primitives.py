@@ -201,6 +201,8 @@ def window_region(drawing, layer, outer, window):
         raise LayoutError(f"{drawing.name}: {layer} window {window} is not inside {outer}")
     if min(wx1 - wx0, wy1 - wy0) < space - 1e-9:
         raise LayoutError(f"{drawing.name}: {layer} window {window} is narrower than {space}")
+    if layer == "pSD" and (wx1 - wx0) * (wy1 - wy0) < rules["pSD.l"] - 1e-9:
+        raise LayoutError(f"{drawing.name}: pSD window {window} encloses less than pSD.l")
     pieces = [(x0, y0, x1, wy0), (x0, wy1, x1, y1), (x0, wy0, wx0, wy1), (wx1, wy0, x1, wy1)]
     return [region(drawing, layer, *piece) if index < 2 else drawing.rect(layer, *piece)
             for index, piece in enumerate(pieces)]

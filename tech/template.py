@@ -135,6 +135,12 @@ def check(values, rules, pitches):
     if any(not 0 < index < values["tracks_per_row"] - 1 for index in word + routing):
         problems.append("a Metal3 track lies on a rail")
 
+    # an MX row turns track k into track (tracks - 1 - k)
+    last = values["tracks_per_row"] - 1
+    for name, tracks in (("word-line", word), ("routing", routing)):
+        if sorted(last - index for index in tracks) != sorted(tracks):
+            problems.append(f"the {name} tracks {sorted(tracks)} are not the same set in an MX row")
+
     at_least(problems, "config_pin_inset", values["config_pin_inset"], rules["Mn.b"] / 2, "Mn.b / 2")
     site = values["site_width"]
     for name, offset in values["bit_line_offsets"].items():

@@ -203,7 +203,7 @@ def test_region_of_metal_refused(drawing):
 
 def test_window_at_pSD_b_drawn(drawing, kit_rules, kit_layers):
     space = kit_rules["pSD.b"]
-    prim.window_region(drawing, "pSD", (0, 0, 2.0, 2.0), (0.8, 0.8, 0.8 + space, 0.8 + space))
+    prim.window_region(drawing, "pSD", (0, 0, 2.0, 2.0), (0.8, 0.5, 0.8 + space, 1.5))
     assert len(boxes(drawing, kit_layers, "pSD.drawing")) == 4
 
 
@@ -211,6 +211,17 @@ def test_window_just_narrower_refused(drawing, kit_rules):
     space = kit_rules["pSD.b"]
     with pytest.raises(prim.LayoutError, match="narrower"):
         prim.window_region(drawing, "pSD", (0, 0, 2.0, 2.0), (0.8, 0.8, 0.8 + space - 0.005, 1.6))
+
+
+def test_window_area_just_below_pSD_l_refused(drawing, kit_rules):
+    # 0.5 by 0.495 encloses 0.2475 um2, just under the 0.25 of pSD.l
+    assert kit_rules["pSD.l"] == 0.25
+    with pytest.raises(prim.LayoutError, match="pSD.l"):
+        prim.window_region(drawing, "pSD", (0, 0, 2.0, 2.0), (0.5, 0.5, 1.0, 0.995))
+
+
+def test_window_area_at_pSD_l_drawn(drawing):
+    prim.window_region(drawing, "pSD", (0, 0, 2.0, 2.0), (0.5, 0.5, 1.0, 1.0))
 
 
 def test_window_outside_refused(drawing):

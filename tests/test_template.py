@@ -216,3 +216,23 @@ def test_bit_line_off_pitch_fails(values, rule_copy, pitches):
 def test_bit_line_on_pitch_passes(values, rule_copy, pitches):
     values["bit_line_offsets"]["RBL"] = 2.16
     assert template.check(values, rule_copy, pitches) == []
+
+
+# --- track sets under an MX flip --------------------------------------------------
+
+@pytest.mark.parametrize("key, tracks", [("routing_tracks", [3, 5, 7, 8]), ("routing_tracks", [2, 4, 6, 8])])
+def test_routing_tracks_not_mirrored_fail(values, rule_copy, pitches, key, tracks):
+    values[key] = tracks
+    problems = template.check(values, rule_copy, pitches)
+    assert any("not the same set in an MX row" in problem for problem in problems)
+
+
+def test_word_line_pair_not_mirrored_fails(values, rule_copy, pitches):
+    values["word_line_tracks"] = {"WL": 9, "RWL": 1}
+    problems = template.check(values, rule_copy, pitches)
+    assert "the word-line tracks [1, 9] are not the same set in an MX row" in problems
+
+
+def test_mirrored_sets_pass(values, rule_copy, pitches):
+    values["routing_tracks"] = [1, 3, 8, 10]
+    assert template.check(values, rule_copy, pitches) == []
