@@ -11,7 +11,7 @@ CONFIG      := signoff/slices.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all venv cells extract signoff test unit views clean
+.PHONY: all venv cells extract lib verilog signoff test unit views clean
 
 all: signoff
 
@@ -32,13 +32,24 @@ cells: venv
 extract: cells
 	$(SIGNOFF) extract $(CONFIG)
 
-# copy rebuilt LEF over the committed views after a deliberate layout change
-views: cells
+# --- characterisation ----------------------------------------------------------
+
+lib: extract
+	$(PYTHON) -m char.characterise --extracted build/extracted --work build/char
+	$(PYTHON) -m char.liberty --results build/char/results.json --lef build/lef --out build/lib
+
+verilog: lib
+	$(PYTHON) -m char.verilog --lib build/lib/bf_slices_tt_1p20V_25C.lib --models cells --out build/verilog
+
+# copy rebuilt views over the committed ones after a deliberate change
+views: verilog
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v cells/
 
 # --- checks ------------------------------------------------------------------
 
-signoff: extract
+signoff: verilog
 	$(SIGNOFF) run $(CONFIG)
 
 unit: venv

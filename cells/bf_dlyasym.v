@@ -9,4 +9,9 @@ module bf_dlyasym (A, Z);
   output Z;
 
   assign Z = A;
+
+  // specify delays written by char/verilog.py from the tt Liberty
+  specify
+    (A => Z) = (0.2818, 0.1001);
+  endspecify
 endmodule

@@ -9,4 +9,9 @@ module bf_inv_1 (A, Y);
   output Y;
 
   assign Y = ~A;
+
+  // specify delays written by char/verilog.py from the tt Liberty
+  specify
+    (A => Y) = (0.0345, 0.0300);
+  endspecify
 endmodule

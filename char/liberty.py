@@ -1,0 +1,213 @@
+# ----------------------------------------------------------------------------
+# liberty.py  Liberty files from the characterisation results
+# ----------------------------------------------------------------------------
+
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+from char.characterise import load_corners, load_table
+
+LIBRARY = "bf_slices"
+
+
+class WriteError(Exception):
+    pass
+
+
+def corner_tag(corner):
+    volts = f"{corner['vdd']:.2f}".replace(".", "p")
+    return f"{corner['name']}_{volts}V_{corner['temp']}C"
+
+
+def library_name(corner):
+    return f"{LIBRARY}_{corner_tag(corner)}"
+
+
+def lef_area(lef_dir, cell):
+    path = Path(lef_dir) / f"{cell}.lef"
+    if not path.is_file():
+        raise WriteError(f"{path} not found")
+    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), re.M)
+    if not match:
+        raise WriteError(f"{path} has no SIZE")
+    return float(match.group(1)) * float(match.group(2))
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def row(values):
+    return ", ".join(number(value) for value in values)
+
+
+def table_lines(kind, template, index, rows, indent):
+    pad = " " * indent
+    lines = [f"{pad}{kind} ({template}) {{",
+             f'{pad}  index_1 ("{row(index["slew_ns"])}");',
+             f'{pad}  index_2 ("{row(index["load_pf"])}");',
+             f"{pad}  values ( \\"]
+    for position, values in enumerate(rows):
+        end = ", \\" if position < len(rows) - 1 else " \\"
+        lines.append(f'{pad}    "{row(values)}"{end}')
+    lines += [f"{pad}  );", f"{pad}}}"]
+    return lines
+
+
+def when_expression(inputs, code):
+    terms = [name if level == "1" else f"!{name}" for name, level in zip(inputs, code)]
+    return "&".join(terms)
+
+
+def cell_lines(name, entry, data, area):
+    lines = [f"  cell ({name}) {{", f"    area : {number(area)};"]
+    leakage = data["leakage"]
+    if not leakage:
+        raise WriteError(f"{name} has no leakage")
+    lines.append(f"    cell_leakage_power : {number(sum(leakage.values()) / len(leakage))};")
+    inputs = entry.get("inputs", [])
+    if inputs:
+        for code, value in sorted(leakage.items()):
+            lines += ["    leakage_power () {", f'      when : "{when_expression(inputs, code)}";',
+                      f"      value : {number(value)};", "    }"]
+    kind = entry.get("kind")
+    if kind in ("tap", "fill"):
+        lines += ["    dont_touch : true;", "    dont_use : true;"]
+        lines.append("    is_filler_cell : true;" if kind == "fill" else "    is_physical_only : true;")
+    lines += ["    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;", "    }",
+              "    pg_pin (VSS) {", "      voltage_name : VSS;", "      pg_type : primary_ground;", "    }"]
+
+    for pin in inputs:
+        capacitance = data["capacitance"].get(pin)
+        if capacitance is None:
+            raise WriteError(f"{name} pin {pin} has no capacitance")
+        lines += [f"    pin ({pin}) {{", "      direction : input;",
+                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+                  f"      capacitance : {number((capacitance['rise'] + capacitance['fall']) / 2)};",
+                  f"      rise_capacitance : {number(capacitance['rise'])};",
+                  f"      fall_capacitance : {number(capacitance['fall'])};",
+                  "      max_transition : 2.5;", "    }"]
+
+    for output, function in entry.get("function", {}).items():
+        lines += [f"    pin ({output}) {{", "      direction : output;",
+                  f'      function : "{function}";',
+                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+                  "      max_capacitance : 0.3;"]
+        arcs = [arc for arc in data["arcs"] if arc["arc"]["output"] == output]
+        if not arcs:
+            raise WriteError(f"{name} output {output} has no arc")
+        for arc in sorted(arcs, key=lambda item: item["arc"]["pin"]):
+            tables = arc["tables"]
+            lines += ["      timing () {", f'        related_pin : "{arc["arc"]["pin"]}";',
+                      f"        timing_sense : {arc['arc']['sense']};", "        timing_type : combinational;"]
+            when = arc["arc"].get("when")
+            if when:
+                expression = "&".join(key if level else f"!{key}" for key, level in when.items())
+                lines.append(f'        when : "{expression}";')
+            for kind_name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                lines += table_lines(kind_name, "bf_delay", arc["index"], tables[kind_name], 8)
+            lines.append("      }")
+        for arc in sorted(arcs, key=lambda item: item["arc"]["pin"]):
+            lines += ["      internal_power () {", f'        related_pin : "{arc["arc"]["pin"]}";']
+            for kind_name in ("rise_power", "fall_power"):
+                lines += table_lines(kind_name, "bf_energy", arc["index"], arc["tables"][kind_name], 8)
+            lines.append("      }")
+        lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+def library_text(corner, table, results, lef_dir, source):
+    index = table["index"]
+    vdd = corner["vdd"]
+    lines = [
+        f"/* Generated by {source} from the extracted netlists of signoff extract. */",
+        f"library ({library_name(corner)}) {{",
+        "  technology (cmos);",
+        "  delay_model : table_lookup;",
+        '  time_unit : "1ns";',
+        '  voltage_unit : "1V";',
+        '  current_unit : "1uA";',
+        '  pulling_resistance_unit : "1kohm";',
+        '  leakage_power_unit : "1pW";',
+        "  capacitive_load_unit (1, pf);",
+        "  nom_process : 1;",
+        f"  nom_voltage : {vdd};",
+        f"  nom_temperature : {corner['temp']};",
+        "  input_threshold_pct_rise : 50;",
+        "  input_threshold_pct_fall : 50;",
+        "  output_threshold_pct_rise : 50;",
+        "  output_threshold_pct_fall : 50;",
+        "  slew_lower_threshold_pct_rise : 20;",
+        "  slew_lower_threshold_pct_fall : 20;",
+        "  slew_upper_threshold_pct_rise : 80;",
+        "  slew_upper_threshold_pct_fall : 80;",
+        "  slew_derate_from_library : 1;",
+        "  default_max_transition : 2.5;",
+        "  default_max_capacitance : 0.3;",
+        "  default_fanout_load : 1;",
+        "  default_cell_leakage_power : 0;",
+        "  default_input_pin_cap : 0;",
+        "  default_output_pin_cap : 0;",
+        "  default_inout_pin_cap : 0;",
+        "  default_leakage_power_density : 0;",
+        f"  voltage_map (VDD, {vdd});",
+        "  voltage_map (VSS, 0);",
+        f"  operating_conditions ({corner_tag(corner)}) {{",
+        "    process : 1;",
+        f"    voltage : {vdd};",
+        f"    temperature : {corner['temp']};",
+        "  }",
+        f"  default_operating_conditions : {corner_tag(corner)};",
+        "  lu_table_template (bf_delay) {",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f'    index_1 ("{row(index["slew_ns"])}");',
+        f'    index_2 ("{row(index["load_pf"])}");',
+        "  }",
+        "  power_lut_template (bf_energy) {",
+        "    variable_1 : input_transition_time;",
+        "    variable_2 : total_output_net_capacitance;",
+        f'    index_1 ("{row(index["slew_ns"])}");',
+        f'    index_2 ("{row(index["load_pf"])}");',
+        "  }",
+    ]
+    for name in results:
+        data = results[name]
+        for arc in data["arcs"]:
+            arc["index"] = index
+        lines += cell_lines(name, table[name], data, lef_area(lef_dir, name))
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write the bf Liberty files")
+    parser.add_argument("--results", default="build/char/results.json")
+    parser.add_argument("--lef", default="build/lef")
+    parser.add_argument("--out", default="build/lib")
+    args = parser.parse_args(argv)
+    path = Path(args.results)
+    if not path.is_file():
+        sys.exit(f"{path} not found")
+    results = json.loads(path.read_text())
+    table = load_table()
+    corners = load_corners()
+    Path(args.out).mkdir(parents=True, exist_ok=True)
+    for name, corner in corners.items():
+        if name not in results:
+            sys.exit(f"no results for corner {name}")
+        try:
+            text = library_text(corner, table, results[name], args.lef, "char/liberty.py")
+        except WriteError as error:
+            sys.exit(f"Liberty not written: {error}")
+        target = Path(args.out) / f"{library_name(corner)}.lib"
+        target.write_text(text)
+        print(f"wrote {target}")
+
+
+if __name__ == "__main__":
+    main()

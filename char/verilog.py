@@ -1,0 +1,92 @@
+# ----------------------------------------------------------------------------
+# verilog.py  specify delays of the cell models from Liberty
+# ----------------------------------------------------------------------------
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from char import libparse
+
+SLEW_NS = 0.02
+LOAD_PF = 0.005
+MARK = "// specify delays written by char/verilog.py from the tt Liberty"
+
+
+class SpecifyError(Exception):
+    pass
+
+
+def nearest(index, value):
+    return min(range(len(index)), key=lambda position: (abs(index[position] - value), position))
+
+
+def delays(library, cell):
+    """(input, output, rise, fall) at the grid point nearest SLEW_NS and LOAD_PF."""
+    found = []
+    tables = libparse.templates(library)
+    cell_group = library.one("cell", cell)
+    for pin in cell_group.find("pin"):
+        for timing in pin.find("timing"):
+            related = timing.attributes.get("related_pin")
+            if related is None:
+                raise SpecifyError(f"{cell}/{pin.args[0]}: timing group without related_pin")
+            values = {}
+            for kind in ("cell_rise", "cell_fall"):
+                groups = timing.find(kind)
+                if len(groups) != 1:
+                    raise SpecifyError(f"{cell} {related} to {pin.args[0]}: {len(groups)} {kind} tables")
+                table = libparse.Table(groups[0], tables)
+                i = nearest(table.index_1, SLEW_NS)
+                j = nearest(table.index_2, LOAD_PF)
+                values[kind] = table.values[i][j]
+            found.append((related, pin.args[0], values["cell_rise"], values["cell_fall"]))
+    return found
+
+
+def specify_block(arcs):
+    lines = [f"  {MARK}", "  specify"]
+    for related, output, rise, fall in arcs:
+        lines.append(f"    ({related} => {output}) = ({rise:.4f}, {fall:.4f});")
+    lines.append("  endspecify")
+    return "\n".join(lines) + "\n"
+
+
+def rewrite(text, block):
+    pattern = re.compile(rf"^  {re.escape(MARK)}\n  specify\n.*?^  endspecify\n", re.S | re.M)
+    if pattern.search(text):
+        return pattern.sub(lambda match: block, text, count=1)
+    if text.count("endmodule") != 1:
+        raise SpecifyError("model does not hold exactly one endmodule")
+    return text.replace("endmodule", "\n" + block + "endmodule", 1).replace(";\n\n\n", ";\n\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write specify delays from Liberty")
+    parser.add_argument("--lib", default="build/lib/bf_slices_tt_1p20V_25C.lib")
+    parser.add_argument("--models", default="cells")
+    parser.add_argument("--out", default="build/verilog")
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for path in Path(args.models).glob("*.v"):
+        (out / path.name).write_text(path.read_text())
+    try:
+        library = libparse.read(args.lib)
+        for cell_group in library.find("cell"):
+            cell = cell_group.args[0]
+            arcs = delays(library, cell)
+            if not arcs:
+                continue
+            path = out / f"{cell}.v"
+            if not path.is_file():
+                raise SpecifyError(f"{Path(args.models) / path.name} not found")
+            path.write_text(rewrite(path.read_text(), specify_block(arcs)))
+            print(f"wrote specify delays of {cell}")
+    except (SpecifyError, libparse.LibertyError) as error:
+        sys.exit(f"specify delays not written: {error}")
+
+
+if __name__ == "__main__":
+    main()
