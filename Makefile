@@ -11,7 +11,7 @@ CONFIG      := signoff/slices.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all venv cells extract lib verilog signoff test unit views clean
+.PHONY: all venv cells extract lib verilog midpoints calibration signoff test unit views clean
 
 all: signoff
 
@@ -46,16 +46,25 @@ views: verilog
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v cells/
+	$(PYTHON) -m char.compare
+
+# --- project checks --------------------------------------------------------------
+
+midpoints: lib
+	$(PYTHON) -m char.midpoints --lib build/lib --extracted build/extracted --work build/midpoints
+
+calibration: lib
+	$(PYTHON) -m char.calibration
 
 # --- checks ------------------------------------------------------------------
 
 signoff: verilog
 	$(SIGNOFF) run $(CONFIG)
 
-unit: venv
+unit: extract
 	$(PYTHON) -m pytest -q tests
 
-test: unit signoff
+test: unit midpoints calibration signoff
 
 clean:
 	rm -rf build

@@ -12,6 +12,6 @@ module bf_dlyasym (A, Z);
 
   // specify delays written by char/verilog.py from the tt Liberty
   specify
-    (A => Z) = (0.2818, 0.1001);
+    (A => Z) = (0.2746, 0.0943);
   endspecify
 endmodule

@@ -21,6 +21,7 @@ LIMITS = ROOT / "signoff" / "slices.limits.toml"
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8      # 20 % to 80 %
 DELAY_AT = 0.5
 SETTLE = 0.02                       # output within 2 % of a rail at the end of a window
+INTRINSIC_NS = 0.15                 # settling allowance of a one-stage cell, before slew and load
 
 
 class CharError(Exception):
@@ -81,56 +82,61 @@ def instance(cell, ports, nodes):
     return f"X1 {' '.join(nodes.get(port, port.lower()) for port in ports)} {cell}"
 
 
-def window(slew_ns, load_pf):
-    """Generous settling time after an input ramp, from its slew and the load."""
+def window(slew_ns, load_pf, intrinsic_ns=INTRINSIC_NS):
+    """Settling time after an input ramp, from its slew, the load and the cell's own delay."""
     ramp = slew_ns / (SLEW_HIGH - SLEW_LOW)
-    return ramp, 0.8 + 0.5 * ramp + 25.0 * load_pf
+    return ramp, intrinsic_ns + 0.5 * ramp + 25.0 * load_pf
 
 
-def arc_deck(cell, netlist, corner, arc, side, ports, index):
+def grid(index):
+    return [(i, j, slew, load) for i, slew in enumerate(index["slew_ns"])
+            for j, load in enumerate(index["load_pf"])]
+
+
+def arc_deck(cell, netlist, corner, arc, side, ports, index, points=None):
     """One transient a table point: the input rises, settles, falls and settles."""
     vdd = corner["vdd"]
     pin, output = arc["pin"], arc["output"]
     inverting = arc["sense"] == "negative_unate"
     lines = header(f"{cell} {pin} to {output} at {corner['name']}", cell, netlist, corner)
-    lines += [".param ramp=0.1n t1=1n cl=1f",
-              f"V{pin} in 0 PWL(0 0 20p 0 '20p+ramp' {{vdd}} t1 {{vdd}} 't1+ramp' 0)"]
+    lines.append(f"V{pin} in 0 PWL(0 0 1 0)")
     nodes = {pin: "in", output: "out", "VDD": "vdd", "VSS": "vss"}
     for name, level in side.items():
         lines.append(f"V{name} side_{name} 0 {vdd if level else 0}")
         nodes[name] = f"side_{name}"
-    lines += [instance(cell, ports, nodes), "CL out 0 cl", ".control", "set num_threads=1"]
+    lines += [instance(cell, ports, nodes), "CL out 0 1f", ".control", "set num_threads=1"]
 
     first = "fall" if inverting else "rise"
     second = "rise" if inverting else "fall"
-    for i, slew in enumerate(index["slew_ns"]):
-        for j, load in enumerate(index["load_pf"]):
-            ramp, settle = window(slew, load)
-            t1 = 0.02 + ramp + settle
-            stop = t1 + ramp + settle
-            step = max(ramp / 20, 0.0005)
-            lines += [
-                f"alterparam ramp={ramp:.6g}n",
-                f"alterparam t1={t1:.6g}n",
-                f"alterparam cl={load:.6g}p",
-                "reset",
-                f"tran {step / 10:.4g}n {stop + 0.01:.6g}n 0 {step:.4g}n",
-                f"meas tran d_{first} trig v(in) val={vdd * DELAY_AT} rise=1 "
-                f"targ v(out) val={vdd * DELAY_AT} {first}=1",
-                f"meas tran d_{second} trig v(in) val={vdd * DELAY_AT} fall=1 "
-                f"targ v(out) val={vdd * DELAY_AT} {second}=1",
-                f"meas tran s_rise trig v(out) val={vdd * SLEW_LOW} rise=1 targ v(out) val={vdd * SLEW_HIGH} rise=1",
-                f"meas tran s_fall trig v(out) val={vdd * SLEW_HIGH} fall=1 targ v(out) val={vdd * SLEW_LOW} fall=1",
-                f"meas tran q_{first} integ i(VDD) from=0.02n to={t1:.6g}n",
-                f"meas tran q_{second} integ i(VDD) from={t1:.6g}n to={stop:.6g}n",
-                f"meas tran i_{first} find i(VDD) at={t1:.6g}n",
-                f"meas tran i_{second} find i(VDD) at={stop:.6g}n",
-                f"meas tran v_{first} find v(out) at={t1:.6g}n",
-                f"meas tran v_{second} find v(out) at={stop:.6g}n",
-                f'echo "POINT {i} {j} {t1 - 0.02:.6g} {stop - t1:.6g} $&d_rise $&d_fall $&s_rise $&s_fall '
-                f'$&q_rise $&q_fall $&i_rise $&i_fall $&v_rise $&v_fall" >> points.txt',
-                "destroy all",
-            ]
+    for i, j, slew, load in points or grid(index):
+        ramp, settle = window(slew, load, arc.get("settle_ns", INTRINSIC_NS))
+        t1 = 0.02 + ramp + settle
+        stop = t1 + ramp + settle
+        step = max(ramp / 20, 0.0005)
+        # sources and load are altered in place, so the netlist is parsed once
+        edges = [0, 0, 0.02, 0, 0.02 + ramp, vdd, t1, vdd, t1 + ramp, 0, stop + 1, 0]
+        pwl = " ".join(f"{value * 1e-9:.6g}" if position % 2 == 0 else f"{value:g}"
+                       for position, value in enumerate(edges))
+        lines += [
+            f"alter @V{pin}[pwl] = [ {pwl} ]",
+            f"alter CL = {load:.6g}p",
+            f"tran {step / 10:.4g}n {stop + 0.01:.6g}n 0 {step:.4g}n",
+            f"meas tran d_{first} trig v(in) val={vdd * DELAY_AT} rise=1 "
+            f"targ v(out) val={vdd * DELAY_AT} {first}=1",
+            f"meas tran d_{second} trig v(in) val={vdd * DELAY_AT} fall=1 "
+            f"targ v(out) val={vdd * DELAY_AT} {second}=1",
+            f"meas tran s_rise trig v(out) val={vdd * SLEW_LOW} rise=1 targ v(out) val={vdd * SLEW_HIGH} rise=1",
+            f"meas tran s_fall trig v(out) val={vdd * SLEW_HIGH} fall=1 targ v(out) val={vdd * SLEW_LOW} fall=1",
+            f"meas tran q_{first} integ i(VDD) from=0.02n to={t1:.6g}n",
+            f"meas tran q_{second} integ i(VDD) from={t1:.6g}n to={stop:.6g}n",
+            f"meas tran i_{first} find i(VDD) at={t1:.6g}n",
+            f"meas tran i_{second} find i(VDD) at={stop:.6g}n",
+            f"meas tran v_{first} find v(out) at={t1:.6g}n",
+            f"meas tran v_{second} find v(out) at={stop:.6g}n",
+            f'echo "POINT {i} {j} {t1 - 0.02:.6g} {stop - t1:.6g} $&d_rise $&d_fall $&s_rise $&s_fall '
+            f'$&q_rise $&q_fall $&i_rise $&i_fall $&v_rise $&v_fall" >> points.txt',
+            "destroy all",
+        ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -203,49 +209,64 @@ def number(text, where):
         raise CharError(f"{where}: unparsed value {text!r}") from None
 
 
+def point_values(line, corner, arc, load_pf, where):
+    """Delays and slews in ns and energies in pJ from one echoed POINT line."""
+    vdd = corner["vdd"]
+    fields = line.split()
+    if not fields or fields[0] != "POINT" or len(fields) != 15:
+        raise CharError(f"{where}: unparsed line {line!r}")
+    i, j = int(fields[1]), int(fields[2])
+    first_window, second_window = number(fields[3], where), number(fields[4], where)
+    d_rise, d_fall, s_rise, s_fall, q_rise, q_fall, i_rise, i_fall, v_rise, v_fall = (
+        number(field, where) for field in fields[5:])
+    load = load_pf * 1e-12
+    inverting = arc["sense"] == "negative_unate"
+
+    # the output must have settled at both window ends
+    v_first, v_second = (v_fall, v_rise) if inverting else (v_rise, v_fall)
+    if not (v_first < SETTLE * vdd if inverting else v_first > (1 - SETTLE) * vdd):
+        raise CharError(f"{where}: output not settled after the first edge at point {i} {j}")
+    if not (v_second > (1 - SETTLE) * vdd if inverting else v_second < SETTLE * vdd):
+        raise CharError(f"{where}: output not settled after the second edge at point {i} {j}")
+
+    # supply energy less leakage, and less the load's CV2 on a rising output
+    windows = {"rise": second_window if inverting else first_window,
+               "fall": first_window if inverting else second_window}
+    charge = {"rise": q_rise, "fall": q_fall}
+    leak = {"rise": i_rise, "fall": i_fall}
+    energy = {}
+    for edge in ("rise", "fall"):
+        supplied = -charge[edge] * vdd
+        leaked = -leak[edge] * vdd * windows[edge] * 1e-9
+        energy[edge] = supplied - leaked - (load * vdd * vdd if edge == "rise" else 0.0)
+
+    values = {}
+    for name, value in (("cell_rise", d_rise), ("cell_fall", d_fall),
+                        ("rise_transition", s_rise), ("fall_transition", s_fall)):
+        if not value > 0:
+            raise CharError(f"{where}: {name} {value} at point {i} {j}")
+        values[name] = value * 1e9
+    values["rise_power"] = energy["rise"] * 1e12
+    values["fall_power"] = energy["fall"] * 1e12
+    return i, j, values
+
+
 def parse_points(lines, corner, arc, index, where):
     """Tables in ns, pJ from the echoed measures of an arc deck."""
-    vdd = corner["vdd"]
     size = (len(index["slew_ns"]), len(index["load_pf"]))
     tables = {name: [[None] * size[1] for _ in range(size[0])]
               for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                            "rise_power", "fall_power")}
-    inverting = arc["sense"] == "negative_unate"
     for line in lines:
         fields = line.split()
-        if not fields or fields[0] != "POINT" or len(fields) != 15:
+        if len(fields) < 3 or not (fields[1].isdigit() and fields[2].isdigit()):
             raise CharError(f"{where}: unparsed line {line!r}")
-        i, j = int(fields[1]), int(fields[2])
-        first_window, second_window = number(fields[3], where), number(fields[4], where)
-        d_rise, d_fall, s_rise, s_fall, q_rise, q_fall, i_rise, i_fall, v_rise, v_fall = (
-            number(field, where) for field in fields[5:])
-        load = index["load_pf"][j] * 1e-12
-
-        # the output must have settled at both window ends
-        v_first, v_second = (v_fall, v_rise) if inverting else (v_rise, v_fall)
-        if not (v_first < SETTLE * vdd if inverting else v_first > (1 - SETTLE) * vdd):
-            raise CharError(f"{where}: output not settled after the first edge at point {i} {j}")
-        if not (v_second > (1 - SETTLE) * vdd if inverting else v_second < SETTLE * vdd):
-            raise CharError(f"{where}: output not settled after the second edge at point {i} {j}")
-
-        # supply energy less leakage, and less the load's CV2 on a rising output
-        windows = {"rise": second_window if inverting else first_window,
-                   "fall": first_window if inverting else second_window}
-        charge = {"rise": q_rise, "fall": q_fall}
-        leak = {"rise": i_rise, "fall": i_fall}
-        energy = {}
-        for edge in ("rise", "fall"):
-            supplied = -charge[edge] * vdd
-            leaked = -leak[edge] * vdd * windows[edge] * 1e-9
-            energy[edge] = supplied - leaked - (load * vdd * vdd if edge == "rise" else 0.0)
-
-        for name, value in (("cell_rise", d_rise), ("cell_fall", d_fall),
-                            ("rise_transition", s_rise), ("fall_transition", s_fall)):
-            if not value > 0:
-                raise CharError(f"{where}: {name} {value} at point {i} {j}")
-            tables[name][i][j] = value * 1e9
-        tables["rise_power"][i][j] = energy["rise"] * 1e12
-        tables["fall_power"][i][j] = energy["fall"] * 1e12
+        j = int(fields[2])
+        if int(fields[1]) >= size[0] or j >= size[1]:
+            raise CharError(f"{where}: point {fields[1]} {fields[2]} is off the table")
+        i, j, values = point_values(line, corner, arc, index["load_pf"][j], where)
+        for name, value in values.items():
+            tables[name][i][j] = value
 
     for name, rows in tables.items():
         if any(value is None for row in rows for value in row):
@@ -272,9 +293,10 @@ def job_capacitance(arguments):
     side.update(entry.get("capacitance_when", {}).get(pin, {}))
     deck = capacitance_deck(cell, netlist, corner, pin, side, list(entry["function"]), ports, setting)
     lines = run_deck(folder, deck)
-    if len(lines) != 1 or lines[0].split()[0] != "CAP" or len(lines[0].split()) != 3:
+    fields = lines[0].split() if len(lines) == 1 else []
+    if len(fields) != 3 or fields[0] != "CAP":
         raise CharError(f"{folder}: unparsed capacitance output")
-    q_rise, q_fall = (number(field, folder) for field in lines[0].split()[1:])
+    q_rise, q_fall = (number(field, folder) for field in fields[1:])
     vdd = corner["vdd"]
     return ("capacitance", cell, corner["name"], pin,
             {"rise": abs(q_rise) / vdd * 1e12, "fall": abs(q_fall) / vdd * 1e12})
@@ -285,13 +307,15 @@ def job_leakage(arguments):
     inputs = entry.get("inputs", [])
     ports = subckt_ports(netlist, cell)
     lines = run_deck(folder, leakage_deck(cell, netlist, corner, inputs, ports))
+    expected = {"".join(str(level) for level in state) or "-"
+                for state in itertools.product((0, 1), repeat=len(inputs))}
     states = {}
     for line in lines:
         fields = line.split()
-        if len(fields) != 3 or fields[0] != "LEAK":
+        if len(fields) != 3 or fields[0] != "LEAK" or fields[1] not in expected:
             raise CharError(f"{folder}: unparsed leakage line {line!r}")
         states[fields[1]] = -number(fields[2], folder) * corner["vdd"] * 1e12
-    if len(states) != 2 ** len(inputs):
+    if set(states) != expected:
         raise CharError(f"{folder}: {len(states)} leakage states for {len(inputs)} inputs")
     return ("leakage", cell, corner["name"], None, states)
 

@@ -110,7 +110,10 @@ def read(path):
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"Liberty file {path} not found")
-    return parse(path.read_text())
+    try:
+        return parse(path.read_text())
+    except LibertyError as error:
+        raise LibertyError(f"{path}: {error}") from None
 
 
 # --- tables ------------------------------------------------------------------

@@ -54,11 +54,15 @@ def specify_block(arcs):
 
 
 def rewrite(text, block):
-    pattern = re.compile(rf"^  {re.escape(MARK)}\n  specify\n.*?^  endspecify\n", re.S | re.M)
+    if len(re.findall(r"^\s*endmodule\b", text, re.M)) != 1:
+        raise SpecifyError("model does not hold exactly one endmodule")
+    if len(re.findall(r"^\s*specify\b", text, re.M)) > 1:
+        raise SpecifyError("model holds more than one specify block")
+
+    # an existing block is replaced with its marker, or without one
+    pattern = re.compile(rf"^(?:  {re.escape(MARK)}\n)?\s*specify\n.*?^\s*endspecify\n", re.S | re.M)
     if pattern.search(text):
         return pattern.sub(lambda match: block, text, count=1)
-    if text.count("endmodule") != 1:
-        raise SpecifyError("model does not hold exactly one endmodule")
     return text.replace("endmodule", "\n" + block + "endmodule", 1).replace(";\n\n\n", ";\n\n")
 
 

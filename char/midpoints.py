@@ -1,0 +1,144 @@
+# ----------------------------------------------------------------------------
+# midpoints.py  Liberty tables against ngspice between grid points
+# ----------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from char import libparse
+from char.characterise import (CharError, arc_deck, load_corners, load_table, point_values,
+                               run_deck, side_states, subckt_ports)
+from char.liberty import library_name
+
+KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+# --- tolerances ------------------------------------------------------------------
+# Inside the ring operating window a delay has the 1 % interpolation share of the
+# ring-agreement budget. A transition is held to 2 % there, because it moves the
+# next stage's delay by about a third of its own error. Outside the window the
+# tables answer to the 5 % or 2 ps of the sign-off arcs check.
+
+WINDOW_SLEW_NS = 0.08
+WINDOW_LOAD_PF = 0.012
+WINDOW_PCT = {"delay": 1.0, "transition": 2.0}
+WINDOW_PS = 0.25
+OUTSIDE_PCT, OUTSIDE_PS = 5.0, 2.0
+
+
+def halfway(index):
+    return [(low + high) / 2 for low, high in zip(index, index[1:])]
+
+
+def midpoints(slews, loads):
+    """Every midpoint inside the window, the diagonal outside it and its two far corners."""
+    slew_mid, load_mid = halfway(slews), halfway(loads)
+    points = []
+    for i, slew in enumerate(slew_mid):
+        for j, load in enumerate(load_mid):
+            inside = slew <= WINDOW_SLEW_NS and load <= WINDOW_LOAD_PF
+            diagonal = i == j
+            corner = (i == 0 and j == len(load_mid) - 1) or (j == 0 and i == len(slew_mid) - 1)
+            if inside or diagonal or corner:
+                points.append((i, j, slew, load))
+    return points
+
+
+def in_window(slew, load):
+    return slew <= WINDOW_SLEW_NS and load <= WINDOW_LOAD_PF
+
+
+def limit(reference_ns, slew, load, kind):
+    """Allowed difference in ns at a point, for a cell_ or _transition table."""
+    if in_window(slew, load):
+        share = WINDOW_PCT["delay" if kind.startswith("cell_") else "transition"]
+        return max(abs(reference_ns) * share / 100, WINDOW_PS / 1000)
+    return max(abs(reference_ns) * OUTSIDE_PCT / 100, OUTSIDE_PS / 1000)
+
+
+def judge(table_ns, spice_ns, slew, load, kind):
+    if kind not in KINDS:
+        raise CharError(f"unknown table {kind}")
+    if not (spice_ns > 0 and table_ns > 0):
+        raise CharError(f"non-positive value at slew {slew} load {load}: table {table_ns}, ngspice {spice_ns}")
+    allowed = limit(spice_ns, slew, load, kind)
+    return abs(table_ns - spice_ns) <= allowed, allowed
+
+
+def compare_arc(arguments):
+    cell, entry, corner, arc, netlist, folder, library_path = arguments
+    library = libparse.read(library_path)
+    tables = {kind: libparse.timing_table(library, cell, arc["output"], arc["pin"], kind) for kind in KINDS}
+    points = midpoints(tables["cell_rise"].index_1, tables["cell_rise"].index_2)
+    ports = subckt_ports(netlist, cell)
+    deck = arc_deck(cell, netlist, corner, arc, side_states(entry, arc), ports, None, points)
+    lines = run_deck(folder, deck)
+    if len(lines) != len(points):
+        raise CharError(f"{folder}: {len(lines)} points for {len(points)} midpoints")
+    rows = []
+    for line, (i, j, slew, load) in zip(lines, points):
+        found_i, found_j, values = point_values(line, corner, arc, load, folder)
+        if (found_i, found_j) != (i, j):
+            raise CharError(f"{folder}: point {found_i} {found_j} out of order")
+        for kind in KINDS:
+            table_ns = tables[kind].lookup(slew, load)
+            ok, allowed = judge(table_ns, values[kind], slew, load, kind)
+            rows.append((cell, corner["name"], f"{arc['pin']}-{arc['output']}", kind, slew, load,
+                         table_ns, values[kind], allowed, ok))
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="check Liberty tables between grid points")
+    parser.add_argument("cells", nargs="*")
+    parser.add_argument("--lib", default="build/lib")
+    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--work", default="build/midpoints")
+    parser.add_argument("--report", default="build/midpoints/report.txt")
+    parser.add_argument("--workers", type=int)
+    args = parser.parse_args(argv)
+
+    table = load_table()
+    corners = load_corners()
+    cells = args.cells or [name for name, entry in table.items()
+                           if isinstance(entry, dict) and entry.get("arcs")]
+    work = []
+    for corner in corners.values():
+        library_path = Path(args.lib) / f"{library_name(corner)}.lib"
+        for cell in cells:
+            entry = table.get(cell)
+            if not entry or not entry.get("arcs"):
+                sys.exit(f"{cell} has no arcs in the characterisation table")
+            netlist = (Path(args.extracted) / f"{cell}.spice").resolve()
+            for arc in entry["arcs"]:
+                folder = Path(args.work) / corner["name"] / cell / f"{arc['pin']}_{arc['output']}"
+                work.append((cell, entry, corner, arc, netlist, folder, library_path))
+
+    rows = []
+    try:
+        with ProcessPoolExecutor(max_workers=args.workers or os.cpu_count()) as pool:
+            for result in pool.map(compare_arc, work):
+                rows.extend(result)
+    except (CharError, libparse.LibertyError) as error:
+        sys.exit(f"midpoint check failed to run: {error}")
+
+    lines = [f"{'cell':12s} {'corner':6s} {'arc':6s} {'table':16s} {'slew_ns':>8s} {'load_pf':>8s} "
+             f"{'table_ps':>9s} {'ngspice_ps':>10s} {'allowed_ps':>10s}  result"]
+    for cell, corner, arc, kind, slew, load, table_ns, spice_ns, allowed, ok in rows:
+        lines.append(f"{cell:12s} {corner:6s} {arc:6s} {kind:16s} {slew:8.4f} {load:8.4f} "
+                     f"{table_ns * 1000:9.2f} {spice_ns * 1000:10.2f} {allowed * 1000:10.2f}  "
+                     f"{'pass' if ok else 'FAIL'}")
+    failed = [row for row in rows if not row[-1]]
+    lines.append(f"{len(rows) - len(failed)} passed, {len(failed)} failed")
+    Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.report).write_text("\n".join(lines) + "\n")
+    print("\n".join(line for line in lines if line.endswith("FAIL")) or "no midpoint outside its tolerance")
+    print(lines[-1])
+    if failed or not rows:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,135 @@
+# ----------------------------------------------------------------------------
+# test_liberty.py  Liberty writer tests
+# ----------------------------------------------------------------------------
+
+import copy
+from pathlib import Path
+
+import pytest
+
+from char import liberty, libparse
+from char.liberty import WriteError
+
+ROOT = Path(__file__).resolve().parents[1]
+LEF = ROOT / "lef"
+
+CORNER = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 25}
+INDEX = {"slew_ns": [0.05, 0.2], "load_pf": [0.006, 0.012]}
+TABLE = {
+    "index": INDEX,
+    "bf_inv_1": {"inputs": ["A"], "function": {"Y": "!A"},
+                 "arcs": [{"pin": "A", "output": "Y", "sense": "negative_unate"}]},
+    "bf_tap": {"kind": "tap"},
+}
+
+# each table holds its own values, so a swapped table shows up
+TABLES = {
+    "cell_rise":       [[0.0345, 0.0513], [0.0926, 0.1216]],
+    "cell_fall":       [[0.0300, 0.0433], [0.0826, 0.1057]],
+    "rise_transition": [[0.0325, 0.0564], [0.0697, 0.0878]],
+    "fall_transition": [[0.0251, 0.0432], [0.0588, 0.0701]],
+    "rise_power":      [[0.00312, 0.00308], [0.00354, 0.00341]],
+    "fall_power":      [[0.00101, 0.00097], [0.00145, 0.00133]],
+}
+
+
+@pytest.fixture
+def results():
+    return {
+        "bf_inv_1": {
+            "arcs": [{"arc": dict(TABLE["bf_inv_1"]["arcs"][0]), "tables": copy.deepcopy(TABLES)}],
+            "capacitance": {"A": {"rise": 0.0034, "fall": 0.0030}},
+            "leakage": {"0": 37.5, "1": 54.0},
+        },
+        "bf_tap": {"arcs": [], "capacitance": {}, "leakage": {"-": 12.0}},
+    }
+
+
+def write(results, lef_dir=LEF):
+    return liberty.library_text(CORNER, TABLE, results, lef_dir, "tests/test_liberty.py")
+
+
+# --- round trip --------------------------------------------------------------
+
+def test_written_library_parses_back(results):
+    library = libparse.parse(write(results))
+    assert library.args == ["bf_slices_tt_1p20V_25C"]
+
+    cell = library.one("cell", "bf_inv_1")
+    assert float(cell.attributes["area"]) == pytest.approx(1.44 * 5.04)
+    assert float(cell.attributes["cell_leakage_power"]) == pytest.approx((37.5 + 54.0) / 2)
+    pin = cell.one("pin", "A")
+    assert float(pin.attributes["capacitance"]) == pytest.approx(0.0032)
+    assert float(pin.attributes["rise_capacitance"]) == pytest.approx(0.0034)
+
+    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        table = libparse.timing_table(library, "bf_inv_1", "Y", "A", kind)
+        assert (table.index_1, table.index_2) == (INDEX["slew_ns"], INDEX["load_pf"])
+        assert table.values == TABLES[kind]
+    table = libparse.timing_table(library, "bf_inv_1", "Y", "A", "cell_rise")
+    assert table.lookup(0.2, 0.006) == pytest.approx(0.0926)
+
+    power = cell.one("pin", "Y").one("internal_power")
+    for kind in ("rise_power", "fall_power"):
+        assert libparse.Table(power.one(kind)).values == TABLES[kind]
+
+
+def test_leakage_states_written(results):
+    cell = libparse.parse(write(results)).one("cell", "bf_inv_1")
+    states = {group.attributes["when"]: float(group.attributes["value"])
+              for group in cell.find("leakage_power")}
+    assert states == {"!A": 37.5, "A": 54.0}
+
+
+def test_physical_cell_written(results):
+    cell = libparse.parse(write(results)).one("cell", "bf_tap")
+    assert cell.attributes["is_physical_only"] == "true"
+    assert cell.find("pin") == [] and cell.find("leakage_power") == []
+
+
+# --- when expressions --------------------------------------------------------
+
+@pytest.mark.parametrize("code, expression", [("00", "!A&!B"), ("01", "!A&B"),
+                                              ("10", "A&!B"), ("11", "A&B")])
+def test_when_expression(code, expression):
+    assert liberty.when_expression(["A", "B"], code) == expression
+
+
+# --- incomplete results ------------------------------------------------------
+
+def test_input_without_capacitance_fails(results):
+    del results["bf_inv_1"]["capacitance"]["A"]
+    with pytest.raises(WriteError, match="pin A has no capacitance"):
+        write(results)
+
+
+def test_output_without_arc_fails(results):
+    results["bf_inv_1"]["arcs"] = []
+    with pytest.raises(WriteError, match="output Y has no arc"):
+        write(results)
+
+
+def test_cell_without_leakage_fails(results):
+    results["bf_tap"]["leakage"] = {}
+    with pytest.raises(WriteError, match="bf_tap has no leakage"):
+        write(results)
+
+
+# --- LEF area ----------------------------------------------------------------
+
+def test_lef_area():
+    assert liberty.lef_area(LEF, "bf_inv_1") == pytest.approx(7.2576)
+
+
+def test_missing_lef_fails(results, tmp_path):
+    with pytest.raises(WriteError, match="not found"):
+        write(results, tmp_path)
+
+
+def test_lef_without_size_fails(tmp_path):
+    text = (LEF / "bf_inv_1.lef").read_text()
+    lines = [line for line in text.splitlines(keepends=True) if "SIZE" not in line]
+    assert len(lines) == len(text.splitlines()) - 1
+    (tmp_path / "bf_inv_1.lef").write_text("".join(lines))
+    with pytest.raises(WriteError, match="has no SIZE"):
+        liberty.lef_area(tmp_path, "bf_inv_1")

@@ -1,0 +1,112 @@
+# ----------------------------------------------------------------------------
+# test_midpoints.py  between-grid-point table check tests
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from char import libparse, midpoints
+from char.characterise import CharError, load_corners, load_table
+
+CASES = Path(__file__).with_name("cases")
+
+
+# --- midpoint choice ---------------------------------------------------------
+
+def test_halfway():
+    assert midpoints.halfway([0.01, 0.03, 0.07]) == pytest.approx([0.02, 0.05])
+
+
+def test_midpoints_cover_window_diagonal_and_far_corners():
+    slews = [0.02, 0.04, 0.06, 0.2, 1.0]
+    loads = [0.001, 0.005, 0.01, 0.1, 0.3]
+    chosen = {(i, j) for i, j, _, _ in midpoints.midpoints(slews, loads)}
+    window = {(i, j) for i in range(2) for j in range(2)}
+    assert window <= chosen
+    assert {(2, 2), (3, 3)} <= chosen
+    assert {(0, 3), (3, 0)} <= chosen
+    assert (1, 3) not in chosen and (3, 1) not in chosen
+
+
+def test_window_edges_belong_to_window():
+    assert midpoints.in_window(0.08, 0.012)
+    assert not midpoints.in_window(0.0805, 0.012)
+    assert not midpoints.in_window(0.08, 0.0125)
+
+
+# --- tolerances --------------------------------------------------------------
+# reference 0.100 ns: 1 % is 1.0 ps, 2 % is 2.0 ps, 5 % is 5.0 ps
+
+@pytest.mark.parametrize("kind, slew, load, allowed", [
+    ("cell_rise",       0.05, 0.005, 0.001),
+    ("cell_fall",       0.05, 0.005, 0.001),
+    ("rise_transition", 0.05, 0.005, 0.002),
+    ("fall_transition", 0.05, 0.005, 0.002),
+    ("cell_rise",       0.5,  0.005, 0.005),
+    ("fall_transition", 0.05, 0.1,   0.005),
+])
+def test_limit_just_past_fails_both_sides(kind, slew, load, allowed):
+    for sign in (1, -1):
+        ok, _ = midpoints.judge(0.1 + sign * allowed * 1.01, 0.1, slew, load, kind)
+        assert not ok
+        ok, _ = midpoints.judge(0.1 + sign * allowed * 0.99, 0.1, slew, load, kind)
+        assert ok
+
+
+def test_floor_inside_window():
+    # 10 ps: 1 % is 0.1 ps, below the 0.25 ps floor
+    assert midpoints.judge(0.01024, 0.010, 0.03, 0.002, "cell_rise")[0]
+    assert not midpoints.judge(0.01026, 0.010, 0.03, 0.002, "cell_rise")[0]
+
+
+def test_floor_outside_window():
+    # 20 ps: 5 % is 1 ps, below the 2 ps floor
+    assert midpoints.judge(0.0219, 0.020, 0.5, 0.002, "cell_fall")[0]
+    assert not midpoints.judge(0.0221, 0.020, 0.5, 0.002, "cell_fall")[0]
+
+
+@pytest.mark.parametrize("table_ns, spice_ns", [(0.0, 0.1), (0.1, 0.0), (-0.1, 0.1)])
+def test_non_positive_value_fails(table_ns, spice_ns):
+    with pytest.raises(CharError):
+        midpoints.judge(table_ns, spice_ns, 0.05, 0.005, "cell_rise")
+
+
+def test_unknown_table_fails():
+    with pytest.raises(CharError):
+        midpoints.judge(0.1, 0.1, 0.05, 0.005, "rise_power")
+
+
+# --- inputs ------------------------------------------------------------------
+
+def arc_job(tmp_path, library_path):
+    table = load_table()
+    corner = load_corners()["tt"]
+    entry = table["bf_inv_1"]
+    netlist = tmp_path / "bf_inv_1.spice"
+    netlist.write_text(".subckt bf_inv_1 A Y VDD VSS\n.ends bf_inv_1\n")
+    return ("bf_inv_1", entry, corner, entry["arcs"][0], netlist, tmp_path / "run", library_path)
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(libparse.LibertyError, match="not found"):
+        midpoints.compare_arc(arc_job(tmp_path, tmp_path / "none.lib"))
+
+
+def test_garbled_liberty_fails(tmp_path):
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text("library (x) {\n  cell (bf_inv_1) {\n    area : 1;\n")
+    with pytest.raises(libparse.LibertyError):
+        midpoints.compare_arc(arc_job(tmp_path, garbled))
+
+
+def test_liberty_without_the_arc_fails(tmp_path):
+    with pytest.raises(libparse.LibertyError):
+        midpoints.compare_arc(arc_job(tmp_path, CASES / "char_small.lib"))
+
+
+def test_missing_liberty_folder_exits(tmp_path):
+    with pytest.raises(SystemExit) as stop:
+        midpoints.main(["bf_inv_1", "--lib", str(tmp_path), "--work", str(tmp_path / "work"),
+                        "--report", str(tmp_path / "report.txt")])
+    assert stop.value.code != 0

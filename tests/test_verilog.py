@@ -1,0 +1,115 @@
+# ----------------------------------------------------------------------------
+# test_verilog.py  specify delay writer tests
+# ----------------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+import pytest
+
+from char import libparse, verilog
+from char.verilog import SpecifyError
+
+ROOT = Path(__file__).resolve().parents[1]
+MODELS = ROOT / "cells"
+LIBERTY = ROOT / "lib" / "bf_slices_tt_1p20V_25C.lib"
+INVERTER = (MODELS / "bf_inv_1.v").read_text()
+PATH_DELAY = re.compile(r"^\s*\((\w+) => (\w+)\) = \(([\d.]+), ([\d.]+)\);", re.M)
+
+
+def block_of(text):
+    start = text.index(f"  {verilog.MARK}\n")
+    end = text.index("  endspecify\n") + len("  endspecify\n")
+    return text[start:end]
+
+
+# --- nearest grid point ------------------------------------------------------
+# Values below are exact in binary, so the ties are exact.
+
+@pytest.mark.parametrize("index, value, position", [
+    ([1.0, 3.0],      2.0,   0),
+    ([0.25, 0.75],    0.5,   0),
+    ([0.5, 1.0, 1.5], 1.25,  1),
+    ([1.0, 3.0],      1.75,  0),
+    ([1.0, 3.0],      2.25,  1),
+    ([0.5, 1.0, 1.5], 1.375, 2),
+    ([0.5, 1.0, 1.5], 1.125, 1),
+    ([1.0, 3.0],      -5.0,  0),
+    ([1.0, 3.0],      9.0,   1),
+])
+def test_nearest(index, value, position):
+    assert verilog.nearest(index, value) == position
+
+
+# --- rewrite -----------------------------------------------------------------
+
+NEW_BLOCK = verilog.specify_block([("A", "Y", 0.1, 0.25)])
+
+
+def test_rewrite_replaces_block():
+    old = block_of(INVERTER)
+    text = verilog.rewrite(INVERTER, NEW_BLOCK)
+    assert text == INVERTER.replace(old, NEW_BLOCK)
+    assert "(A => Y) = (0.1000, 0.2500);" in text
+    assert text.count("endspecify") == 1
+
+
+@pytest.mark.parametrize("gap", ["\n", ""], ids=["blank line", "no blank line"])
+def test_rewrite_inserts_block(gap):
+    block = block_of(INVERTER)
+    bare = INVERTER.replace("\n" + block, gap)
+    assert "specify" not in bare
+    assert verilog.rewrite(bare, block) == INVERTER
+
+
+def test_rewrite_without_endmodule_fails():
+    bare = INVERTER.replace("\n" + block_of(INVERTER), "").replace("endmodule\n", "")
+    with pytest.raises(SpecifyError):
+        verilog.rewrite(bare, NEW_BLOCK)
+
+
+def test_rewrite_two_modules_fails():
+    bare = INVERTER.replace("\n" + block_of(INVERTER), "")
+    with pytest.raises(SpecifyError):
+        verilog.rewrite(bare + bare.replace("bf_inv_1", "bf_inv_2"), NEW_BLOCK)
+
+
+def test_rewrite_two_modules_with_block_fails():
+    with pytest.raises(SpecifyError):
+        verilog.rewrite(INVERTER + INVERTER.replace("bf_inv_1", "bf_inv_2"), NEW_BLOCK)
+
+
+def test_rewrite_unmarked_block_not_doubled():
+    unmarked = INVERTER.replace(f"  {verilog.MARK}\n", "")
+    text = verilog.rewrite(unmarked, NEW_BLOCK)
+    assert text.count("endspecify") == 1
+
+
+# --- committed models --------------------------------------------------------
+
+def test_committed_delays_match_liberty():
+    library = libparse.read(LIBERTY)
+    expected = {}
+    for cell in library.find("cell"):
+        expected.setdefault(cell.args[0], {})
+        for pin in cell.find("pin"):
+            for timing in pin.find("timing"):
+                related = timing.attributes["related_pin"]
+                rise = libparse.timing_table(library, cell.args[0], pin.args[0], related, "cell_rise")
+                fall = libparse.timing_table(library, cell.args[0], pin.args[0], related, "cell_fall")
+                i = min(range(len(rise.index_1)), key=lambda k: abs(rise.index_1[k] - 0.02))
+                j = min(range(len(rise.index_2)), key=lambda k: abs(rise.index_2[k] - 0.005))
+                assert (fall.index_1, fall.index_2) == (rise.index_1, rise.index_2)
+                expected[cell.args[0]][(related, pin.args[0])] = (rise.values[i][j],
+                                                                  fall.values[i][j])
+
+    assert expected["bf_inv_1"] and expected["bf_dlyasym"]
+    for cell, arcs in expected.items():
+        model = MODELS / f"{cell}.v"
+        assert model.is_file(), f"{model} not found"
+        found = {(related, output): (float(rise), float(fall))
+                 for related, output, rise, fall in PATH_DELAY.findall(model.read_text())}
+        assert found.keys() == arcs.keys(), cell
+        for arc, (rise, fall) in arcs.items():
+            assert found[arc] == (pytest.approx(rise, abs=5e-5), pytest.approx(fall, abs=5e-5)), \
+                f"{cell} {arc}"
