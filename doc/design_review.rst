@@ -12,8 +12,9 @@ faults before design work began and again after the first cells were drawn.
 The table below lists each fault with a failing case. Rows R1 to R10 and P1
 come from the first review of the plan, D1 to D3 were found by sign-off runs
 while the first cells were drawn, S1 and S2 come from the second review of
-the plan, and A1 to A5 come from the review of the changes made while the
-first cells were drawn. Section numbers refer to benchfabric architecture. The sign-off
+the plan, A1 to A5 come from the review of the changes made while the
+first cells were drawn, and E1 to E4 were found by the characteriser, its
+checks and the ring calibration. Section numbers refer to benchfabric architecture. The sign-off
 checks named in the last column pass in
 ``signoff run signoff/slices.toml --only drc,abutment,lvs,pex,lef,original,logic``
 on bf_inv_1, bf_tap, bf_fill_1, bf_fill_2, bf_fill_4 and bf_dlyasym.
@@ -60,10 +61,10 @@ on bf_inv_1, bf_tap, bf_fill_1, bf_fill_2, bf_fill_4 and bf_dlyasym.
        capacitance is charge over swing under a ramp. The 5 % limit is the sum
        of ramp bias (2.5 %), interpolation residual (1 %) and pin capacitance
        error (1.5 %) (sections 8 and 11).
-     - Not built yet. A unit test against a five-stage hand calculation, with
-       a doubled sum that must fail, the between-grid-point table test, a
-       bf_inv_1 ring calibration at tt and ss and the ring bench will cover
-       it.
+     - Unit tests of char/ring.py against a five-stage case worked out on
+       paper, with a doubled sum that must fail; the between-grid-point
+       table check (``make midpoints``); the bf_inv_1 ring calibration at tt
+       and ss (``make calibration``). The ring bench is not built yet.
    * - R4
      - Characterisation with 7 by 7 tables and setup and hold bisected at
        every point needed 14,000 to 16,000 runs a corner for constraints
@@ -73,8 +74,9 @@ on bf_inv_1, bf_tap, bf_fill_1, bf_fill_2, bf_fill_4 and bf_dlyasym.
      - Table sizes are set from the measured cost of one run, and constraints
        use 3 by 3 tables with seeded bisection. Budgets are in core-minutes and
        add up to 46 minutes on two cores (sections 8 and 14).
-     - Not built yet. CI's printed stage times will cover it, with the
-       characterisation stage measured when the characteriser is built.
+     - CI's printed stage times. The delay tables are measured; constraint
+       tables are not built yet. The planned library's estimate stands on the
+       pending list (row E3).
    * - R5
      - The planted faults could not be caught as set up. Without a fault build
        sign-off re-simulated the clean layout, ``signoff extract`` refused a
@@ -85,8 +87,8 @@ on bf_inv_1, bf_tap, bf_fill_1, bf_fill_2, bf_fill_4 and bf_dlyasym.
        its patch touches. Bench and logic faults patch schematic and layout
        alike, the storage node is labelled on metal, and a bench prints a
        failing figure when an edge is missing (sections 6.1 and 13).
-     - Not built yet. The sign-off faults check with all four planted faults
-       will cover it.
+     - The sign-off faults check with dlyasym_bypass. The other three faults
+       are not built yet.
    * - R6
      - In a probe run of the plan review, bf_cfgbit with its feedback cut
        kept its value through a 10 us hold (end-point droop 19 to 196 mV at ss
@@ -166,8 +168,8 @@ on bf_inv_1, bf_tap, bf_fill_1, bf_fill_2, bf_fill_4 and bf_dlyasym.
      - The rising path is INV, INV, NAND2, NOR2, NAND2, NOR2, with A on the
        NAND2 side inputs and AB on the NOR2 side inputs. A falling input
        passes two stages, the first inverter and the last NOR2.
-     - Sign-off logic check at tt and ss now. The dlyasym bench (spec row
-       dline_ratio) is not built yet and will cover the rise-to-fall ratio.
+     - Sign-off logic check at tt and ss, and spec row dline_ratio with the
+       dlyasym bench (2.86 at tt and 2.95 at ss).
    * - D3
      - The kit's rule file has no Mn.c1 (the Metal2 endcap over Via1), so
        the rule table cannot give the via primitive its upper endcap.
@@ -244,5 +246,47 @@ on bf_inv_1, bf_tap, bf_fill_1, bf_fill_2, bf_fill_4 and bf_dlyasym.
      - minor
      - The dlyasym bench prints a failing ratio when Z has no edge or the
        wrong polarity.
-     - Not built yet. The dlyasym bench, its tests with stuck and inverted
-       outputs, and the dlyasym_bypass fault will cover it.
+     - The dlyasym bench and its tests with stuck, inverted and missing
+       edges (tests/test_dlyasym_bench.py); the dlyasym_bypass fault in the
+       sign-off faults check.
+   * - E1
+     - The characteriser ran ngspice with its default trtol, which let the
+       step grow across slow input ramps. The fall transition of bf_dlyasym
+       at 0.7 ns input slew came out 81.3 ps against 62.4 ps in the sign-off
+       arcs check (30 % high), and 158 ps against 79.6 ps at 2.5 ns.
+     - serious
+     - Every characterisation deck uses Gear integration with trtol = 0.15.
+       The same point then gives 62.4 ps.
+     - Sign-off arcs check at tt and ss.
+   * - E2
+     - On a 7 by 7 index the tables of bf_inv_1 were up to 2 % off ngspice
+       halfway between grid points inside the ring operating window (slew up
+       to 80 ps, load up to 12 fF) and up to 6.5 % outside it, against the
+       1 % interpolation share of the ring budget.
+     - serious
+     - The index is 11 slews by 10 loads, with five slews and seven loads
+       inside the window. The midpoint check holds delays to 1 % and
+       transitions to 2 % inside the window, and every table to the arcs
+       check's 5 % or 2 ps outside it.
+     - ``make midpoints`` (char/midpoints.py) at tt and ss, with its unit
+       tests.
+   * - E3
+     - At 110 points a table the measured cost is 0.035 s a point for
+       bf_inv_1 and 0.44 s for bf_dlyasym, or 0.018 to 0.022 s a transistor
+       a point. The planned library holds about 540 transistor-arcs, which
+       puts its delay tables at 36 to 44 core-minutes for both corners
+       against the 30-minute budget, before constraint tables.
+     - moderate
+     - None yet. The estimate stands on the pending list. Decks already alter
+       the source and load in place instead of parsing the netlist again for
+       every point, which cut the cost by 30 %.
+     - CI's printed stage times once the cells are built.
+   * - E4
+     - The five-stage bf_inv_1 ring runs 2.00 % slower at tt and 2.52 % slower
+       at ss in ngspice than its Liberty prediction. Its stages switch with
+       slews of about 16 ps, below the 18.6 ps end point of the index, so the
+       prediction extrapolates. At ss this exceeds the 2.5 % ramp-bias share.
+     - moderate
+     - None yet. The figure stands on the pending list, and the ring
+       structures will be judged by their own spec rows.
+     - ``make calibration`` at tt and ss.
