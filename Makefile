@@ -11,6 +11,9 @@ CONFIG      := signoff/slices.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
+LAYOUT_SOURCES := $(wildcard tech/*.py tech/*.toml layout/*.py layout/cells/*.py)
+CHAR_SOURCES   := $(wildcard char/*.py char/*.toml) signoff/slices.limits.toml
+
 .PHONY: all venv cells extract lib verilog midpoints calibration signoff test unit views clean
 
 all: signoff
@@ -26,20 +29,32 @@ venv: $(VENV)/ready
 
 # --- views -------------------------------------------------------------------
 
-cells: venv
+build/gds/ready: $(VENV)/ready $(LAYOUT_SOURCES)
 	$(PYTHON) -m layout.build --gds build/gds --lef build/lef
+	touch $@
 
-extract: cells
+build/extracted/ready: build/gds/ready $(wildcard cells/*.spice) $(CONFIG)
 	$(SIGNOFF) extract $(CONFIG)
+	touch $@
+
+cells: build/gds/ready
+
+extract: build/extracted/ready
 
 # --- characterisation ----------------------------------------------------------
 
-lib: extract
+build/lib/ready: build/extracted/ready $(CHAR_SOURCES)
 	$(PYTHON) -m char.characterise --extracted build/extracted --work build/char
 	$(PYTHON) -m char.liberty --results build/char/results.json --lef build/lef --out build/lib
+	touch $@
 
-verilog: lib
+build/verilog/ready: build/lib/ready $(wildcard cells/*.v)
 	$(PYTHON) -m char.verilog --lib build/lib/bf_slices_tt_1p20V_25C.lib --models cells --out build/verilog
+	touch $@
+
+lib: build/lib/ready
+
+verilog: build/verilog/ready
 
 # copy rebuilt views over the committed ones after a deliberate change
 views: verilog
