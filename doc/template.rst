@@ -160,7 +160,7 @@ Configuration lines and routing use fixed tracks in every row.
      - 0.72 from the left side of bf_cfgbit
    * - RBL
      - Metal2
-     - 1.68 from the left side of bf_cfgbit
+     - 0.72 from the right side of bf_cfgbit
    * - Horizontal routing
      - Metal3
      - tracks 3, 5, 6 and 8

@@ -7,9 +7,10 @@ import math
 from layout import primitives as prim
 
 COLUMNS = {
-    "inv":   {"n": ["VSS", "out"], "p": ["VDD", "out"]},
-    "nand2": {"n": ["VSS", None, "out"], "p": ["VDD", "out", "VDD"]},
-    "nor2":  {"n": ["VSS", "out", "VSS"], "p": ["VDD", None, "out"]},
+    "inv":      {"n": ["VSS", "out"], "p": ["VDD", "out"]},
+    "nand2":    {"n": ["VSS", None, "out"], "p": ["VDD", "out", "VDD"]},
+    "nor2":     {"n": ["VSS", "out", "VSS"], "p": ["VDD", None, "out"]},
+    "tristate": {"n": ["VSS", None, "out"], "p": ["VDD", None, "out"]},
 }
 
 
@@ -73,16 +74,23 @@ def gate_pad(drawing, x, track, net, style):
 # --- stage ---------------------------------------------------------------------
 
 class Stage:
-    """One inv, nand2 or nor2 drawn from x0, its activ islands its own."""
+    """One static CMOS stage drawn from x0, its activ islands its own.
 
-    def __init__(self, kind, inputs, output, wn, wp, pads, jog=None):
+    An input is one net, or an (NMOS net, PMOS net) pair for a gate that is
+    split between the bands; its pad is then a pair of (track, style) too.
+    A plan of other column nets replaces the kind's own; with no output the
+    cell joins the columns itself.
+    """
+
+    def __init__(self, kind, inputs, output, wn, wp, pads, jog=None, plan=None):
         self.kind = kind
         self.inputs = inputs
         self.output = output
         self.wn = wn
         self.wp = wp
         self.pads = pads          # (track, style) for each input
-        self.jog = jog            # track of the output jog, for nand2 and nor2
+        self.jog = jog            # track of the output jog, where N and P outputs differ
+        self.plan = plan or COLUMNS[kind]
 
     def columns(self, template, rules, x0):
         first = x0 + template.activ_side_margin + rules["Cnt.c"] + rules["Cnt.a"] / 2
@@ -101,7 +109,7 @@ class Stage:
     def draw(self, drawing, x0):
         t, rules = drawing.template, drawing.rules
         columns, gates = self.columns(t, rules, x0)
-        plan = COLUMNS[self.kind]
+        plan = self.plan
         name = lambda net: self.output if net == "out" else net
 
         nmos = prim.mos(drawing, "sg13_lv_nmos", gates, columns, t.nmos_bottom, self.wn,
@@ -111,9 +119,18 @@ class Stage:
         if nmos["activ"][3] > t.nmos_top + 1e-9 or pmos["activ"][1] < t.pmos_bottom - 1e-9:
             raise prim.LayoutError(f"{drawing.name}: {self.kind} devices leave their bands")
 
-        # gate bars
-        for x in gates:
-            prim.gate_bar(drawing, x, t.nmos_bottom - rules["Gat.c"], t.pmos_top + rules["Gat.c"])
+        # gate bars, split between the bands where the input is a pair
+        bottom, top = t.nmos_bottom - rules["Gat.c"], t.pmos_top + rules["Gat.c"]
+        reach = rules["Cnt.a"] / 2 + rules["Cnt.d"]
+        for x, net, pad in zip(gates, self.inputs, self.pads):
+            if isinstance(net, tuple):
+                (n_track, _), (p_track, _) = pad
+                if n_track >= p_track:
+                    raise prim.LayoutError(f"{drawing.name}: split gate pads out of order")
+                prim.gate_bar(drawing, x, bottom, t.track_y(n_track) + reach)
+                prim.gate_bar(drawing, x, t.track_y(p_track) - reach, top)
+            else:
+                prim.gate_bar(drawing, x, bottom, top)
 
         # rails
         strap = rules["Cnt.a"] / 2
@@ -125,6 +142,9 @@ class Stage:
                 drawing.rect("Metal1", x - strap, box[1], x + strap, t.bit_pitch, "VDD")
 
         # output
+        if self.output is None:
+            pads = self.draw_pads(drawing, gates)
+            return {"columns": columns, "gates": gates, "pads": pads, "nmos": nmos, "pmos": pmos}
         n_index = plan["n"].index("out")
         p_index = plan["p"].index("out")
         n_box = nmos["strips"][n_index]
@@ -139,7 +159,17 @@ class Stage:
             boxes = prim.wire(drawing, "Metal1", path, width, self.output)
             out_box = boxes[0] if xp == columns[-1] else boxes[-1]
 
+        pads = self.draw_pads(drawing, gates)
+        return {"columns": columns, "gates": gates, "pads": pads, "out_x": columns[-1], "out_box": out_box,
+                "nmos": nmos, "pmos": pmos}
+
+    def draw_pads(self, drawing, gates):
         pads = []
-        for x, net, (track, style) in zip(gates, self.inputs, self.pads):
-            pads.append((x, track, net, gate_pad(drawing, x, track, net, style)))
-        return {"columns": columns, "gates": gates, "pads": pads, "out_x": columns[-1], "out_box": out_box}
+        for x, net, pad in zip(gates, self.inputs, self.pads):
+            if isinstance(net, tuple):
+                for half_net, (track, style) in zip(net, pad):
+                    pads.append((x, track, half_net, gate_pad(drawing, x, track, half_net, style)))
+            else:
+                track, style = pad
+                pads.append((x, track, net, gate_pad(drawing, x, track, net, style)))
+        return pads
