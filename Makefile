@@ -58,7 +58,7 @@ verilog: build/verilog/ready
 
 # copy rebuilt views over the committed ones after a deliberate change
 views: verilog
-	cp build/lef/*.lef lef/
+	for cell in $$($(PYTHON) -m layout.build --list) bf_site; do cp build/lef/$$cell.lef lef/; done
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v cells/
 	$(PYTHON) -m char.compare

@@ -5,6 +5,7 @@
 import argparse
 import itertools
 import json
+import math
 import os
 import re
 import shutil
@@ -22,6 +23,8 @@ SLEW_LOW, SLEW_HIGH = 0.2, 0.8      # 20 % to 80 %
 DELAY_AT = 0.5
 SETTLE = 0.02                       # output within 2 % of a rail at the end of a window
 INTRINSIC_NS = 0.15                 # settling allowance of a one-stage cell, before slew and load
+DISABLE_PULL_KOHM = 10.0            # pull to the other rail on a disabled three-state output
+DISABLE_MOVE = 0.1                  # disable delay ends when the output has moved 10 % of the supply
 
 
 class CharError(Exception):
@@ -141,6 +144,107 @@ def arc_deck(cell, netlist, corner, arc, side, ports, index, points=None):
     return "\n".join(lines) + "\n"
 
 
+def enable_deck(cell, netlist, corner, arc, side, ports, index, points=None):
+    """Two transients a table point: the enable rises with the data high, then low.
+
+    The output is held at the other rail until the enable edge starts, then released.
+    """
+    vdd = corner["vdd"]
+    pin, output, data = arc["pin"], arc["output"], arc["data"]
+    lines = header(f"{cell} {pin} enabling {output} at {corner['name']}", cell, netlist, corner)
+    lines += [f"V{pin} in 0 PWL(0 0 1 0)", f"V{data} data 0 0",
+              "Vhold_low hold_low 0 PWL(0 0 1 0)", "Vhold_high hold_high 0 PWL(0 0 1 0)",
+              "Bhold_low out 0 i=v(hold_low)*v(out)", "Bhold_high out 0 i=v(hold_high)*(v(out)-{vdd})"]
+    nodes = {pin: "in", output: "out", data: "data", "VDD": "vdd", "VSS": "vss"}
+    for name, level in side.items():
+        lines.append(f"V{name} side_{name} 0 {vdd if level else 0}")
+        nodes[name] = f"side_{name}"
+    lines += [instance(cell, ports, nodes), "CL out 0 1f", ".control", "set num_threads=1"]
+
+    for i, j, slew, load in points or grid(index):
+        ramp, settle = window(slew, load, arc.get("settle_ns", INTRINSIC_NS))
+        stop = 0.02 + ramp + settle
+        step = max(ramp / 20, 0.0005)
+        edge = " ".join(f"{value * 1e-9:.6g} {level:g}" for value, level in
+                        ((0, 0), (0.02, 0), (0.02 + ramp, vdd), (stop + 1, vdd)))
+        release = " ".join(f"{value * 1e-9:.6g} {level:g}" for value, level in
+                           ((0, 1), (0.015, 1), (0.019, 0), (stop + 1, 0)))
+        for edge_name, level, hold in (("rise", vdd, "hold_low"), ("fall", 0, "hold_high")):
+            other = "hold_high" if hold == "hold_low" else "hold_low"
+            direction = "rise" if edge_name == "rise" else "fall"
+            lines += [
+                f"alter @V{pin}[pwl] = [ {edge} ]",
+                f"alter V{data} dc = {level:g}",
+                f"alter @V{hold}[pwl] = [ {release} ]",
+                f"alter @V{other}[pwl] = [ 0 0 {(stop + 1) * 1e-9:.6g} 0 ]",
+                f"alter CL = {load:.6g}p",
+                f"tran {step / 10:.4g}n {stop + 0.01:.6g}n 0 {step:.4g}n",
+                f"meas tran d_{edge_name} trig v(in) val={vdd * DELAY_AT} rise=1 "
+                f"targ v(out) val={vdd * DELAY_AT} {direction}=1",
+                f"meas tran s_{edge_name} trig v(out) val={vdd * (SLEW_LOW if edge_name == 'rise' else SLEW_HIGH)} "
+                f"{direction}=1 targ v(out) val={vdd * (SLEW_HIGH if edge_name == 'rise' else SLEW_LOW)} {direction}=1",
+                f"meas tran q_{edge_name} integ i(VDD) from=0.02n to={stop:.6g}n",
+                f"meas tran i_{edge_name} find i(VDD) at={stop:.6g}n",
+                f"meas tran v_{edge_name} find v(out) at={stop:.6g}n",
+                f'echo "EDGE {i} {j} {edge_name} {stop - 0.02:.6g} $&d_{edge_name} $&s_{edge_name} '
+                f'$&q_{edge_name} $&i_{edge_name} $&v_{edge_name}" >> points.txt',
+                "destroy all",
+            ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def disable_deck(cell, netlist, corner, arc, side, ports, index, points=None):
+    """Two transients a table point: the enable falls with the output high, then low.
+
+    A resistor of DISABLE_PULL_KOHM to the other rail moves the released output;
+    the delay runs from the enable at 50 % to the output moving DISABLE_MOVE of the
+    supply from where the driver held it against that resistor, and the transition
+    is the 20 % to 80 % time of the swing from there to the other rail.
+    """
+    vdd = corner["vdd"]
+    pin, output, data = arc["pin"], arc["output"], arc["data"]
+    lines = header(f"{cell} {pin} disabling {output} at {corner['name']}", cell, netlist, corner)
+    lines += [f"V{pin} in 0 PWL(0 0 1 0)", f"V{data} data 0 0", "Vpull pull 0 0",
+              f"Rpull out pull {DISABLE_PULL_KOHM}k"]
+    nodes = {pin: "in", output: "out", data: "data", "VDD": "vdd", "VSS": "vss"}
+    for name, level in side.items():
+        lines.append(f"V{name} side_{name} 0 {vdd if level else 0}")
+        nodes[name] = f"side_{name}"
+    lines += [instance(cell, ports, nodes), "CL out 0 1f", ".control", "set num_threads=1"]
+
+    for i, j, slew, load in points or grid(index):
+        ramp, settle = window(slew, load, arc.get("settle_ns", INTRINSIC_NS))
+        settle += 3 * DISABLE_PULL_KOHM * 1e3 * load * 1e-12 * 1e9
+        start = 0.02 + settle
+        stop = start + ramp + settle
+        step = max(ramp / 20, 0.0005)
+        edge = " ".join(f"{value * 1e-9:.6g} {level:g}" for value, level in
+                        ((0, vdd), (start, vdd), (start + ramp, 0), (stop + 1, 0)))
+        # output high goes to z pulled low (cell_fall), output low goes to z pulled high (cell_rise)
+        for edge_name, level, pull in (("fall", vdd, 0), ("rise", 0, vdd)):
+            direction = "fall" if edge_name == "fall" else "rise"
+            lines += [
+                f"alter @V{pin}[pwl] = [ {edge} ]",
+                f"alter V{data} dc = {level:g}",
+                f"alter Vpull dc = {pull:g}",
+                f"alter CL = {load:.6g}p",
+                f"tran {step / 10:.4g}n {stop + 0.01:.6g}n 0 {step:.4g}n",
+                f"meas tran v_before find v(out) at={start:.6g}n",
+                f"let target = v_before {'-' if edge_name == 'fall' else '+'} {vdd * DISABLE_MOVE:.6g}",
+                f"meas tran d_{edge_name} trig v(in) val={vdd * DELAY_AT} fall=1 "
+                f"targ v(out) val=$&target {direction}=1",
+                f"let low_mark = v_before + {SLEW_LOW} * ({pull:g} - v_before)",
+                f"let high_mark = v_before + {SLEW_HIGH} * ({pull:g} - v_before)",
+                f"meas tran s_{edge_name} trig v(out) val=$&low_mark {direction}=1 "
+                f"targ v(out) val=$&high_mark {direction}=1",
+                f'echo "OFF {i} {j} {edge_name} $&d_{edge_name} $&s_{edge_name}" >> points.txt',
+                "destroy all",
+            ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def capacitance_deck(cell, netlist, corner, pin, side, output_nodes, ports, setting):
     vdd = corner["vdd"]
     ramp, settle = window(setting["slew_ns"], setting["load_pf"])
@@ -209,6 +313,23 @@ def number(text, where):
         raise CharError(f"{where}: unparsed value {text!r}") from None
 
 
+def pair_edges(lines, where):
+    """POINT lines from the EDGE lines of an enable deck, rise then fall of each point."""
+    points = []
+    if len(lines) % 2:
+        raise CharError(f"{where}: odd number of edge lines")
+    for rise, fall in zip(lines[0::2], lines[1::2]):
+        first, second = rise.split(), fall.split()
+        if (len(first) != 10 or len(second) != 10 or first[0] != "EDGE" or second[0] != "EDGE"
+                or first[3] != "rise" or second[3] != "fall" or first[1:3] != second[1:3]):
+            raise CharError(f"{where}: unparsed edge lines {rise!r} {fall!r}")
+        d_rise, s_rise, q_rise, i_rise, v_rise = first[5:]
+        d_fall, s_fall, q_fall, i_fall, v_fall = second[5:]
+        points.append(" ".join(["POINT", first[1], first[2], first[4], second[4], d_rise, d_fall,
+                                s_rise, s_fall, q_rise, q_fall, i_rise, i_fall, v_rise, v_fall]))
+    return points
+
+
 def point_values(line, corner, arc, load_pf, where):
     """Delays and slews in ns and energies in pJ from one echoed POINT line."""
     vdd = corner["vdd"]
@@ -240,10 +361,11 @@ def point_values(line, corner, arc, load_pf, where):
         leaked = -leak[edge] * vdd * windows[edge] * 1e-9
         energy[edge] = supplied - leaked - (load * vdd * vdd if edge == "rise" else 0.0)
 
+    # a slow input edge can leave a delay below zero, which Liberty allows
     values = {}
     for name, value in (("cell_rise", d_rise), ("cell_fall", d_fall),
                         ("rise_transition", s_rise), ("fall_transition", s_fall)):
-        if not value > 0:
+        if not math.isfinite(value) or (name.endswith("transition") and not value > 0):
             raise CharError(f"{where}: {name} {value} at point {i} {j}")
         values[name] = value * 1e9
     values["rise_power"] = energy["rise"] * 1e12
@@ -286,12 +408,53 @@ def job_arc(arguments):
     return ("arc", cell, corner["name"], arc, parse_points(lines, corner, arc, index, folder))
 
 
+def job_enable(arguments):
+    cell, entry, corner, arc, netlist, folder, index = arguments
+    ports = subckt_ports(netlist, cell)
+    deck = enable_deck(cell, netlist, corner, arc, side_states(entry, arc), ports, index)
+    lines = pair_edges(run_deck(folder, deck), folder)
+    return ("arc", cell, corner["name"], arc, parse_points(lines, corner, arc, index, folder))
+
+
+def parse_disable(lines, index, where):
+    """Delay and transition tables in ns from the OFF lines of a disable deck."""
+    size = (len(index["slew_ns"]), len(index["load_pf"]))
+    names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+    tables = {name: [[None] * size[1] for _ in range(size[0])] for name in names}
+    for line in lines:
+        fields = line.split()
+        if (len(fields) != 6 or fields[0] != "OFF" or not (fields[1].isdigit() and fields[2].isdigit())
+                or fields[3] not in ("rise", "fall")):
+            raise CharError(f"{where}: unparsed line {line!r}")
+        i, j = int(fields[1]), int(fields[2])
+        if i >= size[0] or j >= size[1]:
+            raise CharError(f"{where}: point {i} {j} is off the table")
+        delay, transition = number(fields[4], where), number(fields[5], where)
+        if not math.isfinite(delay) or not transition > 0:
+            raise CharError(f"{where}: disable delay {delay}, transition {transition} at point {i} {j}")
+        tables[f"cell_{fields[3]}"][i][j] = delay * 1e9
+        tables[f"{fields[3]}_transition"][i][j] = transition * 1e9
+    for name, rows in tables.items():
+        if any(value is None for row in rows for value in row):
+            raise CharError(f"{where}: {name} table incomplete")
+    return tables
+
+
+def job_disable(arguments):
+    cell, entry, corner, arc, netlist, folder, index = arguments
+    ports = subckt_ports(netlist, cell)
+    deck = disable_deck(cell, netlist, corner, arc, side_states(entry, arc), ports, index)
+    lines = run_deck(folder, deck)
+    return ("arc", cell, corner["name"], arc, parse_disable(lines, index, folder))
+
+
 def job_capacitance(arguments):
     cell, entry, corner, pin, netlist, folder, setting = arguments
     ports = subckt_ports(netlist, cell)
     side = {name: 0 for name in entry["inputs"] if name != pin}
     side.update(entry.get("capacitance_when", {}).get(pin, {}))
-    deck = capacitance_deck(cell, netlist, corner, pin, side, list(entry["function"]), ports, setting)
+    loads = [name for name in entry["function"] if name != pin]
+    deck = capacitance_deck(cell, netlist, corner, pin, side, loads, ports, setting)
     lines = run_deck(folder, deck)
     fields = lines[0].split() if len(lines) == 1 else []
     if len(fields) != 3 or fields[0] != "CAP":
@@ -334,8 +497,16 @@ def jobs(table, corners, cells, extracted, work):
                 continue
             for arc in entry["arcs"]:
                 name = f"{arc['pin']}_{arc['output']}"
-                yield job_arc, (cell, entry, corner, arc, netlist, base / name, index)
-            for pin in entry["inputs"]:
+                kind = arc.get("type", "combinational")
+                if kind == "combinational":
+                    yield job_arc, (cell, entry, corner, arc, netlist, base / name, index)
+                elif kind == "three_state_enable":
+                    yield job_enable, (cell, entry, corner, arc, netlist, base / f"{name}_enable", index)
+                elif kind == "three_state_disable":
+                    yield job_disable, (cell, entry, corner, arc, netlist, base / f"{name}_disable", index)
+                else:
+                    raise CharError(f"{cell}: no characterisation for {kind} arcs")
+            for pin in list(entry["inputs"]) + list(entry.get("three_state", {})):
                 yield job_capacitance, (cell, entry, corner, pin, netlist, base / f"cap_{pin}",
                                         table["capacitance"])
 

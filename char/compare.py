@@ -40,9 +40,18 @@ LOAD_PF = 0.006
 # --- pin mapping ---------------------------------------------------------------
 # Every bf pin of an arc names the kit pin at the same position of the kit cell.
 
+# a pin mapped to None has no counterpart, and its arcs are left out with a reason
 PINS = {
     "bf_inv_1":   {"A": "A", "Y": "Y"},
     "bf_dlyasym": {"A": "A", "Z": "X"},
+    "bf_buf_1":   {"A": "A", "X": "X"},
+    "bf_nand2_1": {"A": "A", "B": "B", "Y": "Y"},
+    "bf_tbuf":    {"A": None, "Z": "Z", "OE": None},
+}
+
+LEFT_OUT = {
+    ("bf_tbuf", "A"):  "the load index of sg13g2_ebufn_2 starts at 8.4 fF, above the common point",
+    ("bf_tbuf", "OE"): "sg13g2_ebufn_2 enables on a low TE_B, against a high OE here",
 }
 
 SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
@@ -271,7 +280,7 @@ def compare(paths, pins=PINS):
         conditions.append({"corner": corner, "voltage": voltage, "temperature": temperature,
                            "library": own.name, "kit_library": kit.name})
 
-    areas, arcs, unmatched = [], [], []
+    areas, arcs, unmatched, left_out = [], [], [], []
     places = {"bf": set(), "kit": set()}
     for cell, entry in cells.items():
         kit_cell = entry.get("kit")
@@ -299,6 +308,13 @@ def compare(paths, pins=PINS):
                 if name not in mapping:
                     raise CompareError(f"{cell}: pin {name} has no kit pin in the mapping of "
                                        "char/compare.py")
+            if mapping[pin] is None:
+                reason = LEFT_OUT.get((cell, pin))
+                if reason is None:
+                    raise CompareError(f"{cell}: pin {pin} is left out without a reason")
+                if (cell, pin, reason) not in left_out:
+                    left_out.append((cell, pin, reason))
+                continue
             kit_pin, kit_output = mapping[pin], mapping[output]
             for corner, (own, kit) in libraries.items():
                 mine = arc(own, cell, pin, output)
@@ -317,7 +333,7 @@ def compare(paths, pins=PINS):
                              "energy_ratio": ratio(mine["energy"], theirs["energy"], where)})
 
     return {"conditions": conditions, "areas": areas, "arcs": arcs,
-            "unmatched": unmatched, "places": places}
+            "unmatched": unmatched, "left_out": left_out, "places": places}
 
 
 # --- document ------------------------------------------------------------------
@@ -416,6 +432,8 @@ def render(result, paths):
     if untimed:
         verb, being = ("has", "is") if len(untimed) == 1 else ("have", "are")
         intro += f" {names(untimed)} {verb} no timing arcs and {being} compared by area only."
+    for cell, pin, reason in result.get("left_out", []):
+        intro += f" The arcs from {pin} of {cell} are not compared, because {reason}."
     lines += wrap(intro)
     lines += [""] + wrap(
         f"The figures were produced by char/compare.py on {shown(paths['tt_lib'])} and "

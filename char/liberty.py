@@ -96,21 +96,39 @@ def cell_lines(name, entry, data, area):
                   f'      function : "{function}";',
                   "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
                   "      max_capacitance : 0.3;"]
+        enable = entry.get("three_state", {}).get(output)
+        if enable:
+            capacitance = data["capacitance"].get(output)
+            if capacitance is None:
+                raise WriteError(f"{name} three-state pin {output} has no capacitance")
+            lines += [f'      three_state : "{enable}";',
+                      f"      capacitance : {number((capacitance['rise'] + capacitance['fall']) / 2)};",
+                      f"      rise_capacitance : {number(capacitance['rise'])};",
+                      f"      fall_capacitance : {number(capacitance['fall'])};"]
         arcs = [arc for arc in data["arcs"] if arc["arc"]["output"] == output]
+        if function in ("0", "1"):
+            if arcs:
+                raise WriteError(f"{name} constant output {output} has arcs")
+            lines.append("    }")
+            continue
         if not arcs:
             raise WriteError(f"{name} output {output} has no arc")
         for arc in sorted(arcs, key=lambda item: item["arc"]["pin"]):
             tables = arc["tables"]
             lines += ["      timing () {", f'        related_pin : "{arc["arc"]["pin"]}";',
-                      f"        timing_sense : {arc['arc']['sense']};", "        timing_type : combinational;"]
+                      f"        timing_sense : {arc['arc']['sense']};",
+                      f"        timing_type : {arc['arc'].get('type', 'combinational')};"]
             when = arc["arc"].get("when")
             if when:
                 expression = "&".join(key if level else f"!{key}" for key, level in when.items())
                 lines.append(f'        when : "{expression}";')
             for kind_name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                lines += table_lines(kind_name, "bf_delay", arc["index"], tables[kind_name], 8)
+                if kind_name in tables:
+                    lines += table_lines(kind_name, "bf_delay", arc["index"], tables[kind_name], 8)
             lines.append("      }")
         for arc in sorted(arcs, key=lambda item: item["arc"]["pin"]):
+            if "rise_power" not in arc["tables"]:
+                continue
             lines += ["      internal_power () {", f'        related_pin : "{arc["arc"]["pin"]}";']
             for kind_name in ("rise_power", "fall_power"):
                 lines += table_lines(kind_name, "bf_energy", arc["index"], arc["tables"][kind_name], 8)

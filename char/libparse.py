@@ -172,13 +172,19 @@ def templates(library):
     return found
 
 
-def timing_table(library, cell, pin, related, kind):
+def timing_table(library, cell, pin, related, kind, timing_type=None):
+    """The one table of a kind from related to pin, of the given timing_type if named."""
     tables = templates(library)
     cell_group = library.one("cell", cell)
     pin_group = cell_group.one("pin", pin)
+    found = []
     for timing in pin_group.find("timing"):
-        if timing.attributes.get("related_pin") == related:
-            found = timing.find(kind)
-            if len(found) == 1:
-                return Table(found[0], tables)
-    raise LibertyError(f"{cell} has no {kind} table from {related} to {pin}")
+        if timing.attributes.get("related_pin") != related:
+            continue
+        if timing_type is not None and timing.attributes.get("timing_type", "combinational") != timing_type:
+            continue
+        found += timing.find(kind)
+    if len(found) != 1:
+        raise LibertyError(f"{cell} has {len(found)} {kind} tables from {related} to {pin}"
+                           + (f" of type {timing_type}" if timing_type else ""))
+    return Table(found[0], tables)

@@ -23,32 +23,52 @@ def nearest(index, value):
 
 
 def delays(library, cell):
-    """(input, output, rise, fall) at the grid point nearest SLEW_NS and LOAD_PF."""
-    found = []
+    """(input, output, values) at the grid point nearest SLEW_NS and LOAD_PF.
+
+    values is (rise, fall) for a combinational arc, and the six transitions
+    (01, 10, 0z, z1, 1z, z0) where an input both enables and disables the output.
+    """
     tables = libparse.templates(library)
     cell_group = library.one("cell", cell)
+    arcs = {}
     for pin in cell_group.find("pin"):
         for timing in pin.find("timing"):
             related = timing.attributes.get("related_pin")
             if related is None:
                 raise SpecifyError(f"{cell}/{pin.args[0]}: timing group without related_pin")
+            kind = timing.attributes.get("timing_type", "combinational")
             values = {}
-            for kind in ("cell_rise", "cell_fall"):
-                groups = timing.find(kind)
+            for table_kind in ("cell_rise", "cell_fall"):
+                groups = timing.find(table_kind)
                 if len(groups) != 1:
-                    raise SpecifyError(f"{cell} {related} to {pin.args[0]}: {len(groups)} {kind} tables")
+                    raise SpecifyError(f"{cell} {related} to {pin.args[0]}: {len(groups)} {table_kind} tables")
                 table = libparse.Table(groups[0], tables)
                 i = nearest(table.index_1, SLEW_NS)
                 j = nearest(table.index_2, LOAD_PF)
-                values[kind] = table.values[i][j]
-            found.append((related, pin.args[0], values["cell_rise"], values["cell_fall"]))
+                values[table_kind] = table.values[i][j]
+            path = arcs.setdefault((related, pin.args[0]), {})
+            if kind in path:
+                raise SpecifyError(f"{cell} {related} to {pin.args[0]}: two {kind} arcs")
+            path[kind] = (values["cell_rise"], values["cell_fall"])
+
+    found = []
+    for (related, output), kinds in arcs.items():
+        if set(kinds) == {"combinational"}:
+            found.append((related, output, kinds["combinational"]))
+        elif set(kinds) == {"three_state_enable", "three_state_disable"}:
+            enable_rise, enable_fall = kinds["three_state_enable"]
+            disable_rise, disable_fall = kinds["three_state_disable"]
+            found.append((related, output, (enable_rise, enable_fall, disable_rise,
+                                            enable_rise, disable_fall, enable_fall)))
+        else:
+            raise SpecifyError(f"{cell} {related} to {output}: no specify form for {sorted(kinds)}")
     return found
 
 
 def specify_block(arcs):
     lines = [f"  {MARK}", "  specify"]
-    for related, output, rise, fall in arcs:
-        lines.append(f"    ({related} => {output}) = ({rise:.4f}, {fall:.4f});")
+    for related, output, values in arcs:
+        lines.append(f"    ({related} => {output}) = ({', '.join(f'{value:.4f}' for value in values)});")
     lines.append("  endspecify")
     return "\n".join(lines) + "\n"
 

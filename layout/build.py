@@ -9,7 +9,7 @@ from pathlib import Path
 import gdstk
 
 from layout import lef
-from layout.cells import bf_dlyasym, bf_fill, bf_inv_1, bf_tap
+from layout.cells import bf_buf_1, bf_dlyasym, bf_fill, bf_inv_1, bf_nand2_1, bf_tap, bf_tbuf, bf_tiehi, bf_tielo
 from tech import template as template_table
 
 CELLS = {
@@ -19,6 +19,11 @@ CELLS = {
     "bf_fill_2":  (bf_fill, lambda t: bf_fill.draw(t, "bf_fill_2")),
     "bf_fill_4":  (bf_fill, lambda t: bf_fill.draw(t, "bf_fill_4")),
     "bf_dlyasym": (bf_dlyasym, lambda t: bf_dlyasym.draw(t)),
+    "bf_tbuf":    (bf_tbuf, lambda t: bf_tbuf.draw(t)),
+    "bf_buf_1":   (bf_buf_1, lambda t: bf_buf_1.draw(t)),
+    "bf_nand2_1": (bf_nand2_1, lambda t: bf_nand2_1.draw(t)),
+    "bf_tiehi":   (bf_tiehi, lambda t: bf_tiehi.draw(t)),
+    "bf_tielo":   (bf_tielo, lambda t: bf_tielo.draw(t)),
 }
 
 
@@ -27,7 +32,11 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", default=list(CELLS))
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--lef", default="build/lef")
+    parser.add_argument("--list", action="store_true", help="print the cell names and stop")
     args = parser.parse_args(argv)
+    if args.list:
+        print(" ".join(CELLS))
+        return
 
     template = template_table.load()
     gds_dir, lef_dir = Path(args.gds), Path(args.lef)

@@ -110,13 +110,25 @@ def test_settle_band(arc, field, value, edge):
         parse(lines, arc)
 
 
-@pytest.mark.parametrize("field", ["d_rise", "d_fall", "s_rise", "s_fall"])
+@pytest.mark.parametrize("field", ["s_rise", "s_fall"])
 @pytest.mark.parametrize("value", [0.0, -1e-12])
-def test_non_positive_delay_fails(field, value):
-    name = {"d_rise": "cell_rise", "d_fall": "cell_fall",
-            "s_rise": "rise_transition", "s_fall": "fall_transition"}[field]
+def test_non_positive_slew_fails(field, value):
+    name = {"s_rise": "rise_transition", "s_fall": "fall_transition"}[field]
     with pytest.raises(CharError, match=name):
         parse([point(0, 0, 1.0, 1.5, **{field: value})])
+
+
+# a slow input edge can move the output before the input reaches 50 %
+@pytest.mark.parametrize("field, name", [("d_rise", "cell_rise"), ("d_fall", "cell_fall")])
+def test_negative_delay_kept(field, name):
+    tables = parse([point(0, 0, 1.0, 1.5, **{field: -1e-12})])
+    assert tables[name][0][0] == pytest.approx(-0.001)
+
+
+@pytest.mark.parametrize("field", ["d_rise", "s_fall"])
+def test_delay_not_a_number_fails(field):
+    with pytest.raises(CharError):
+        parse([point(0, 0, 1.0, 1.5, **{field: float("nan")})])
 
 
 # --- malformed output --------------------------------------------------------

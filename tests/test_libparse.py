@@ -162,3 +162,33 @@ def test_table_without_template_or_index_fails():
     text = SMALL.replace("lu_table_template (case_delay)", "lu_table_template (other_delay)")
     with pytest.raises(LibertyError, match="without index"):
         small_table(text=text)
+
+
+# --- timing groups of one related pin --------------------------------------------
+
+TWO_GROUPS = """library (two) {
+  lu_table_template (t) { variable_1 : input_net_transition; variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.1"); index_2 ("0.001, 0.01"); }
+  cell (c) {
+    pin (Z) {
+      timing () { related_pin : "OE"; timing_type : three_state_enable;
+        cell_rise (t) { values ("1, 2", "3, 4"); } }
+      timing () { related_pin : "OE"; timing_type : three_state_disable;
+        cell_rise (t) { values ("5, 6", "7, 8"); } }
+    }
+  }
+}
+"""
+
+
+def test_two_groups_need_a_timing_type():
+    library = libparse.parse(TWO_GROUPS)
+    with pytest.raises(libparse.LibertyError, match="2 cell_rise tables"):
+        libparse.timing_table(library, "c", "Z", "OE", "cell_rise")
+
+
+@pytest.mark.parametrize("kind, first", [("three_state_enable", 1.0), ("three_state_disable", 5.0)])
+def test_timing_type_picks_its_group(kind, first):
+    library = libparse.parse(TWO_GROUPS)
+    table = libparse.timing_table(library, "c", "Z", "OE", "cell_rise", kind)
+    assert table.values[0][0] == first

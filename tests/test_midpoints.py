@@ -67,9 +67,20 @@ def test_floor_outside_window():
 
 
 @pytest.mark.parametrize("table_ns, spice_ns", [(0.0, 0.1), (0.1, 0.0), (-0.1, 0.1)])
-def test_non_positive_value_fails(table_ns, spice_ns):
+def test_non_positive_transition_fails(table_ns, spice_ns):
     with pytest.raises(CharError):
-        midpoints.judge(table_ns, spice_ns, 0.05, 0.005, "cell_rise")
+        midpoints.judge(table_ns, spice_ns, 0.05, 0.005, "rise_transition")
+
+
+def test_negative_delay_judged_by_size():
+    # -10 ps against -10.2 ps outside the window: 2 ps floor
+    assert midpoints.judge(-0.010, -0.0102, 2.0, 0.002, "cell_fall")[0]
+    assert not midpoints.judge(-0.010, -0.0125, 2.0, 0.002, "cell_fall")[0]
+
+
+def test_delay_not_a_number_fails():
+    with pytest.raises(CharError):
+        midpoints.judge(float("nan"), 0.1, 0.05, 0.005, "cell_rise")
 
 
 def test_unknown_table_fails():
@@ -110,3 +121,51 @@ def test_missing_liberty_folder_exits(tmp_path):
         midpoints.main(["bf_inv_1", "--lib", str(tmp_path), "--work", str(tmp_path / "work"),
                         "--report", str(tmp_path / "report.txt")])
     assert stop.value.code != 0
+
+
+# --- listed misses -----------------------------------------------------------
+
+def row(cell, arc, ok):
+    return (cell, "tt", arc, "cell_rise", 0.05, 0.005, 0.1, 0.1, 0.001, ok)
+
+
+def test_listed_misses_read(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("slices:routed   no block yet\n"
+                       "project:midpoints:bf_tbuf/OE-Z+en   enable tables miss at 1 fF\n")
+    assert midpoints.listed_misses(pending) == {"bf_tbuf/OE-Z+en": "enable tables miss at 1 fF"}
+
+
+def test_listed_miss_without_reason_fails(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("project:midpoints:bf_tbuf/OE-Z+en\n")
+    with pytest.raises(CharError, match="no reason"):
+        midpoints.listed_misses(pending)
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(CharError, match="not found"):
+        midpoints.listed_misses(tmp_path / "pending")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_listed_and_unlisted_failures_sorted(order):
+    rows = [row("bf_tbuf", "OE-Z+en", False), row("bf_inv_1", "A-Y", False),
+            row("bf_inv_1", "A-Y", True)][::order]
+    unlisted, covered, stale = midpoints.sort_rows(rows, {"bf_tbuf/OE-Z+en": "reason"})
+    assert [item[0] for item in unlisted] == ["bf_inv_1"]
+    assert [item[0] for item in covered] == ["bf_tbuf"]
+    assert stale == []
+
+
+def test_listed_row_with_no_failure_is_stale():
+    rows = [row("bf_tbuf", "OE-Z+en", True), row("bf_inv_1", "A-Y", True)]
+    unlisted, covered, stale = midpoints.sort_rows(rows, {"bf_tbuf/OE-Z+en": "reason"})
+    assert unlisted == [] and covered == []
+    assert stale == ["bf_tbuf/OE-Z+en"]
+
+
+def test_three_state_arc_takes_outside_bar_in_window():
+    # 100 ps at a window point: 1.5 % passes the 5 % bar of a three-state arc, not the 1 % of a ring arc
+    assert midpoints.judge(0.1015, 0.1, 0.05, 0.005, "cell_rise", ring=False)[0]
+    assert not midpoints.judge(0.1015, 0.1, 0.05, 0.005, "cell_rise", ring=True)[0]

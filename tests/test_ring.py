@@ -188,7 +188,7 @@ def test_missing_table_is_named(tmp_path):
     text = LINEAR.read_text()
     start = text.index("        fall_transition (lin) {")
     end = text.index("        }\n", start) + len("        }\n")
-    with pytest.raises(ring.RingError, match="lin_inv has no fall_transition table from A to Y"):
+    with pytest.raises(ring.RingError, match="lin_inv has 0 fall_transition tables from A to Y"):
         ring.predict(library(text[:start] + text[end:], tmp_path), [INV] * 5)
 
 

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 MODELS = ROOT / "cells"
 LIBERTY = ROOT / "lib" / "bf_slices_tt_1p20V_25C.lib"
 INVERTER = (MODELS / "bf_inv_1.v").read_text()
-PATH_DELAY = re.compile(r"^\s*\((\w+) => (\w+)\) = \(([\d.]+), ([\d.]+)\);", re.M)
+PATH_DELAY = re.compile(r"^\s*\((\w+) => (\w+)\) = \(([-\d., ]+)\);", re.M)
 
 
 def block_of(text):
@@ -43,7 +43,7 @@ def test_nearest(index, value, position):
 
 # --- rewrite -----------------------------------------------------------------
 
-NEW_BLOCK = verilog.specify_block([("A", "Y", 0.1, 0.25)])
+NEW_BLOCK = verilog.specify_block([("A", "Y", (0.1, 0.25))])
 
 
 def test_rewrite_replaces_block():
@@ -95,21 +95,34 @@ def test_committed_delays_match_liberty():
         for pin in cell.find("pin"):
             for timing in pin.find("timing"):
                 related = timing.attributes["related_pin"]
-                rise = libparse.timing_table(library, cell.args[0], pin.args[0], related, "cell_rise")
-                fall = libparse.timing_table(library, cell.args[0], pin.args[0], related, "cell_fall")
+                kind = timing.attributes.get("timing_type", "combinational")
+                rise = libparse.timing_table(library, cell.args[0], pin.args[0], related, "cell_rise", kind)
+                fall = libparse.timing_table(library, cell.args[0], pin.args[0], related, "cell_fall", kind)
                 i = min(range(len(rise.index_1)), key=lambda k: abs(rise.index_1[k] - 0.02))
                 j = min(range(len(rise.index_2)), key=lambda k: abs(rise.index_2[k] - 0.005))
                 assert (fall.index_1, fall.index_2) == (rise.index_1, rise.index_2)
-                expected[cell.args[0]][(related, pin.args[0])] = (rise.values[i][j],
-                                                                  fall.values[i][j])
+                expected[cell.args[0]].setdefault((related, pin.args[0]), {})[kind] = (
+                    rise.values[i][j], fall.values[i][j])
 
     assert expected["bf_inv_1"] and expected["bf_dlyasym"]
     for cell, arcs in expected.items():
         model = MODELS / f"{cell}.v"
         assert model.is_file(), f"{model} not found"
-        found = {(related, output): (float(rise), float(fall))
-                 for related, output, rise, fall in PATH_DELAY.findall(model.read_text())}
+        found = {}
+        for related, output, values in PATH_DELAY.findall(model.read_text()):
+            found[(related, output)] = tuple(float(value) for value in values.split(","))
         assert found.keys() == arcs.keys(), cell
-        for arc, (rise, fall) in arcs.items():
-            assert found[arc] == (pytest.approx(rise, abs=5e-5), pytest.approx(fall, abs=5e-5)), \
-                f"{cell} {arc}"
+        for arc, kinds in arcs.items():
+            if "combinational" in kinds:
+                wanted = kinds["combinational"]
+            else:
+                (enable_rise, enable_fall) = kinds["three_state_enable"]
+                (disable_rise, disable_fall) = kinds["three_state_disable"]
+                wanted = (enable_rise, enable_fall, disable_rise, enable_rise, disable_fall, enable_fall)
+            assert found[arc] == tuple(pytest.approx(value, abs=5e-5) for value in wanted), f"{cell} {arc}"
+
+# --- three-state paths -------------------------------------------------------
+
+def test_three_state_path_has_six_delays():
+    block = verilog.specify_block([("OE", "Z", (0.1, 0.2, 0.3, 0.1, 0.4, 0.2))])
+    assert "(OE => Z) = (0.1000, 0.2000, 0.3000, 0.1000, 0.4000, 0.2000);" in block

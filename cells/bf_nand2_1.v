@@ -1,0 +1,19 @@
+// ----------------------------------------------------------------------------
+// bf_nand2_1.v  two-input NAND, drive 1
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module bf_nand2_1 (A, B, Y);
+  input  A;
+  input  B;
+  output Y;
+
+  assign Y = ~(A & B);
+
+  // specify delays written by char/verilog.py from the tt Liberty
+  specify
+    (A => Y) = (0.0327, 0.0395);
+    (B => Y) = (0.0357, 0.0434);
+  endspecify
+endmodule
