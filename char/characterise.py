@@ -23,6 +23,7 @@ SLEW_LOW, SLEW_HIGH = 0.2, 0.8      # 20 % to 80 %
 DELAY_AT = 0.5
 SETTLE = 0.02                       # output within 2 % of a rail at the end of a window
 INTRINSIC_NS = 0.15                 # settling allowance of a one-stage cell, before slew and load
+DRIVE_NS_PER_PF = 25.0              # settling allowance for the load of a drive-1 output
 DISABLE_PULL_KOHM = 10.0            # pull to the other rail on a disabled three-state output
 DISABLE_MOVE = 0.1                  # disable delay ends when the output has moved 10 % of the supply
 
@@ -85,10 +86,15 @@ def instance(cell, ports, nodes):
     return f"X1 {' '.join(nodes.get(port, port.lower()) for port in ports)} {cell}"
 
 
-def window(slew_ns, load_pf, intrinsic_ns=INTRINSIC_NS):
+def window(slew_ns, load_pf, intrinsic_ns=INTRINSIC_NS, ns_per_pf=DRIVE_NS_PER_PF):
     """Settling time after an input ramp, from its slew, the load and the cell's own delay."""
     ramp = slew_ns / (SLEW_HIGH - SLEW_LOW)
-    return ramp, intrinsic_ns + 0.5 * ramp + 25.0 * load_pf
+    return ramp, intrinsic_ns + 0.5 * ramp + ns_per_pf * load_pf
+
+
+def arc_window(arc, slew_ns, load_pf):
+    return window(slew_ns, load_pf, arc.get("settle_ns", INTRINSIC_NS),
+                  arc.get("settle_ns_per_pf", DRIVE_NS_PER_PF))
 
 
 def grid(index):
@@ -112,7 +118,7 @@ def arc_deck(cell, netlist, corner, arc, side, ports, index, points=None):
     first = "fall" if inverting else "rise"
     second = "rise" if inverting else "fall"
     for i, j, slew, load in points or grid(index):
-        ramp, settle = window(slew, load, arc.get("settle_ns", INTRINSIC_NS))
+        ramp, settle = arc_window(arc, slew, load)
         t1 = 0.02 + ramp + settle
         stop = t1 + ramp + settle
         step = max(ramp / 20, 0.0005)
@@ -162,7 +168,7 @@ def enable_deck(cell, netlist, corner, arc, side, ports, index, points=None):
     lines += [instance(cell, ports, nodes), "CL out 0 1f", ".control", "set num_threads=1"]
 
     for i, j, slew, load in points or grid(index):
-        ramp, settle = window(slew, load, arc.get("settle_ns", INTRINSIC_NS))
+        ramp, settle = arc_window(arc, slew, load)
         stop = 0.02 + ramp + settle
         step = max(ramp / 20, 0.0005)
         edge = " ".join(f"{value * 1e-9:.6g} {level:g}" for value, level in
@@ -214,7 +220,7 @@ def disable_deck(cell, netlist, corner, arc, side, ports, index, points=None):
     lines += [instance(cell, ports, nodes), "CL out 0 1f", ".control", "set num_threads=1"]
 
     for i, j, slew, load in points or grid(index):
-        ramp, settle = window(slew, load, arc.get("settle_ns", INTRINSIC_NS))
+        ramp, settle = arc_window(arc, slew, load)
         settle += 3 * DISABLE_PULL_KOHM * 1e3 * load * 1e-12 * 1e9
         start = 0.02 + settle
         stop = start + ramp + settle
@@ -267,19 +273,35 @@ def capacitance_deck(cell, netlist, corner, pin, side, output_nodes, ports, sett
     return "\n".join(lines) + "\n"
 
 
-def leakage_deck(cell, netlist, corner, inputs, ports):
+def leakage_deck(cell, netlist, corner, inputs, ports, latch=None):
+    """Supply current in every input state; a latch first stores its data level.
+
+    A closed latch has two stable states at DC, so its state is written with the
+    enable open before the inputs take their levels, and read at the end of a
+    transient instead of from an operating point.
+    """
     vdd = corner["vdd"]
     lines = header(f"{cell} leakage at {corner['name']}", cell, netlist, corner)
     nodes = {"VDD": "vdd", "VSS": "vss"}
     for name in inputs:
-        lines.append(f"V{name} in_{name} 0 0")
+        lines.append(f"V{name} in_{name} 0 PWL(0 0 1 0)" if latch else f"V{name} in_{name} 0 0")
         nodes[name] = f"in_{name}"
     lines += [instance(cell, ports, nodes), ".control", "set num_threads=1"]
     for state in itertools.product((0, 1), repeat=len(inputs)):
-        for name, level in zip(inputs, state):
-            lines.append(f"alter V{name} dc = {vdd if level else 0}")
         code = "".join(str(level) for level in state)
-        lines += ["op", f'echo "LEAK {code or "-"} $&i(VDD)" >> points.txt', "destroy all"]
+        if latch:
+            levels = dict(zip(inputs, state))
+            for name, level in levels.items():
+                early = vdd if name == latch["enable"] else (vdd if level else 0)
+                late = vdd if level else 0
+                lines.append(f"alter @V{name}[pwl] = [ 0 {early:g} 1e-09 {early:g} 1.02e-09 {late:g} 1 {late:g} ]")
+            # the closed latch settles over hundreds of nanoseconds after the write
+            lines += ["tran 100p 2u", "meas tran leak find i(VDD) at=1.99u",
+                      f'echo "LEAK {code or "-"} $&leak" >> points.txt', "destroy all"]
+        else:
+            for name, level in zip(inputs, state):
+                lines.append(f"alter V{name} dc = {vdd if level else 0}")
+            lines += ["op", f'echo "LEAK {code or "-"} $&i(VDD)" >> points.txt', "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -397,7 +419,8 @@ def parse_points(lines, corner, arc, index, where):
 
 
 def side_states(cell_table, arc):
-    return {name: level for name, level in arc.get("when", {}).items()}
+    """Levels of the other inputs: the arc's simulation side, else its Liberty when."""
+    return dict(arc.get("side", arc.get("when", {})))
 
 
 def job_arc(arguments):
@@ -469,7 +492,7 @@ def job_leakage(arguments):
     cell, entry, corner, netlist, folder = arguments
     inputs = entry.get("inputs", [])
     ports = subckt_ports(netlist, cell)
-    lines = run_deck(folder, leakage_deck(cell, netlist, corner, inputs, ports))
+    lines = run_deck(folder, leakage_deck(cell, netlist, corner, inputs, ports, entry.get("latch")))
     expected = {"".join(str(level) for level in state) or "-"
                 for state in itertools.product((0, 1), repeat=len(inputs))}
     states = {}
@@ -504,8 +527,18 @@ def jobs(table, corners, cells, extracted, work):
                     yield job_enable, (cell, entry, corner, arc, netlist, base / f"{name}_enable", index)
                 elif kind == "three_state_disable":
                     yield job_disable, (cell, entry, corner, arc, netlist, base / f"{name}_disable", index)
+                elif kind == "rising_edge":
+                    from char import sequential
+                    yield sequential.job_edge, (cell, entry, corner, arc, netlist, base / f"{name}_edge", index)
                 else:
                     raise CharError(f"{cell}: no characterisation for {kind} arcs")
+            if entry.get("latch"):
+                from char import sequential
+                entry = dict(entry, constraint_index=table["constraint"])
+                for kind in ("setup", "hold", "pulse"):
+                    for value in (1, 0):
+                        yield sequential.job_constraint, (cell, entry, corner, kind, value, netlist,
+                                                          base / f"{kind}_{value}")
             for pin in list(entry["inputs"]) + list(entry.get("three_state", {})):
                 yield job_capacitance, (cell, entry, corner, pin, netlist, base / f"cap_{pin}",
                                         table["capacitance"])
@@ -517,7 +550,8 @@ def characterise(cells, extracted="build/extracted", work="build/char", workers=
     unknown = [cell for cell in cells if cell not in table]
     if unknown:
         raise CharError("cells missing from the characterisation table: " + ", ".join(unknown))
-    results = {name: {cell: {"arcs": [], "capacitance": {}, "leakage": {}} for cell in cells}
+    results = {name: {cell: {"arcs": [], "capacitance": {}, "leakage": {}, "constraints": {}}
+                      for cell in cells}
                for name in corners}
     work_list = list(jobs(table, corners, cells, extracted, work))
     with ProcessPoolExecutor(max_workers=workers or os.cpu_count()) as pool:
@@ -529,6 +563,8 @@ def characterise(cells, extracted="build/extracted", work="build/char", workers=
                 target["arcs"].append({"arc": key, "tables": data})
             elif kind == "capacitance":
                 target["capacitance"][key] = data
+            elif kind == "constraint":
+                target["constraints"][f"{key[0]}_{key[1]}"] = data
             else:
                 target["leakage"] = data
     return table, corners, results
@@ -542,7 +578,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/char/results.json")
     parser.add_argument("--workers", type=int)
     args = parser.parse_args(argv)
-    cells = args.cells or [name for name in load_table() if name not in ("index", "capacitance")]
+    cells = args.cells or [name for name in load_table() if name.startswith("bf_")]
     try:
         _, _, results = characterise(cells, args.extracted, args.work, args.workers)
     except CharError as error:

@@ -47,11 +47,15 @@ PINS = {
     "bf_buf_1":   {"A": "A", "X": "X"},
     "bf_nand2_1": {"A": "A", "B": "B", "Y": "Y"},
     "bf_tbuf":    {"A": None, "Z": "Z", "OE": None},
+    "bf_cfgbit":  {"BL": "D", "WL": "GATE", "Q": "Q", "QB": None, "RWL": None, "RBL": None},
 }
 
 LEFT_OUT = {
     ("bf_tbuf", "A"):  "the load index of sg13g2_ebufn_2 starts at 8.4 fF, above the common point",
     ("bf_tbuf", "OE"): "sg13g2_ebufn_2 enables on a low TE_B, against a high OE here",
+    ("bf_cfgbit", "QB"): "sg13g2_dlhq_1 has no complement output",
+    ("bf_cfgbit", "RWL"): "sg13g2_dlhq_1 has no read port",
+    ("bf_cfgbit", "RBL"): "sg13g2_dlhq_1 has no read port",
 }
 
 SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
@@ -308,12 +312,13 @@ def compare(paths, pins=PINS):
                 if name not in mapping:
                     raise CompareError(f"{cell}: pin {name} has no kit pin in the mapping of "
                                        "char/compare.py")
-            if mapping[pin] is None:
-                reason = LEFT_OUT.get((cell, pin))
+            unmapped = [name for name in (pin, output) if mapping[name] is None]
+            if unmapped:
+                reason = LEFT_OUT.get((cell, unmapped[0]))
                 if reason is None:
-                    raise CompareError(f"{cell}: pin {pin} is left out without a reason")
-                if (cell, pin, reason) not in left_out:
-                    left_out.append((cell, pin, reason))
+                    raise CompareError(f"{cell}: pin {unmapped[0]} is left out without a reason")
+                if (cell, unmapped[0], reason) not in left_out:
+                    left_out.append((cell, unmapped[0], reason))
                 continue
             kit_pin, kit_output = mapping[pin], mapping[output]
             for corner, (own, kit) in libraries.items():
@@ -433,7 +438,7 @@ def render(result, paths):
         verb, being = ("has", "is") if len(untimed) == 1 else ("have", "are")
         intro += f" {names(untimed)} {verb} no timing arcs and {being} compared by area only."
     for cell, pin, reason in result.get("left_out", []):
-        intro += f" The arcs from {pin} of {cell} are not compared, because {reason}."
+        intro += f" The arcs of {pin} of {cell} are not compared, because {reason}."
     lines += wrap(intro)
     lines += [""] + wrap(
         f"The figures were produced by char/compare.py on {shown(paths['tt_lib'])} and "

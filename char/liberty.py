@@ -62,7 +62,47 @@ def when_expression(inputs, code):
     return "&".join(terms)
 
 
-def cell_lines(name, entry, data, area):
+def constraint_table_lines(kind, values, index, indent):
+    pad = " " * indent
+    lines = [f"{pad}{kind} (bf_constraint) {{",
+             f'{pad}  index_1 ("{row(index["data_ns"])}");',
+             f'{pad}  index_2 ("{row(index["enable_ns"])}");',
+             f"{pad}  values ( \\"]
+    for position, values_row in enumerate(values):
+        end = ", \\" if position < len(values) - 1 else " \\"
+        lines.append(f'{pad}    "{row(values_row)}"{end}')
+    lines += [f"{pad}  );", f"{pad}}}"]
+    return lines
+
+
+def constraint_lines(name, enable, data, index):
+    """Setup and hold of the data pin to the closing enable edge."""
+    found = data.get("constraints", {})
+    # setup: the data moves to the value before the edge; hold: it leaves the value after it
+    plan = (("setup_falling", "setup_1", "setup_0"), ("hold_falling", "hold_0", "hold_1"))
+    lines = []
+    for timing_type, rise_key, fall_key in plan:
+        if rise_key not in found or fall_key not in found:
+            raise WriteError(f"{name} has no {timing_type} tables")
+        lines += ["      timing () {", f'        related_pin : "{enable}";',
+                  f"        timing_type : {timing_type};"]
+        lines += constraint_table_lines("rise_constraint", found[rise_key], index, 8)
+        lines += constraint_table_lines("fall_constraint", found[fall_key], index, 8)
+        lines.append("      }")
+    return lines
+
+
+def pulse_lines(name, enable, data, index):
+    found = data.get("constraints", {})
+    if "pulse_1" not in found or "pulse_0" not in found:
+        raise WriteError(f"{name} has no pulse-width tables")
+    widths = [max(one, zero) for one, zero in zip(found["pulse_1"][0], found["pulse_0"][0])]
+    return ["      timing () {", f'        related_pin : "{enable}";', "        timing_type : min_pulse_width;",
+            "        rise_constraint (bf_pulse) {", f'          index_1 ("{row(index["enable_ns"])}");',
+            f'          values ("{row(widths)}");', "        }", "      }"]
+
+
+def cell_lines(name, entry, data, area, constraint_index=None):
     lines = [f"  cell ({name}) {{", f"    area : {number(area)};"]
     leakage = data["leakage"]
     if not leakage:
@@ -80,6 +120,12 @@ def cell_lines(name, entry, data, area):
     lines += ["    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;", "    }",
               "    pg_pin (VSS) {", "      voltage_name : VSS;", "      pg_type : primary_ground;", "    }"]
 
+    latch = entry.get("latch")
+    if latch and not constraint_index:
+        raise WriteError(f"{name} is a latch, but the table has no constraint index")
+    if latch:
+        lines += [f"    latch ({', '.join(latch['state'])}) {{",
+                  f'      enable : "{latch["enable"]}";', f'      data_in : "{latch["data"]}";', "    }"]
     for pin in inputs:
         capacitance = data["capacitance"].get(pin)
         if capacitance is None:
@@ -89,7 +135,12 @@ def cell_lines(name, entry, data, area):
                   f"      capacitance : {number((capacitance['rise'] + capacitance['fall']) / 2)};",
                   f"      rise_capacitance : {number(capacitance['rise'])};",
                   f"      fall_capacitance : {number(capacitance['fall'])};",
-                  "      max_transition : 2.5;", "    }"]
+                  "      max_transition : 2.5;"]
+        if latch and pin == latch["enable"]:
+            lines += ["      clock : true;"] + pulse_lines(name, pin, data, constraint_index)
+        if latch and pin == latch["data"]:
+            lines += constraint_lines(name, latch["enable"], data, constraint_index)
+        lines.append("    }")
 
     for output, function in entry.get("function", {}).items():
         lines += [f"    pin ({output}) {{", "      direction : output;",
@@ -193,11 +244,25 @@ def library_text(corner, table, results, lef_dir, source):
         f'    index_2 ("{row(index["load_pf"])}");',
         "  }",
     ]
+    constraint = table.get("constraint")
+    if constraint:
+        lines += [
+            "  lu_table_template (bf_constraint) {",
+            "    variable_1 : constrained_pin_transition;",
+            "    variable_2 : related_pin_transition;",
+            f'    index_1 ("{row(constraint["data_ns"])}");',
+            f'    index_2 ("{row(constraint["enable_ns"])}");',
+            "  }",
+            "  lu_table_template (bf_pulse) {",
+            "    variable_1 : constrained_pin_transition;",
+            f'    index_1 ("{row(constraint["enable_ns"])}");',
+            "  }",
+        ]
     for name in results:
         data = results[name]
         for arc in data["arcs"]:
             arc["index"] = index
-        lines += cell_lines(name, table[name], data, lef_area(lef_dir, name))
+        lines += cell_lines(name, table[name], data, lef_area(lef_dir, name), constraint)
     lines.append("}")
     return "\n".join(lines) + "\n"
 

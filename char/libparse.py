@@ -139,6 +139,9 @@ class Table:
         self.index_1 = numbers(" ".join(index_1[0]))
         self.index_2 = numbers(" ".join(index_2[0])) if index_2 else [0.0]
         rows = [numbers(row) for row in group.complex["values"][0]]
+        # a one-dimensional table is a single row along index_1
+        if not index_2 and len(rows) == 1 and len(rows[0]) == len(self.index_1):
+            rows = [[value] for value in rows[0]]
         if len(rows) != len(self.index_1) or any(len(row) != len(self.index_2) for row in rows):
             raise LibertyError(f"{group.kind} table is {len(rows)} rows, not {len(self.index_1)} "
                                f"by {len(self.index_2)}")

@@ -138,6 +138,13 @@ def compare_arc(arguments):
                                                         points)), folder)
         found = [point_values(line, corner, arc, load, folder)
                  for line, (_, _, _, load) in zip(lines, points)]
+    elif kind == "rising_edge":
+        from char import sequential
+        lines = pair_edges(run_deck(folder, sequential.edge_deck(cell, netlist, corner, arc, entry["latch"],
+                                                                 side, ports, None, points)), folder)
+        judged = dict(arc, sense="positive_unate")
+        found = [point_values(line, corner, judged, load, folder)
+                 for line, (_, _, _, load) in zip(lines, points)]
     elif kind == "three_state_disable":
         lines = run_deck(folder, disable_deck(cell, netlist, corner, arc, side, ports, None, points))
         found = disable_values(lines, folder)
@@ -145,8 +152,8 @@ def compare_arc(arguments):
         raise CharError(f"{cell}: no midpoint check for {kind} arcs")
     if len(found) != len(points):
         raise CharError(f"{folder}: {len(found)} points for {len(points)} midpoints")
-    label = f"{arc['pin']}-{arc['output']}" + {"three_state_enable": "+en", "three_state_disable": "+dis"}.get(
-        kind, "")
+    label = f"{arc['pin']}-{arc['output']}" + {"three_state_enable": "+en", "three_state_disable": "+dis",
+                                                "rising_edge": "+edge"}.get(kind, "")
     rows = []
     for (found_i, found_j, values), (i, j, slew, load) in zip(found, points):
         if (found_i, found_j) != (i, j):

@@ -12,6 +12,7 @@ from char import libparse
 SLEW_NS = 0.02
 LOAD_PF = 0.005
 MARK = "// specify delays written by char/verilog.py from the tt Liberty"
+CHECKS = ("setup_falling", "hold_falling", "setup_rising", "hold_rising", "min_pulse_width")
 
 
 class SpecifyError(Exception):
@@ -37,6 +38,8 @@ def delays(library, cell):
             if related is None:
                 raise SpecifyError(f"{cell}/{pin.args[0]}: timing group without related_pin")
             kind = timing.attributes.get("timing_type", "combinational")
+            if kind in CHECKS:
+                continue
             values = {}
             for table_kind in ("cell_rise", "cell_fall"):
                 groups = timing.find(table_kind)
@@ -55,6 +58,12 @@ def delays(library, cell):
     for (related, output), kinds in arcs.items():
         if set(kinds) == {"combinational"}:
             found.append((related, output, kinds["combinational"]))
+        elif set(kinds) == {"rising_edge"}:
+            latches = cell_group.find("latch")
+            if len(latches) != 1 or "data_in" not in latches[0].attributes:
+                raise SpecifyError(f"{cell} {related} to {output}: an opening edge needs one latch group")
+            data = latches[0].attributes["data_in"]
+            found.append((f"posedge {related}", f"({output} : {data})", kinds["rising_edge"]))
         elif set(kinds) == {"three_state_enable", "three_state_disable"}:
             enable_rise, enable_fall = kinds["three_state_enable"]
             disable_rise, disable_fall = kinds["three_state_disable"]
@@ -65,10 +74,51 @@ def delays(library, cell):
     return found
 
 
-def specify_block(arcs):
+def checks(library, cell):
+    """Timing checks of a latch: ('setuphold', data, enable, setup, hold) and ('width', enable, width).
+
+    Each takes the larger of its rise and fall constraint at the first grid point.
+    """
+    cell_group = library.one("cell", cell)
+    found = {}
+    for pin in cell_group.find("pin"):
+        for timing in pin.find("timing"):
+            kind = timing.attributes.get("timing_type")
+            if kind not in CHECKS:
+                continue
+            values = []
+            for table_kind in ("rise_constraint", "fall_constraint"):
+                for group in timing.find(table_kind):
+                    rows = group.complex.get("values")
+                    if not rows:
+                        raise SpecifyError(f"{cell}/{pin.args[0]}: {kind} {table_kind} has no values")
+                    values.append(libparse.numbers(rows[0][0])[0])
+            if not values:
+                raise SpecifyError(f"{cell}/{pin.args[0]}: {kind} has no constraint table")
+            found[(kind, pin.args[0], timing.attributes.get("related_pin"))] = max(values)
+    result = []
+    for (kind, pin, related), value in sorted(found.items()):
+        if kind == "setup_falling":
+            hold = found.get(("hold_falling", pin, related))
+            if hold is None:
+                raise SpecifyError(f"{cell}/{pin}: setup without hold")
+            result.append(("setuphold", pin, related, value, hold))
+        elif kind == "min_pulse_width":
+            result.append(("width", pin, value))
+    return result
+
+
+def specify_block(arcs, timing_checks=()):
     lines = [f"  {MARK}", "  specify"]
     for related, output, values in arcs:
         lines.append(f"    ({related} => {output}) = ({', '.join(f'{value:.4f}' for value in values)});")
+    for check in timing_checks:
+        if check[0] == "setuphold":
+            _, data, enable, setup, hold = check
+            lines.append(f"    $setuphold(negedge {enable}, {data}, {setup:.4f}, {hold:.4f});")
+        else:
+            _, enable, width = check
+            lines.append(f"    $width(posedge {enable}, {width:.4f});")
     lines.append("  endspecify")
     return "\n".join(lines) + "\n"
 
@@ -106,7 +156,7 @@ def main(argv=None):
             path = out / f"{cell}.v"
             if not path.is_file():
                 raise SpecifyError(f"{Path(args.models) / path.name} not found")
-            path.write_text(rewrite(path.read_text(), specify_block(arcs)))
+            path.write_text(rewrite(path.read_text(), specify_block(arcs, checks(library, cell))))
             print(f"wrote specify delays of {cell}")
     except (SpecifyError, libparse.LibertyError) as error:
         sys.exit(f"specify delays not written: {error}")

@@ -9,7 +9,8 @@ from pathlib import Path
 import gdstk
 
 from layout import lef
-from layout.cells import bf_buf_1, bf_dlyasym, bf_fill, bf_inv_1, bf_nand2_1, bf_tap, bf_tbuf, bf_tiehi, bf_tielo
+from layout.cells import (bf_buf_1, bf_cfgbit, bf_cfgbit2, bf_dlyasym, bf_fill, bf_inv_1, bf_nand2_1,
+                          bf_tap, bf_tbuf, bf_tiehi, bf_tielo)
 from tech import template as template_table
 
 CELLS = {
@@ -24,6 +25,8 @@ CELLS = {
     "bf_nand2_1": (bf_nand2_1, lambda t: bf_nand2_1.draw(t)),
     "bf_tiehi":   (bf_tiehi, lambda t: bf_tiehi.draw(t)),
     "bf_tielo":   (bf_tielo, lambda t: bf_tielo.draw(t)),
+    "bf_cfgbit":  (bf_cfgbit, lambda t: bf_cfgbit.draw(t)),
+    "bf_cfgbit2": (bf_cfgbit2, lambda t: bf_cfgbit2.draw(t)),
 }
 
 
@@ -50,7 +53,7 @@ def main(argv=None):
         module, draw = CELLS[name]
         drawing = draw(template)
         library = gdstk.Library("bf_slices", unit=1e-6, precision=1e-9)
-        library.add(drawing.cell)
+        library.add(drawing.cell, *drawing.cell.dependencies(True))
         library.write_gds(gds_dir / f"{name}.gds")
         source = "layout/cells/" + module.__name__.rsplit(".", 1)[1] + ".py"
         text = lef.macro(drawing, module.PORTS, module.CLASS, source)

@@ -46,7 +46,8 @@ def macro(drawing, ports, cell_class, source):
     lines.append(f"  FOREIGN {name} 0 0 ;\n")
     lines.append(f"  SIZE {number(drawing.width)} BY {number(t.bit_pitch)} ;\n")
     lines.append("  SYMMETRY X Y ;\n")
-    lines.append(f"  SITE {t.site_name} ;\n")
+    if cell_class != "BLOCK":
+        lines.append(f"  SITE {t.site_name} ;\n")
 
     unknown = {net for _, net, _ in drawing.metal if net is None}
     if unknown:

@@ -133,3 +133,38 @@ def test_lef_without_size_fails(tmp_path):
     (tmp_path / "bf_inv_1.lef").write_text("".join(lines))
     with pytest.raises(WriteError, match="has no SIZE"):
         liberty.lef_area(tmp_path, "bf_inv_1")
+
+
+# --- latch constraints ---------------------------------------------------------
+
+CONSTRAINT_INDEX = {"data_ns": [0.02, 0.1], "enable_ns": [0.02, 0.1]}
+FOUND = {"setup_1": [[0.04, 0.05], [0.06, 0.07]], "setup_0": [[0.08, 0.09], [0.10, 0.11]],
+         "hold_1": [[-0.01, -0.02], [-0.03, -0.04]], "hold_0": [[-0.05, -0.06], [-0.07, -0.08]],
+         "pulse_1": [[0.07, 0.12]], "pulse_0": [[0.09, 0.10]]}
+
+
+def test_setup_rise_is_data_rising_and_hold_rise_is_data_leaving_zero():
+    text = "\n".join(liberty.constraint_lines("bf_cfgbit", "WL", {"constraints": FOUND}, CONSTRAINT_INDEX))
+    setup = text[text.index("setup_falling"):text.index("hold_falling")]
+    hold = text[text.index("hold_falling"):]
+    assert setup.index('"0.04, 0.05"') < setup.index("fall_constraint") < setup.index('"0.08, 0.09"')
+    assert hold.index('"-0.05, -0.06"') < hold.index("fall_constraint") < hold.index('"-0.01, -0.02"')
+
+
+@pytest.mark.parametrize("missing", ["setup_1", "setup_0", "hold_1", "hold_0"])
+def test_missing_constraint_table_fails(missing):
+    found = {key: value for key, value in FOUND.items() if key != missing}
+    with pytest.raises(liberty.WriteError):
+        liberty.constraint_lines("bf_cfgbit", "WL", {"constraints": found}, CONSTRAINT_INDEX)
+
+
+@pytest.mark.parametrize("order", [("pulse_1", "pulse_0"), ("pulse_0", "pulse_1")])
+def test_pulse_width_takes_the_wider_write(order):
+    found = {order[0]: [[0.07, 0.12]], order[1]: [[0.09, 0.10]]}
+    text = "\n".join(liberty.pulse_lines("bf_cfgbit", "WL", {"constraints": found}, CONSTRAINT_INDEX))
+    assert 'values ("0.09, 0.12");' in text
+
+
+def test_missing_pulse_table_fails():
+    with pytest.raises(liberty.WriteError):
+        liberty.pulse_lines("bf_cfgbit", "WL", {"constraints": {"pulse_1": [[0.1, 0.1]]}}, CONSTRAINT_INDEX)

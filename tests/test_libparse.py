@@ -46,7 +46,10 @@ def test_committed_file_parses(path):
     for cell in library.find("cell"):
         for pin in cell.find("pin"):
             for timing in pin.find("timing"):
-                for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                kinds = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+                if timing.attributes.get("timing_type", "").startswith(("setup", "hold", "min_pulse")):
+                    kinds = ("rise_constraint",)
+                for kind in kinds:
                     libparse.Table(timing.one(kind), tables)
 
 
@@ -192,3 +195,13 @@ def test_timing_type_picks_its_group(kind, first):
     library = libparse.parse(TWO_GROUPS)
     table = libparse.timing_table(library, "c", "Z", "OE", "cell_rise", kind)
     assert table.values[0][0] == first
+
+
+def test_one_dimensional_table_reads_along_index_1():
+    library = libparse.parse('library (one) { cell (c) { pin (G) { timing () { related_pin : "G"; '
+                             'timing_type : min_pulse_width; rise_constraint (p) { index_1 ("0.02, 0.1, 0.5"); '
+                             'values ("0.07, 0.12, 0.8"); } } } } }')
+    timing = library.one("cell", "c").one("pin", "G").find("timing")[0]
+    table = libparse.Table(timing.one("rise_constraint"))
+    assert [row[0] for row in table.values] == [0.07, 0.12, 0.8]
+    assert table.lookup(0.06) == pytest.approx(0.095)

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 MODELS = ROOT / "cells"
 LIBERTY = ROOT / "lib" / "bf_slices_tt_1p20V_25C.lib"
 INVERTER = (MODELS / "bf_inv_1.v").read_text()
-PATH_DELAY = re.compile(r"^\s*\((\w+) => (\w+)\) = \(([-\d., ]+)\);", re.M)
+PATH_DELAY = re.compile(r"^\s*\((?:posedge )?(\w+) => \(?(\w+)(?: : \w+\))?\) = \(([-\d., ]+)\);", re.M)
 
 
 def block_of(text):
@@ -96,6 +96,8 @@ def test_committed_delays_match_liberty():
             for timing in pin.find("timing"):
                 related = timing.attributes["related_pin"]
                 kind = timing.attributes.get("timing_type", "combinational")
+                if kind in verilog.CHECKS:
+                    continue
                 rise = libparse.timing_table(library, cell.args[0], pin.args[0], related, "cell_rise", kind)
                 fall = libparse.timing_table(library, cell.args[0], pin.args[0], related, "cell_fall", kind)
                 i = min(range(len(rise.index_1)), key=lambda k: abs(rise.index_1[k] - 0.02))
@@ -115,6 +117,8 @@ def test_committed_delays_match_liberty():
         for arc, kinds in arcs.items():
             if "combinational" in kinds:
                 wanted = kinds["combinational"]
+            elif "rising_edge" in kinds:
+                wanted = kinds["rising_edge"]
             else:
                 (enable_rise, enable_fall) = kinds["three_state_enable"]
                 (disable_rise, disable_fall) = kinds["three_state_disable"]
@@ -126,3 +130,47 @@ def test_committed_delays_match_liberty():
 def test_three_state_path_has_six_delays():
     block = verilog.specify_block([("OE", "Z", (0.1, 0.2, 0.3, 0.1, 0.4, 0.2))])
     assert "(OE => Z) = (0.1000, 0.2000, 0.3000, 0.1000, 0.4000, 0.2000);" in block
+
+
+# --- latch checks --------------------------------------------------------------
+
+LATCH_LIB = """library (latch) {
+  lu_table_template (c) { variable_1 : constrained_pin_transition; variable_2 : related_pin_transition;
+    index_1 ("0.02, 0.1"); index_2 ("0.02, 0.1"); }
+  lu_table_template (p) { variable_1 : constrained_pin_transition; index_1 ("0.02, 0.1"); }
+  cell (l) {
+    latch (IQ, IQN) { enable : "G"; data_in : "D"; }
+    pin (D) {
+      timing () { related_pin : "G"; timing_type : setup_falling;
+        rise_constraint (c) { values ("0.04, 0.05", "0.06, 0.07"); }
+        fall_constraint (c) { values ("0.08, 0.09", "0.10, 0.11"); } }
+      timing () { related_pin : "G"; timing_type : hold_falling;
+        rise_constraint (c) { values ("-0.05, -0.06", "-0.07, -0.08"); }
+        fall_constraint (c) { values ("-0.01, -0.02", "-0.03, -0.04"); } }
+    }
+    pin (G) {
+      timing () { related_pin : "G"; timing_type : min_pulse_width;
+        rise_constraint (p) { values ("0.09, 0.12"); } }
+    }
+  }
+}
+"""
+
+
+def test_latch_checks_take_the_larger_edge():
+    found = verilog.checks(libparse.parse(LATCH_LIB), "l")
+    assert ("setuphold", "D", "G", 0.08, -0.01) in found
+    assert ("width", "G", 0.09) in found
+
+
+def test_setup_without_hold_fails():
+    text = LATCH_LIB[:LATCH_LIB.index("      timing () { related_pin : \"G\"; timing_type : hold_falling;")]
+    text += "    }\n  }\n}\n"
+    with pytest.raises(SpecifyError, match="setup without hold"):
+        verilog.checks(libparse.parse(text), "l")
+
+
+def test_latch_checks_written_as_setuphold_and_width():
+    block = verilog.specify_block([], [("setuphold", "D", "G", 0.08, -0.01), ("width", "G", 0.09)])
+    assert "$setuphold(negedge G, D, 0.0800, -0.0100);" in block
+    assert "$width(posedge G, 0.0900);" in block
