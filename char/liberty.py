@@ -44,11 +44,11 @@ def row(values):
     return ", ".join(number(value) for value in values)
 
 
-def table_lines(kind, template, index, rows, indent):
+def table_lines(kind, template, index, rows, indent, axes=("slew_ns", "load_pf")):
     pad = " " * indent
     lines = [f"{pad}{kind} ({template}) {{",
-             f'{pad}  index_1 ("{row(index["slew_ns"])}");',
-             f'{pad}  index_2 ("{row(index["load_pf"])}");',
+             f'{pad}  index_1 ("{row(index[axes[0]])}");',
+             f'{pad}  index_2 ("{row(index[axes[1]])}");',
              f"{pad}  values ( \\"]
     for position, values in enumerate(rows):
         end = ", \\" if position < len(rows) - 1 else " \\"
@@ -63,16 +63,7 @@ def when_expression(inputs, code):
 
 
 def constraint_table_lines(kind, values, index, indent):
-    pad = " " * indent
-    lines = [f"{pad}{kind} (bf_constraint) {{",
-             f'{pad}  index_1 ("{row(index["data_ns"])}");',
-             f'{pad}  index_2 ("{row(index["enable_ns"])}");',
-             f"{pad}  values ( \\"]
-    for position, values_row in enumerate(values):
-        end = ", \\" if position < len(values) - 1 else " \\"
-        lines.append(f'{pad}    "{row(values_row)}"{end}')
-    lines += [f"{pad}  );", f"{pad}}}"]
-    return lines
+    return table_lines(kind, "bf_constraint", index, values, indent, axes=("data_ns", "enable_ns"))
 
 
 def constraint_lines(name, enable, data, index):

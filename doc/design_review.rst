@@ -13,8 +13,9 @@ The table below lists each fault with a failing case. Rows R1 to R10 and P1
 come from the first review of the plan, D1 to D3 were found by sign-off runs
 while the first cells were drawn, S1 and S2 come from the second review of
 the plan, A1 to A5 come from the review of the changes made while the
-first cells were drawn, and E1 to E4 were found by the characteriser, its
-checks and the ring calibration. Section numbers refer to benchfabric architecture. The sign-off
+first cells were drawn, E1 to E4 were found by the characteriser, its
+checks and the ring calibration, and F1 to F5 by the three-state and latch
+cells. Section numbers refer to benchfabric architecture. The sign-off
 checks named in the last column pass in
 ``signoff run signoff/slices.toml --only drc,abutment,lvs,pex,lef,original,logic``
 on bf_inv_1, bf_tap, bf_fill_1, bf_fill_2, bf_fill_4 and bf_dlyasym.
@@ -275,7 +276,10 @@ on bf_inv_1, bf_tap, bf_fill_1, bf_fill_2, bf_fill_4 and bf_dlyasym.
        bf_inv_1 and 0.44 s for bf_dlyasym, or 0.018 to 0.022 s a transistor
        a point. The planned library holds about 540 transistor-arcs, which
        puts its delay tables at 36 to 44 core-minutes for both corners
-       against the 30-minute budget, before constraint tables.
+       against the 30-minute budget, before constraint tables. With
+       bf_cfgbit built, the library so far takes 36 core-minutes, about 22
+       of them for bf_cfgbit and most of those in setup, hold and
+       pulse-width bisection.
      - moderate
      - None yet. The estimate stands on the pending list. Decks already alter
        the source and load in place instead of parsing the netlist again for
@@ -290,3 +294,47 @@ on bf_inv_1, bf_tap, bf_fill_1, bf_fill_2, bf_fill_4 and bf_dlyasym.
      - None yet. The figure stands on the pending list, and the ring
        structures will be judged by their own spec rows.
      - ``make calibration`` at tt and ss.
+   * - F1
+     - A slow enable edge moves a three-state output before the enable
+       crosses 50 %, so the enable and disable delays of bf_tbuf at 1.2 ns
+       input slew came out below zero, and the characteriser refused them.
+     - minor
+     - Delays may be negative, as Liberty allows; transitions must stay
+       positive. The midpoint check judges a negative delay by its size.
+     - Unit tests of the point parser and of the midpoint check.
+   * - F2
+     - The sign-off arcs check does not simulate three-state disable arcs,
+       and OpenSTA warned on disable arcs without transition tables.
+     - minor
+     - A disable arc is timed from the enable at 50 % to the output moving
+       10 % of the supply through 10 kohm to the other rail, and its
+       transition is the 20 % to 80 % time of that release. The midpoint
+       check compares these tables with ngspice.
+     - ``make midpoints``; sign-off liberty check.
+   * - F3
+     - A closed latch has two stable states at DC. Leakage of bf_cfgbit from
+       an operating point landed in a mid-level state at ss (17.9 uW in
+       place of about 1.5 nW), and 20 ns after a write the supply current had
+       not settled.
+     - moderate
+     - A latch writes its data level first, and leakage is read 2 us into a
+       transient. The figures then agree with the arcs check within its
+       factor of 1.35.
+     - Sign-off arcs check (leakage items of bf_cfgbit).
+   * - F4
+     - About 0.1 fF of wiring between BL and the storage wire of bf_cfgbit let
+       a 50 ps BL edge move S by 16.8 mV at ss during a hold.
+     - moderate
+     - Short VSS and VDD Metal1 strips between BL and the S wire cut the
+       disturbance to 5.4 mV. The retention bench holds BL at the
+       complement and reads 0.07 mV.
+     - Spec row cfgbit_retention and the cfgbit_feedback_cut fault.
+   * - F5
+     - The three-state tables of bf_tbuf and the read tables of bf_cfgbit miss
+       5 % or 2 ps between grid points at loads of 1 to 2 fF and at slow
+       enable edges.
+     - minor
+     - None yet. The misses stand on the pending list, and the midpoint
+       check fails on any miss that is not listed. Rings do not switch
+       these arcs.
+     - ``make midpoints``.

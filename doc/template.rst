@@ -273,7 +273,34 @@ check, at the commit that adds this document.
      - 12.48
      - 62.8992
      - sg13g2_dlygate4sd3_1
+   * - bf_tbuf
+     - tri-state routing buffer
+     - 5.28
+     - 26.6112
+     - sg13g2_ebufn_2
+   * - bf_buf_1
+     - buffer
+     - 2.40
+     - 12.0960
+     - sg13g2_buf_1
+   * - bf_nand2_1
+     - NAND2, the ring enable
+     - 2.40
+     - 12.0960
+     - sg13g2_nand2_1
+   * - bf_tiehi, bf_tielo
+     - tie cells
+     - 1.44
+     - 7.2576
+     - sg13g2_tiehi, sg13g2_tielo
+   * - bf_cfgbit
+     - configuration bit
+     - 9.60
+     - 48.3840
+     - sg13g2_dlhq_1
 
-bf_dlyasym misses the specification's area goal of 16.33 um2 because its six
-stages do not share diffusion yet, and it stands on the pending list. Delay
-and energy against the kit cells are not measured yet.
+bf_cfgbit2, two bf_cfgbit and a bf_tap drawn as a block (20.64 um wide), shows
+that the word and bit lines of two bits side by side stay apart. bf_dlyasym,
+bf_cfgbit and bf_tbuf miss the specification's area goals (16.33, 15.42 and
+18.14 um2) and stand on the pending list. Delay and energy against the kit
+cells are compared in the kit comparison.

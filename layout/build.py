@@ -10,7 +10,7 @@ import gdstk
 
 from layout import lef
 from layout.cells import (bf_buf_1, bf_cfgbit, bf_cfgbit2, bf_dlyasym, bf_fill, bf_inv_1, bf_nand2_1,
-                          bf_tap, bf_tbuf, bf_tiehi, bf_tielo)
+                          bf_tap, bf_tbuf, bf_tie)
 from tech import template as template_table
 
 CELLS = {
@@ -23,8 +23,8 @@ CELLS = {
     "bf_tbuf":    (bf_tbuf, lambda t: bf_tbuf.draw(t)),
     "bf_buf_1":   (bf_buf_1, lambda t: bf_buf_1.draw(t)),
     "bf_nand2_1": (bf_nand2_1, lambda t: bf_nand2_1.draw(t)),
-    "bf_tiehi":   (bf_tiehi, lambda t: bf_tiehi.draw(t)),
-    "bf_tielo":   (bf_tielo, lambda t: bf_tielo.draw(t)),
+    "bf_tiehi":   (bf_tie, lambda t: bf_tie.draw(t, "bf_tiehi")),
+    "bf_tielo":   (bf_tie, lambda t: bf_tie.draw(t, "bf_tielo")),
     "bf_cfgbit":  (bf_cfgbit, lambda t: bf_cfgbit.draw(t)),
     "bf_cfgbit2": (bf_cfgbit2, lambda t: bf_cfgbit2.draw(t)),
 }
@@ -56,7 +56,8 @@ def main(argv=None):
         library.add(drawing.cell, *drawing.cell.dependencies(True))
         library.write_gds(gds_dir / f"{name}.gds")
         source = "layout/cells/" + module.__name__.rsplit(".", 1)[1] + ".py"
-        text = lef.macro(drawing, module.PORTS, module.CLASS, source)
+        ports = module.ports(name) if hasattr(module, "ports") else module.PORTS
+        text = lef.macro(drawing, ports, module.CLASS, source)
         (lef_dir / f"{name}.lef").write_text(text)
         print(f"{name:12s} {drawing.width:6.2f} x {template.bit_pitch:.2f} um")
 

@@ -32,6 +32,18 @@ def frame(drawing, width, upper_psd=True):
     drawing.boundary(width, height)
 
 
+def row_of_stages(drawing, stages):
+    """Frame a cell as wide as its stages and draw them side by side."""
+    widths = [stage.width(drawing) for stage in stages]
+    frame(drawing, round(sum(widths), 6))
+    placed = []
+    x0 = 0.0
+    for stage, width in zip(stages, widths):
+        placed.append(stage.draw(drawing, x0))
+        x0 = round(x0 + width, 6)
+    return placed
+
+
 def sites(drawing, length):
     site = drawing.template.site_width
     return round(math.ceil(length / site - 1e-9) * site, 6)

@@ -30,14 +30,7 @@ def draw(template):
     drawing = Drawing(NAME, t)
     rules = drawing.rules
 
-    widths = [stage.width(drawing) for stage in STAGES]
-    cmos.frame(drawing, round(sum(widths), 6))
-
-    placed = []
-    x0 = 0.0
-    for stage, width in zip(STAGES, widths):
-        placed.append(stage.draw(drawing, x0))
-        x0 = round(x0 + width, 6)
+    placed = cmos.row_of_stages(drawing, STAGES)
 
     # AB onto Metal2 at the first stage output
     first_out = placed[0]["out_x"]
