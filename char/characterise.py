@@ -82,6 +82,13 @@ def header(title, cell, netlist, corner):
     ]
 
 
+def hold_inputs(lines, nodes, side, vdd):
+    """A DC source for each side input, at its rail."""
+    for name, level in side.items():
+        lines.append(f"V{name} side_{name} 0 {vdd if level else 0}")
+        nodes[name] = f"side_{name}"
+
+
 def instance(cell, ports, nodes):
     return f"X1 {' '.join(nodes.get(port, port.lower()) for port in ports)} {cell}"
 
@@ -110,9 +117,7 @@ def arc_deck(cell, netlist, corner, arc, side, ports, index, points=None):
     lines = header(f"{cell} {pin} to {output} at {corner['name']}", cell, netlist, corner)
     lines.append(f"V{pin} in 0 PWL(0 0 1 0)")
     nodes = {pin: "in", output: "out", "VDD": "vdd", "VSS": "vss"}
-    for name, level in side.items():
-        lines.append(f"V{name} side_{name} 0 {vdd if level else 0}")
-        nodes[name] = f"side_{name}"
+    hold_inputs(lines, nodes, side, vdd)
     lines += [instance(cell, ports, nodes), "CL out 0 1f", ".control", "set num_threads=1"]
 
     first = "fall" if inverting else "rise"
@@ -162,9 +167,7 @@ def enable_deck(cell, netlist, corner, arc, side, ports, index, points=None):
               "Vhold_low hold_low 0 PWL(0 0 1 0)", "Vhold_high hold_high 0 PWL(0 0 1 0)",
               "Bhold_low out 0 i=v(hold_low)*v(out)", "Bhold_high out 0 i=v(hold_high)*(v(out)-{vdd})"]
     nodes = {pin: "in", output: "out", data: "data", "VDD": "vdd", "VSS": "vss"}
-    for name, level in side.items():
-        lines.append(f"V{name} side_{name} 0 {vdd if level else 0}")
-        nodes[name] = f"side_{name}"
+    hold_inputs(lines, nodes, side, vdd)
     lines += [instance(cell, ports, nodes), "CL out 0 1f", ".control", "set num_threads=1"]
 
     for i, j, slew, load in points or grid(index):
@@ -214,9 +217,7 @@ def disable_deck(cell, netlist, corner, arc, side, ports, index, points=None):
     lines += [f"V{pin} in 0 PWL(0 0 1 0)", f"V{data} data 0 0", "Vpull pull 0 0",
               f"Rpull out pull {DISABLE_PULL_KOHM}k"]
     nodes = {pin: "in", output: "out", data: "data", "VDD": "vdd", "VSS": "vss"}
-    for name, level in side.items():
-        lines.append(f"V{name} side_{name} 0 {vdd if level else 0}")
-        nodes[name] = f"side_{name}"
+    hold_inputs(lines, nodes, side, vdd)
     lines += [instance(cell, ports, nodes), "CL out 0 1f", ".control", "set num_threads=1"]
 
     for i, j, slew, load in points or grid(index):
@@ -259,9 +260,7 @@ def capacitance_deck(cell, netlist, corner, pin, side, output_nodes, ports, sett
     lines = header(f"{cell} {pin} capacitance at {corner['name']}", cell, netlist, corner)
     lines.append(f"V{pin} in 0 PWL(0 0 20p 0 {0.02 + ramp:.6g}n {vdd} {t1:.6g}n {vdd} {t1 + ramp:.6g}n 0)")
     nodes = {pin: "in", "VDD": "vdd", "VSS": "vss"}
-    for name, level in side.items():
-        lines.append(f"V{name} side_{name} 0 {vdd if level else 0}")
-        nodes[name] = f"side_{name}"
+    hold_inputs(lines, nodes, side, vdd)
     for index, name in enumerate(output_nodes):
         nodes[name] = f"out{index}"
         lines.append(f"CL{index} out{index} 0 {setting['load_pf']}p")

@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------------
 
 from char.characterise import (DELAY_AT, SLEW_HIGH, SLEW_LOW, CharError, arc_window, grid, header,
-                               instance, number, pair_edges, parse_points, run_deck, subckt_ports)
+                               hold_inputs, instance, number, pair_edges, parse_points, run_deck,
+                               subckt_ports)
 
 FAST_NS = 0.02          # edges that set a state up, not the one measured
 SET_UP_NS = 0.3         # time for a stored value to settle before the next event
@@ -31,9 +32,7 @@ def edge_deck(cell, netlist, corner, arc, latch, side, ports, index, points=None
     lines = header(f"{cell} {enable} opening {output} at {corner['name']}", cell, netlist, corner)
     lines += [f"V{enable} enable 0 PWL(0 0 1 0)", f"V{data} data 0 PWL(0 0 1 0)"]
     nodes = {enable: "enable", data: "data", output: "out", "VDD": "vdd", "VSS": "vss"}
-    for name, level in side.items():
-        lines.append(f"V{name} side_{name} 0 {vdd if level else 0}")
-        nodes[name] = f"side_{name}"
+    hold_inputs(lines, nodes, side, vdd)
     lines += [instance(cell, ports, nodes), "CL out 0 1f", ".control", "set num_threads=1"]
 
     closed = SET_UP_NS
@@ -136,9 +135,7 @@ def capture_deck(cell, netlist, corner, latch, side, ports, trial):
 
     nodes = {enable: "enable", data: "data", output: "out", "VDD": "vdd", "VSS": "vss"}
     lines += [f"V{enable} enable 0 PWL({pwl(enable_wave)})", f"V{data} data 0 PWL({pwl(data_wave)})"]
-    for name, side_level in side.items():
-        lines.append(f"V{name} side_{name} 0 {vdd if side_level else 0}")
-        nodes[name] = f"side_{name}"
+    hold_inputs(lines, nodes, side, vdd)
     lines += [instance(cell, ports, nodes), f"CL out 0 {latch.get('load_pf', 0.005)}p",
               ".control", "set num_threads=1",
               f"tran {min(data_ramp, enable_ramp) / 100:.4g}n {stop:.6g}n 0 "
