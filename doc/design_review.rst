@@ -272,12 +272,13 @@ on bf_inv_1, bf_tap, bf_fill_1, bf_fill_2, bf_fill_4 and bf_dlyasym.
      - ``make midpoints`` (char/midpoints.py) at tt and ss, with its unit
        tests.
    * - E3
-     - At 110 points a table the measured cost is 0.035 s a point for
-       bf_inv_1 and 0.44 s for bf_dlyasym, or 0.018 to 0.022 s a transistor
+     - At 110 points a table the cost measured with char/characterise.py on
+       one worker is 0.035 s a point for bf_inv_1 and 0.44 s for bf_dlyasym, or 0.018 to 0.022 s a transistor
        a point. The planned library holds about 540 transistor-arcs, which
        puts its delay tables at 36 to 44 core-minutes for both corners
        against the 30-minute budget, before constraint tables. With
-       bf_cfgbit built, the library so far takes 36 core-minutes, about 22
+       bf_cfgbit built, the library so far takes 36 core-minutes in
+       ``make views``, about 22
        of them for bf_cfgbit and most of those in setup, hold and
        pulse-width bisection.
      - moderate

@@ -231,8 +231,8 @@ built yet.
 ==============
 
 The cells below are drawn on the template now, each 5.04 high. The area is
-that of the cell boundary, as measured by signoff run signoff/slices.toml, lvs
-check, at the commit that adds this document.
+that of the cell boundary, as the lvs check of signoff run signoff/slices.toml
+reports it.
 
 .. list-table::
    :header-rows: 1
