@@ -155,6 +155,23 @@ def arc_deck(cell, netlist, corner, arc, side, ports, index, points=None):
     return "\n".join(lines) + "\n"
 
 
+def edge_measures(trigger, edge_name, start, stop, vdd, i, j):
+    """Measures of one output edge after a rising trigger, echoed as an EDGE line."""
+    low, high = (SLEW_LOW, SLEW_HIGH) if edge_name == "rise" else (SLEW_HIGH, SLEW_LOW)
+    return [
+        f"meas tran d_{edge_name} trig v({trigger}) val={vdd * DELAY_AT} rise=1 "
+        f"targ v(out) val={vdd * DELAY_AT} {edge_name}=1",
+        f"meas tran s_{edge_name} trig v(out) val={vdd * low} {edge_name}=1 "
+        f"targ v(out) val={vdd * high} {edge_name}=1",
+        f"meas tran q_{edge_name} integ i(VDD) from={start:.6g}n to={stop:.6g}n",
+        f"meas tran i_{edge_name} find i(VDD) at={stop:.6g}n",
+        f"meas tran v_{edge_name} find v(out) at={stop:.6g}n",
+        f'echo "EDGE {i} {j} {edge_name} {stop - start:.6g} $&d_{edge_name} $&s_{edge_name} '
+        f'$&q_{edge_name} $&i_{edge_name} $&v_{edge_name}" >> points.txt',
+        "destroy all",
+    ]
+
+
 def enable_deck(cell, netlist, corner, arc, side, ports, index, points=None):
     """Two transients a table point: the enable rises with the data high, then low.
 
@@ -180,7 +197,6 @@ def enable_deck(cell, netlist, corner, arc, side, ports, index, points=None):
                            ((0, 1), (0.015, 1), (0.019, 0), (stop + 1, 0)))
         for edge_name, level, hold in (("rise", vdd, "hold_low"), ("fall", 0, "hold_high")):
             other = "hold_high" if hold == "hold_low" else "hold_low"
-            direction = "rise" if edge_name == "rise" else "fall"
             lines += [
                 f"alter @V{pin}[pwl] = [ {edge} ]",
                 f"alter V{data} dc = {level:g}",
@@ -188,17 +204,7 @@ def enable_deck(cell, netlist, corner, arc, side, ports, index, points=None):
                 f"alter @V{other}[pwl] = [ 0 0 {(stop + 1) * 1e-9:.6g} 0 ]",
                 f"alter CL = {load:.6g}p",
                 f"tran {step / 10:.4g}n {stop + 0.01:.6g}n 0 {step:.4g}n",
-                f"meas tran d_{edge_name} trig v(in) val={vdd * DELAY_AT} rise=1 "
-                f"targ v(out) val={vdd * DELAY_AT} {direction}=1",
-                f"meas tran s_{edge_name} trig v(out) val={vdd * (SLEW_LOW if edge_name == 'rise' else SLEW_HIGH)} "
-                f"{direction}=1 targ v(out) val={vdd * (SLEW_HIGH if edge_name == 'rise' else SLEW_LOW)} {direction}=1",
-                f"meas tran q_{edge_name} integ i(VDD) from=0.02n to={stop:.6g}n",
-                f"meas tran i_{edge_name} find i(VDD) at={stop:.6g}n",
-                f"meas tran v_{edge_name} find v(out) at={stop:.6g}n",
-                f'echo "EDGE {i} {j} {edge_name} {stop - 0.02:.6g} $&d_{edge_name} $&s_{edge_name} '
-                f'$&q_{edge_name} $&i_{edge_name} $&v_{edge_name}" >> points.txt',
-                "destroy all",
-            ]
+            ] + edge_measures("in", edge_name, 0.02, stop, vdd, i, j)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -230,7 +236,6 @@ def disable_deck(cell, netlist, corner, arc, side, ports, index, points=None):
                         ((0, vdd), (start, vdd), (start + ramp, 0), (stop + 1, 0)))
         # output high goes to z pulled low (cell_fall), output low goes to z pulled high (cell_rise)
         for edge_name, level, pull in (("fall", vdd, 0), ("rise", 0, vdd)):
-            direction = "fall" if edge_name == "fall" else "rise"
             lines += [
                 f"alter @V{pin}[pwl] = [ {edge} ]",
                 f"alter V{data} dc = {level:g}",
@@ -240,11 +245,11 @@ def disable_deck(cell, netlist, corner, arc, side, ports, index, points=None):
                 f"meas tran v_before find v(out) at={start:.6g}n",
                 f"let target = v_before {'-' if edge_name == 'fall' else '+'} {vdd * DISABLE_MOVE:.6g}",
                 f"meas tran d_{edge_name} trig v(in) val={vdd * DELAY_AT} fall=1 "
-                f"targ v(out) val=$&target {direction}=1",
+                f"targ v(out) val=$&target {edge_name}=1",
                 f"let low_mark = v_before + {SLEW_LOW} * ({pull:g} - v_before)",
                 f"let high_mark = v_before + {SLEW_HIGH} * ({pull:g} - v_before)",
-                f"meas tran s_{edge_name} trig v(out) val=$&low_mark {direction}=1 "
-                f"targ v(out) val=$&high_mark {direction}=1",
+                f"meas tran s_{edge_name} trig v(out) val=$&low_mark {edge_name}=1 "
+                f"targ v(out) val=$&high_mark {edge_name}=1",
                 f'echo "OFF {i} {j} {edge_name} $&d_{edge_name} $&s_{edge_name}" >> points.txt',
                 "destroy all",
             ]

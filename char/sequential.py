@@ -2,9 +2,9 @@
 # sequential.py  latch arcs, setup, hold and pulse width
 # ----------------------------------------------------------------------------
 
-from char.characterise import (DELAY_AT, SLEW_HIGH, SLEW_LOW, CharError, arc_window, grid, header,
-                               hold_inputs, instance, number, pair_edges, parse_points, run_deck,
-                               subckt_ports)
+from char.characterise import (SLEW_HIGH, SLEW_LOW, CharError, arc_window, edge_measures, grid,
+                               header, hold_inputs, instance, number, pair_edges, parse_points,
+                               run_deck, subckt_ports)
 
 FAST_NS = 0.02          # edges that set a state up, not the one measured
 SET_UP_NS = 0.3         # time for a stored value to settle before the next event
@@ -53,17 +53,7 @@ def edge_deck(cell, netlist, corner, arc, latch, side, ports, index, points=None
                 f"alter @V{data}[pwl] = [ {data_wave} ]",
                 f"alter CL = {load:.6g}p",
                 f"tran {step / 10:.4g}n {stop + 0.01:.6g}n 0 {step:.4g}n",
-                f"meas tran d_{edge_name} trig v(enable) val={vdd * DELAY_AT} rise=1 "
-                f"targ v(out) val={vdd * DELAY_AT} {edge_name}=1",
-                f"meas tran s_{edge_name} trig v(out) val={vdd * (SLEW_LOW if edge_name == 'rise' else SLEW_HIGH)} "
-                f"{edge_name}=1 targ v(out) val={vdd * (SLEW_HIGH if edge_name == 'rise' else SLEW_LOW)} {edge_name}=1",
-                f"meas tran q_{edge_name} integ i(VDD) from={opened:.6g}n to={stop:.6g}n",
-                f"meas tran i_{edge_name} find i(VDD) at={stop:.6g}n",
-                f"meas tran v_{edge_name} find v(out) at={stop:.6g}n",
-                f'echo "EDGE {i} {j} {edge_name} {stop - opened:.6g} $&d_{edge_name} $&s_{edge_name} '
-                f'$&q_{edge_name} $&i_{edge_name} $&v_{edge_name}" >> points.txt',
-                "destroy all",
-            ]
+            ] + edge_measures("enable", edge_name, opened, stop, vdd, i, j)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -392,3 +392,46 @@ def test_jobs_without_netlist_fail(tmp_path):
 def test_unknown_cell_fails(tmp_path):
     with pytest.raises(CharError, match="bf_no_such_cell"):
         characterise.characterise(["bf_no_such_cell"], tmp_path, tmp_path / "work")
+
+
+# --- three-state and opening-edge output ---------------------------------------
+
+ONE = {"slew_ns": [0.05], "load_pf": [0.006]}
+
+
+def test_edges_joined_rise_then_fall():
+    lines = ["EDGE 0 0 rise 1.5 3e-11 4e-11 -1e-14 -2e-07 1.2",
+             "EDGE 0 0 fall 1.5 2.5e-11 3.5e-11 -4e-15 -5e-07 0.0"]
+    point = characterise.pair_edges(lines, "case")
+    assert point == ["POINT 0 0 1.5 1.5 3e-11 2.5e-11 4e-11 3.5e-11 -1e-14 -4e-15 -2e-07 -5e-07 1.2 0.0"]
+
+
+@pytest.mark.parametrize("lines", [
+    ["EDGE 0 0 fall 1.5 3e-11 4e-11 -1e-14 -2e-07 1.2", "EDGE 0 0 rise 1.5 3e-11 4e-11 -1e-14 -2e-07 0"],
+    ["EDGE 0 0 rise 1.5 3e-11 4e-11 -1e-14 -2e-07 1.2", "EDGE 0 1 fall 1.5 3e-11 4e-11 -1e-14 -2e-07 0"],
+    ["EDGE 0 0 rise 1.5 3e-11 4e-11 -1e-14 -2e-07 1.2"],
+    ["EDGE 0 0 rise 1.5 3e-11 4e-11 -1e-14 1.2", "EDGE 0 0 fall 1.5 3e-11 4e-11 -1e-14 -2e-07 0"],
+])
+def test_garbled_edge_lines_fail(lines):
+    with pytest.raises(CharError):
+        characterise.pair_edges(lines, "case")
+
+
+def test_disable_tables_in_ns():
+    tables = characterise.parse_disable(["OFF 0 0 rise -5e-12 4e-10", "OFF 0 0 fall 3e-11 5e-10"], ONE, "case")
+    assert tables["cell_rise"] == [[pytest.approx(-0.005)]]
+    assert tables["cell_fall"] == [[pytest.approx(0.03)]]
+    assert tables["rise_transition"] == [[pytest.approx(0.4)]]
+    assert tables["fall_transition"] == [[pytest.approx(0.5)]]
+
+
+@pytest.mark.parametrize("lines", [
+    ["OFF 0 0 rise 1e-11 4e-10"],
+    ["OFF 0 0 rise 1e-11 0", "OFF 0 0 fall 1e-11 4e-10"],
+    ["OFF 0 0 rise 1e-11 4e-10", "OFF 0 1 fall 1e-11 4e-10"],
+    ["OFF 0 0 up 1e-11 4e-10", "OFF 0 0 fall 1e-11 4e-10"],
+    ["OFF 0 0 rise x 4e-10", "OFF 0 0 fall 1e-11 4e-10"],
+])
+def test_garbled_disable_lines_fail(lines):
+    with pytest.raises(CharError):
+        characterise.parse_disable(lines, ONE, "case")
