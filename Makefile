@@ -11,10 +11,10 @@ CONFIG      := signoff/slices.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-LAYOUT_SOURCES := $(wildcard tech/*.py tech/*.toml layout/*.py layout/cells/*.py)
+LAYOUT_SOURCES := $(filter-out layout/render.py,$(wildcard tech/*.py tech/*.toml layout/*.py layout/cells/*.py))
 CHAR_SOURCES   := $(wildcard char/*.py char/*.toml) signoff/slices.limits.toml
 
-.PHONY: all venv cells extract lib verilog midpoints calibration signoff test unit views clean
+.PHONY: all venv cells extract lib verilog midpoints calibration kitcheck signoff test unit views clean
 
 all: signoff
 
@@ -63,6 +63,14 @@ views: verilog
 	cp build/verilog/*.v cells/
 	$(PYTHON) -m char.compare
 
+# --- pictures ----------------------------------------------------------------
+
+.PHONY: pictures
+
+# bf cells drawn and measured beside their kit cells
+pictures: cells
+	$(PYTHON) -m layout.render
+
 # --- project checks --------------------------------------------------------------
 
 midpoints: lib
@@ -70,6 +78,10 @@ midpoints: lib
 
 calibration: lib
 	$(PYTHON) -m char.calibration
+
+kitcheck: lib
+	$(PYTHON) -m char.compare --check --tt-lib build/lib/bf_slices_tt_1p20V_25C.lib \
+		--ss-lib build/lib/bf_slices_ss_1p08V_125C.lib --lef build/lef
 
 # --- checks ------------------------------------------------------------------
 
@@ -79,7 +91,7 @@ signoff: verilog
 unit: extract
 	$(PYTHON) -m pytest -q tests
 
-test: unit midpoints calibration signoff
+test: unit midpoints calibration kitcheck signoff
 
 clean:
 	rm -rf build

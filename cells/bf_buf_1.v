@@ -12,6 +12,6 @@ module bf_buf_1 (A, X);
 
   // specify delays written by char/verilog.py from the tt Liberty
   specify
-    (A => X) = (0.0601, 0.0639);
+    (A => X) = (0.0563, 0.0597);
   endspecify
 endmodule

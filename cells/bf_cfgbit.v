@@ -25,14 +25,14 @@ module bf_cfgbit (WL, BL, RWL, RBL, Q, QB);
 
   // specify delays written by char/verilog.py from the tt Liberty
   specify
-    (BL => Q) = (0.1490, 0.1485);
-    (posedge WL => (Q : BL)) = (0.1814, 0.1635);
-    (BL => QB) = (0.1714, 0.1693);
-    (posedge WL => (QB : BL)) = (0.1863, 0.2017);
-    (BL => RBL) = (0.1721, 0.1684);
-    (RWL => RBL) = (0.0608, 0.0458, 0.0094, 0.0608, 0.0318, 0.0458);
-    (posedge WL => (RBL : BL)) = (0.2045, 0.1834);
-    $width(posedge WL, 0.0665);
-    $setuphold(negedge WL, BL, 0.0477, -0.0266);
+    (BL => Q) = (0.1456, 0.1464);
+    (posedge WL => (Q : BL)) = (0.1823, 0.1592);
+    (BL => QB) = (0.1684, 0.1649);
+    (posedge WL => (QB : BL)) = (0.1811, 0.2017);
+    (BL => RBL) = (0.1628, 0.1610);
+    (RWL => RBL) = (0.0595, 0.0451, 0.0091, 0.0595, 0.0336, 0.0451);
+    (posedge WL => (RBL : BL)) = (0.1996, 0.1738);
+    $width(posedge WL, 0.0626);
+    $setuphold(negedge WL, BL, 0.0477, -0.0148);
   endspecify
 endmodule

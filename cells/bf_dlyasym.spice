@@ -33,7 +33,7 @@ XP5B y5 A VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
 * stage 6, output
 XN6A Z y5 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XN6B Z AB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-XP6A p6 y5 VDD VDD sg13_lv_pmos w=1.40u l=0.13u ng=1 m=1
-XP6B Z AB p6 VDD sg13_lv_pmos w=1.40u l=0.13u ng=1 m=1
+XP6A p6 y5 VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=1 m=1
+XP6B Z AB p6 VDD sg13_lv_pmos w=1.20u l=0.13u ng=1 m=1
 
 .ends bf_dlyasym

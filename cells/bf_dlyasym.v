@@ -12,6 +12,6 @@ module bf_dlyasym (A, Z);
 
   // specify delays written by char/verilog.py from the tt Liberty
   specify
-    (A => Z) = (0.2746, 0.0943);
+    (A => Z) = (0.2585, 0.0868);
   endspecify
 endmodule

@@ -12,6 +12,6 @@ module bf_inv_1 (A, Y);
 
   // specify delays written by char/verilog.py from the tt Liberty
   specify
-    (A => Y) = (0.0302, 0.0266);
+    (A => Y) = (0.0293, 0.0258);
   endspecify
 endmodule

@@ -13,7 +13,7 @@ module bf_nand2_1 (A, B, Y);
 
   // specify delays written by char/verilog.py from the tt Liberty
   specify
-    (A => Y) = (0.0327, 0.0395);
-    (B => Y) = (0.0357, 0.0434);
+    (A => Y) = (0.0317, 0.0427);
+    (B => Y) = (0.0340, 0.0462);
   endspecify
 endmodule

@@ -13,7 +13,7 @@ module bf_tbuf (A, OE, Z);
 
   // specify delays written by char/verilog.py from the tt Liberty
   specify
-    (A => Z) = (0.0888, 0.0775);
-    (OE => Z) = (0.0663, 0.0293, 0.0103, 0.0663, 0.0391, 0.0293);
+    (A => Z) = (0.0875, 0.0735);
+    (OE => Z) = (0.0663, 0.0294, 0.0074, 0.0663, 0.0365, 0.0294);
   endspecify
 endmodule

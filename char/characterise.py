@@ -581,14 +581,33 @@ def main(argv=None):
     parser.add_argument("--work", default="build/char")
     parser.add_argument("--out", default="build/char/results.json")
     parser.add_argument("--workers", type=int)
+    parser.add_argument("--update", action="store_true",
+                        help="replace the named cells in an existing results file")
     args = parser.parse_args(argv)
     cells = args.cells or [name for name in load_table() if name.startswith("bf_")]
+    out = Path(args.out)
     try:
         _, _, results = characterise(cells, args.extracted, args.work, args.workers)
+        if args.update:
+            results = updated(out, results)
     except CharError as error:
         sys.exit(f"characterisation failed: {error}")
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.out).write_text(json.dumps(results, indent=1))
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(results, indent=1))
+
+
+def updated(path, results):
+    """Earlier results with the cells just characterised put in their place."""
+    try:
+        earlier = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise CharError(f"no earlier results to update in {path}: {error}") from None
+    if not isinstance(earlier, dict) or set(earlier) != set(results):
+        raise CharError(f"{path} holds corners {sorted(earlier) if isinstance(earlier, dict) else earlier!r}, "
+                        f"not {sorted(results)}")
+    for corner, cells in results.items():
+        earlier[corner].update(cells)
+    return earlier
 
 
 if __name__ == "__main__":

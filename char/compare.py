@@ -16,6 +16,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from char import libparse  # noqa: E402
+from char.rst import heading, list_table, names, wrap  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
 
@@ -28,6 +29,7 @@ DEFAULTS = {
     "kit_lef":    KIT / "lef" / "sg13g2_stdcell.lef",
     "cells":      ROOT / "char" / "cells.toml",
     "output":     ROOT / "doc" / "kit_comparison.rst",
+    "pending":    ROOT / "signoff" / "pending",
 }
 
 CORNERS = (("tt", "tt_lib", "kit_tt_lib"),
@@ -37,25 +39,51 @@ CORNERS = (("tt", "tt_lib", "kit_tt_lib"),
 SLEW_NS = 0.0186
 LOAD_PF = 0.006
 
+# --- limits --------------------------------------------------------------------
+# Largest bf over kit ratio of a judged figure, unless the cell list gives the
+# cell a limit of its own with a reason.
+
+DELAY_LIMIT       = 1.15
+CAPACITANCE_LIMIT = 1.15
+
+FIGURES = ("cell_rise", "cell_fall", "capacitance")
+ROW = "project:kit:"
+
 # --- pin mapping ---------------------------------------------------------------
 # Every bf pin of an arc names the kit pin at the same position of the kit cell.
 
-# a pin mapped to None has no counterpart, and its arcs are left out with a reason
+# a pin mapped to None has no counterpart, and is left out below with a reason
 PINS = {
     "bf_inv_1":   {"A": "A", "Y": "Y"},
     "bf_dlyasym": {"A": "A", "Z": "X"},
     "bf_buf_1":   {"A": "A", "X": "X"},
     "bf_nand2_1": {"A": "A", "B": "B", "Y": "Y"},
-    "bf_tbuf":    {"A": None, "Z": "Z", "OE": None},
+    "bf_tbuf":    {"A": "A", "Z": "Z", "OE": None},
     "bf_cfgbit":  {"BL": "D", "WL": "GATE", "Q": "Q", "QB": None, "RWL": None, "RBL": None},
 }
 
+# arcs left out of delay and energy
 LEFT_OUT = {
     ("bf_tbuf", "A"):  "the load index of sg13g2_ebufn_2 starts at 8.4 fF, above the common point",
     ("bf_tbuf", "OE"): "sg13g2_ebufn_2 enables on a low TE_B, against a high OE here",
     ("bf_cfgbit", "QB"): "sg13g2_dlhq_1 has no complement output",
     ("bf_cfgbit", "RWL"): "sg13g2_dlhq_1 has no read port",
     ("bf_cfgbit", "RBL"): "sg13g2_dlhq_1 has no read port",
+}
+
+# input pins whose capacitance is not judged
+CAPACITANCE_LEFT_OUT = {
+    ("bf_tbuf", "OE"):    "OE drives the enable inverter and the NMOS of a drive 1 output stack, "
+                          "while TE_B of sg13g2_ebufn_2 drives its enable inverter and the PMOS "
+                          "of a drive 2 stack, so the ratio would measure the two output stages "
+                          "and not the input",
+    ("bf_cfgbit", "RWL"): "sg13g2_dlhq_1 has no read port",
+}
+
+# input pins whose arcs are left out but whose capacitance is judged
+CAPACITANCE_ONLY = {
+    ("bf_tbuf", "A"): "A of both cells is the gate of one data inverter ahead of the output "
+                      "stack, and pin capacitance has no load index",
 }
 
 SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
@@ -176,6 +204,34 @@ def read_cells(path):
             if name.startswith("bf_") and isinstance(entry, dict)}
 
 
+def read_limits(cells):
+    """(cell, figure): (limit, reason) for every limit a cell states of its own."""
+    limits = {}
+    for cell, entry in cells.items():
+        items = entry.get("kit_limit", [])
+        if not isinstance(items, list) or not all(isinstance(item, dict) for item in items):
+            raise CompareError(f"{cell}: kit_limit is not a list of tables")
+        if items and not entry.get("kit"):
+            raise CompareError(f"{cell} states a kit limit but has no kit cell")
+        for item in items:
+            unknown = sorted(set(item) - {"figure", "limit", "reason"})
+            if unknown:
+                raise CompareError(f"{cell}: kit_limit has unknown keys {unknown}")
+            figure, value, reason = item.get("figure"), item.get("limit"), item.get("reason")
+            if figure not in FIGURES:
+                raise CompareError(f"{cell}: kit_limit figure {figure!r} is not one of "
+                                   f"{', '.join(FIGURES)}")
+            if (isinstance(value, bool) or not isinstance(value, (int, float))
+                    or not math.isfinite(value) or value <= 0):
+                raise CompareError(f"{cell}: the {figure} limit {value!r} is not a positive number")
+            if not isinstance(reason, str) or not reason.strip():
+                raise CompareError(f"{cell}: the {figure} limit of {value} has no reason")
+            if (cell, figure) in limits:
+                raise CompareError(f"{cell}: the {figure} limit is stated twice")
+            limits[(cell, figure)] = (float(value), " ".join(reason.split()))
+    return limits
+
+
 # --- table lookup --------------------------------------------------------------
 
 def placement(index, value):
@@ -257,6 +313,17 @@ def arc(liberty, cell, pin, output):
             "sense": timing.attributes.get("timing_sense"), "places": places}
 
 
+def capacitance(liberty, cell, pin):
+    value = liberty.pin(cell, pin).attributes.get("capacitance")
+    try:
+        found = float(value)
+    except (TypeError, ValueError):
+        found = math.nan
+    if not math.isfinite(found) or found <= 0:
+        raise CompareError(f"{liberty.path}: pin {pin} of {cell} has capacitance {value!r}")
+    return found
+
+
 def ratio(value, reference, where):
     if reference == 0:
         raise CompareError(f"{where}: kit value is zero, so no ratio can be formed")
@@ -267,6 +334,7 @@ def ratio(value, reference, where):
 
 def compare(paths, pins=PINS):
     cells = read_cells(paths["cells"])
+    limits = read_limits(cells)
     sizes = read_lef(lef_files(paths["lef"]))
     kit_sizes = read_lef(lef_files(paths["kit_lef"]))
     libraries = {}
@@ -285,6 +353,7 @@ def compare(paths, pins=PINS):
                            "library": own.name, "kit_library": kit.name})
 
     areas, arcs, unmatched, left_out = [], [], [], []
+    capacitances, unjudged, judged_alone = [], [], []
     places = {"bf": set(), "kit": set()}
     for cell, entry in cells.items():
         kit_cell = entry.get("kit")
@@ -312,14 +381,15 @@ def compare(paths, pins=PINS):
                 if name not in mapping:
                     raise CompareError(f"{cell}: pin {name} has no kit pin in the mapping of "
                                        "char/compare.py")
+            left = [name for name in (pin, output) if (cell, name) in LEFT_OUT]
+            if left:
+                reason = LEFT_OUT[(cell, left[0])]
+                if (cell, left[0], reason) not in left_out:
+                    left_out.append((cell, left[0], reason))
+                continue
             unmapped = [name for name in (pin, output) if mapping[name] is None]
             if unmapped:
-                reason = LEFT_OUT.get((cell, unmapped[0]))
-                if reason is None:
-                    raise CompareError(f"{cell}: pin {unmapped[0]} is left out without a reason")
-                if (cell, unmapped[0], reason) not in left_out:
-                    left_out.append((cell, unmapped[0], reason))
-                continue
+                raise CompareError(f"{cell}: pin {unmapped[0]} is left out without a reason")
             kit_pin, kit_output = mapping[pin], mapping[output]
             for corner, (own, kit) in libraries.items():
                 mine = arc(own, cell, pin, output)
@@ -337,8 +407,127 @@ def compare(paths, pins=PINS):
                              "fall_ratio": ratio(mine["fall"], theirs["fall"], where),
                              "energy_ratio": ratio(mine["energy"], theirs["energy"], where)})
 
+        # input capacitance
+        inputs = entry.get("inputs", [])
+        if inputs and pins.get(cell) is None:
+            raise CompareError(f"{cell} has inputs but no pin mapping in char/compare.py")
+        for pin in inputs:
+            mapping = pins[cell]
+            if pin not in mapping:
+                raise CompareError(f"{cell}: pin {pin} has no kit pin in the mapping of "
+                                   "char/compare.py")
+            if mapping[pin] is None:
+                reason = CAPACITANCE_LEFT_OUT.get((cell, pin))
+                if reason is None:
+                    raise CompareError(f"{cell}: the capacitance of pin {pin} is left out "
+                                       "without a reason")
+                unjudged.append((cell, pin, reason))
+                continue
+            if (cell, pin) in LEFT_OUT:
+                reason = CAPACITANCE_ONLY.get((cell, pin))
+                if reason is None:
+                    raise CompareError(f"{cell}: the arcs of pin {pin} are left out, but no "
+                                       "reason says why its capacitance is judged")
+                judged_alone.append((cell, pin, reason))
+            for corner, (own, kit) in libraries.items():
+                mine = capacitance(own, cell, pin)
+                theirs = capacitance(kit, kit_cell, mapping[pin])
+                capacitances.append({"corner": corner, "cell": cell, "kit": kit_cell,
+                                     "pin": pin, "kit_pin": mapping[pin], "bf": mine,
+                                     "kit_value": theirs,
+                                     "ratio": ratio(mine, theirs, f"{corner} {cell} {pin}")})
+
     return {"conditions": conditions, "areas": areas, "arcs": arcs,
-            "unmatched": unmatched, "left_out": left_out, "places": places}
+            "unmatched": unmatched, "left_out": left_out, "places": places,
+            "capacitances": capacitances, "unjudged": unjudged, "judged_alone": judged_alone,
+            "limits": limits}
+
+
+# --- judgement -------------------------------------------------------------------
+
+def judge(result):
+    """Every judged figure with its ratio, limit and verdict, tt before ss."""
+    limits = result["limits"]
+    order = [item["cell"] for item in result["areas"]]
+    corners = [corner for corner, _, _ in CORNERS]
+    rows = []
+
+    def add(item, what, figure, value, reference, unit, scale, default):
+        limit, reason = limits.get((item["cell"], figure), (default, None))
+        where = f"{item['corner']} {item['cell']} {what}"
+        for found in (value, reference):
+            if not math.isfinite(found) or found <= 0:
+                raise CompareError(f"{where}: {figure} of {found} is not a positive figure")
+        share = ratio(value, reference, where)
+        rows.append({"cell": item["cell"], "kit": item["kit"], "corner": item["corner"],
+                     "figure": figure, "what": f"{what}/{figure}/{item['corner']}",
+                     "value": value * scale, "kit_value": reference * scale, "unit": unit,
+                     "ratio": share, "limit": limit, "reason": reason, "ok": share <= limit})
+
+    for item in result["arcs"]:
+        for edge in ("rise", "fall"):
+            add(item, "-".join(item["arc"]), f"cell_{edge}", item["bf"][edge],
+                item["kit_values"][edge], "ps", 1e3, DELAY_LIMIT)
+    for item in result["capacitances"]:
+        add(item, item["pin"], "capacitance", item["bf"], item["kit_value"], "fF", 1e3,
+            CAPACITANCE_LIMIT)
+
+    used = {(row["cell"], row["figure"]) for row in rows}
+    for cell, figure in limits:
+        if (cell, figure) not in used:
+            raise CompareError(f"{cell}: the {figure} limit of the cell list applies to no "
+                               "judged figure")
+    return sorted(rows, key=lambda row: (corners.index(row["corner"]), order.index(row["cell"])))
+
+
+def listed_misses(path):
+    """CELL/FIGURE keys that stand on the pending list, with their reasons."""
+    path = Path(path)
+    if not path.is_file():
+        raise CompareError(f"pending list {path} not found")
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CompareError(f"{path}: {error}") from None
+    listed = {}
+    for number, line in enumerate(lines, 1):
+        fields = line.split(None, 1)
+        if not fields or not fields[0].startswith(ROW):
+            continue
+        key = fields[0][len(ROW):]
+        if len(fields) < 2:
+            raise CompareError(f"{path}:{number}: row {fields[0]} has no reason")
+        if key in listed:
+            raise CompareError(f"{path}:{number}: row {fields[0]} stands twice")
+        listed[key] = fields[1].strip()
+    return listed
+
+
+def row_key(row):
+    return f"{row['cell']}/{row['what']}"
+
+
+def sort_rows(rows, listed):
+    """Failing rows split into unlisted and listed, and listed keys under which nothing fails."""
+    failing = [row for row in rows if not row["ok"]]
+    unlisted = [row for row in failing if row_key(row) not in listed]
+    covered = [row for row in failing if row_key(row) in listed]
+    failed = {row_key(row) for row in failing}
+    stale = sorted(name for name in listed if name not in failed)
+    return unlisted, covered, stale
+
+
+def check_lines(rows, listed):
+    lines = [f"{'cell':12s} {'figure':22s} {'bf':>10s} {'kit':>10s} {'ratio':>7s} "
+             f"{'limit':>6s}  result"]
+    for row in rows:
+        verdict = "pass" if row["ok"] else ("FAIL listed" if row_key(row) in listed else "FAIL")
+        digits = 1 if row["unit"] == "ps" else 2
+        lines.append(f"{row['cell']:12s} {row['what']:22s} "
+                     f"{row['value']:7.{digits}f} {row['unit']} "
+                     f"{row['kit_value']:7.{digits}f} {row['unit']} "
+                     f"{row['ratio']:7.3f} {row['limit']:>6g}  {verdict}")
+    return lines
 
 
 # --- document ------------------------------------------------------------------
@@ -359,27 +548,10 @@ def length(value):
     return f"{value:g}"
 
 
-def names(items):
-    items = list(items)
-    if len(items) < 3:
-        return " and ".join(items)
-    return ", ".join(items[:-1]) + " and " + items[-1]
 
 
-def heading(lines, count, title):
-    text = f"{count}. {title}"
-    while lines and not lines[-1]:
-        lines.pop()
-    lines += ["", "", text, "=" * len(text), ""]
 
 
-def list_table(header, rows, widths):
-    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}",
-             ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines + [""]
 
 
 def placement_sentence(who, places):
@@ -419,7 +591,11 @@ def render(result, paths):
                     for key in ("tt_lib", "ss_lib"))
     origin = "as committed" if committed else "as given"
     timed = sorted({item["cell"] for item in arcs}, key=[a["cell"] for a in areas].index)
-    untimed = [item["cell"] for item in areas if item["cell"] not in timed]
+    loaded = {item["cell"] for item in result["capacitances"]}
+    untimed = [item["cell"] for item in areas
+               if item["cell"] not in timed and item["cell"] not in loaded]
+    loaded_only = [item["cell"] for item in areas
+                   if item["cell"] not in timed and item["cell"] in loaded]
 
     # title and design
     title = "Comparison with sg13g2_stdcell"
@@ -429,7 +605,9 @@ def render(result, paths):
     intro = ("The bf cells are pitch-matched slices on rows of their own, drawn for the 1.2 V "
              "sg13_lv devices of the IHP SG13G2 PDK. Each bf cell is set here beside the "
              "nearest sg13g2_stdcell cell named in the cell list (benchfabric architecture, "
-             "section 5) by area and, where it has timing arcs, by delay and switching energy.")
+             "section 5) by area, by input capacitance and, where it has timing arcs, by delay and "
+             "switching energy. Delay and input capacitance are judged against the limits of "
+             "section 5.")
     if result["unmatched"]:
         verb, being = ("has", "is") if len(result["unmatched"]) == 1 else ("have", "are")
         intro += (f" {names(result['unmatched'])} {verb} no counterpart in the kit and {being} "
@@ -437,14 +615,18 @@ def render(result, paths):
     if untimed:
         verb, being = ("has", "is") if len(untimed) == 1 else ("have", "are")
         intro += f" {names(untimed)} {verb} no timing arcs and {being} compared by area only."
+    if loaded_only:
+        verb, being = ("has", "is") if len(loaded_only) == 1 else ("have", "are")
+        intro += (f" {names(loaded_only)} {verb} no compared timing arcs and {being} compared by "
+                  "area and input capacitance.")
     for cell, pin, reason in result.get("left_out", []):
         intro += f" The arcs of {pin} of {cell} are not compared, because {reason}."
     lines += wrap(intro)
     lines += [""] + wrap(
         f"The figures were produced by char/compare.py on {shown(paths['tt_lib'])} and "
         f"{shown(paths['ss_lib'])} {origin}, with the kit's Liberty at the same corners and the "
-        "LEF views of both libraries. Leakage, pin capacitance and output transition are not "
-        "compared here.")
+        "LEF views of both libraries. Leakage, output pin capacitance and output transition "
+        "are not compared here.")
 
     # area
     heading(lines, 1, "Area")
@@ -479,12 +661,13 @@ def render(result, paths):
                              f"{item['kit']}, and {share} of {number(item['ratio'], 2)}.")
 
     if not arcs:
+        limits_section(lines, 2, result)
         return "\n".join(lines).rstrip() + "\n"
 
     # conditions
     heading(lines, 2, "Conditions")
-    lines += wrap("Delay and energy are compared at the two corners below, each against the "
-                  "kit's Liberty at the same supply and temperature.")
+    lines += wrap("Delay, energy and input capacitance are compared at the two corners below, "
+                  "each against the kit's Liberty at the same supply and temperature.")
     lines += [""]
     rows = [[item["corner"], number(item["voltage"], 2), length(item["temperature"]),
              item["library"], item["kit_library"]] for item in result["conditions"]]
@@ -544,28 +727,103 @@ def render(result, paths):
             for item in arcs]
     lines += list_table(["Corner", "Cell", "Arc", "Energy (fJ)", "Kit cell", "Kit energy (fJ)",
                          "Ratio"], rows, [8, 14, 9, 11, 24, 12, 8])
+
+    limits_section(lines, 5, result)
     return "\n".join(lines).rstrip() + "\n"
 
 
-def wrap(text, width=79):
-    lines, line = [], ""
-    for word in text.split():
-        if line and len(line) + 1 + len(word) > width:
-            lines.append(line)
-            line = word
-        else:
-            line = f"{line} {word}" if line else word
-    return lines + ([line] if line else [])
+def limits_section(lines, count, result):
+    rows = judge(result)
+    heading(lines, count, "Limits")
+    if DELAY_LIMIT == CAPACITANCE_LIMIT:
+        general = f"{number(DELAY_LIMIT, 2)} for both"
+    else:
+        general = (f"{number(DELAY_LIMIT, 2)} for delay and {number(CAPACITANCE_LIMIT, 2)} for "
+                   "input capacitance")
+    lines += wrap(
+        "The kit check (make kitcheck) judges the delay of every compared arc at both output "
+        "edges (cell_rise and cell_fall at the common point) and the input capacitance of every "
+        "input pin with a kit counterpart (the Liberty capacitance of the pin), at both corners. "
+        "Each figure is judged by its ratio, the bf figure over the kit figure. The ratio may be "
+        f"at most {general}, unless the cell list states another limit for the cell with a "
+        "reason.")
+    lines += [""]
+    limits = result["limits"]
+    if limits:
+        lines += wrap("The limits below are stated in the cell list and replace the general "
+                      "limit for the figure named.")
+        lines += [""]
+        table = [[cell, figure, length(limit), reason]
+                 for (cell, figure), (limit, reason) in limits.items()]
+        lines += list_table(["Cell", "Figure", "Limit", "Reason"], table, [14, 12, 8, 66])
+    else:
+        lines += wrap("No cell states a limit of its own.") + [""]
+
+    notes = [f"The capacitance of {pin} of {cell} is judged although its arcs are left out, "
+             f"because {reason}." for cell, pin, reason in result["judged_alone"]]
+    notes += [f"The capacitance of {pin} of {cell} is not judged, because {reason}."
+              for cell, pin, reason in result["unjudged"]]
+    if notes:
+        lines += wrap(" ".join(notes)) + [""]
+
+    lines += wrap(
+        "A figure over its limit fails the check unless the sign-off pending list holds the row "
+        f"{ROW}CELL/FIGURE with a reason, where FIGURE is named as in the table below (for "
+        f"example {ROW}bf_inv_1/A-Y/cell_fall/tt). A listed row under which no figure fails is "
+        "stale and also fails the check. The verdicts below are against the limits alone.")
+    lines += [""]
+    failing = [row for row in rows if not row["ok"]]
+    exceed = "exceeds its limit" if len(failing) == 1 else "exceed them"
+    lines += wrap(f"Of the {len(rows)} judged figures, {len(rows) - len(failing)} are within "
+                  f"their limits and {len(failing)} {exceed}. The table below gives every "
+                  "judged figure with its ratio, limit and verdict.")
+    lines += [""]
+    table = []
+    for row in rows:
+        digits = 1 if row["unit"] == "ps" else 2
+        table.append([row["cell"], row["what"], f"{number(row['value'], digits)} {row['unit']}",
+                      f"{number(row['kit_value'], digits)} {row['unit']}",
+                      number(row["ratio"], 3), length(row["limit"]),
+                      "pass" if row["ok"] else "fail"])
+    lines += list_table(["Cell", "Figure", "bf", "Kit", "Ratio", "Limit", "Verdict"], table,
+                        [14, 24, 12, 12, 8, 8, 8])
+
+
 
 
 # --- command line --------------------------------------------------------------
 
+def check(paths):
+    try:
+        rows = judge(compare(paths))
+        listed = listed_misses(paths["pending"])
+    except CompareError as error:
+        print(f"compare: {error}", file=sys.stderr)
+        return 1
+    unlisted, covered, stale = sort_rows(rows, listed)
+    print("\n".join(check_lines(rows, listed)))
+    for row in unlisted:
+        print(f"over its limit and not on the pending list: {ROW}{row_key(row)}")
+    for name in stale:
+        print(f"pending row {ROW}{name} lists no failing figure: remove the row")
+    failing = len(unlisted) + len(covered)
+    print(f"{len(rows)} figures judged, {len(rows) - failing} passed, {failing} failed, "
+          f"{len(covered)} of them listed on the pending list, {len(stale)} stale rows")
+    if not rows:
+        print("compare: no figure was judged", file=sys.stderr)
+    return 1 if unlisted or stale or not rows else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Compare the bf cells with sg13g2_stdcell.")
+    parser.add_argument("--check", action="store_true",
+                        help="judge delay and input capacitance against their limits")
     for key, value in DEFAULTS.items():
         parser.add_argument("--" + key.replace("_", "-"), default=str(value))
     arguments = parser.parse_args(argv)
     paths = {key: Path(getattr(arguments, key)) for key in DEFAULTS}
+    if arguments.check:
+        return check(paths)
     try:
         text = render(compare(paths), paths)
     except CompareError as error:

@@ -15,10 +15,10 @@ while the first cells were drawn, S1 and S2 come from the second review of
 the plan, A1 to A5 come from the review of the changes made while the
 first cells were drawn, E1 to E4 were found by the characteriser, its
 checks and the ring calibration, and F1 to F5 by the three-state and latch
-cells. Section numbers refer to benchfabric architecture. The sign-off
-checks named in the last column pass in
-``signoff run signoff/slices.toml --only drc,abutment,lvs,pex,lef,original,logic``
-on bf_inv_1, bf_tap, bf_fill_1, bf_fill_2, bf_fill_4 and bf_dlyasym.
+cells. T1, T2, C1, C5 and C8 come from the review of the revised plan, and G1
+to G12 were found while the library was moved onto the 3.78 um template.
+Section numbers refer to benchfabric architecture. Rows whose part is not
+built yet name the test or run that will cover them.
 
 .. list-table::
    :header-rows: 1
@@ -155,11 +155,10 @@ on bf_inv_1, bf_tap, bf_fill_1, bf_fill_2, bf_fill_4 and bf_dlyasym.
        in the abutment check.
      - serious
      - The substrate tie sits on its own pSD island, pSD.b / 2 inside every
-       edge of bf_tap, and the NWell tie sits in a pSD window in the PMOS
-       band. The upper pSD of every cell spans its width plus
-       psd_side_overhang. This replaces the ties on the row edge of
-       section 4.
-     - Sign-off abutment check.
+       edge of bf_tap. The upper pSD of every other cell spans its width plus
+       psd_side_overhang. This replaces the ties on the row edge of section
+       4; the NWell tie has since moved under the VDD rail (row C1).
+     - Sign-off abutment check; bf_tapstack.
    * - D2
      - Drawn as the alternating NAND2 and NOR2 chain of section 6.4, the delay
        line takes AB for its NOR side inputs from its first stage, which is
@@ -196,21 +195,22 @@ on bf_inv_1, bf_tap, bf_fill_1, bf_fill_2, bf_fill_4 and bf_dlyasym.
        flop with Q fed back to D can toggle. The divider may then miss edges,
        while every ring row still passes because it measures the loop itself.
      - serious
-     - None yet. The mux loops will be lengthened with identical
-       non-inverting stages until the period is at least twice the toggle
-       limit of the flop, and the division ratio will be fixed.
-     - Not built yet. A spec row requiring pad period over ring period to
-       equal the division ratio at every corner will cover it.
+     - The loops keep their natural length. The first divider stage is a
+       toggle of the fastest latch pair (bf_latnn into bf_latpp with an
+       inverter back), bf_cfgff stages follow, and the division ratio is
+       fixed (section 10.1).
+     - Not built yet. The ratio bench at tt and ss through sign-off, and at
+       the fast corner as a project bench, will cover it.
    * - A1
      - The changed plan gave the NWell-tie window of bf_tap as 0.62 by
        0.40 um, which encloses 0.248 um2 of pSD-free area and breaks pSD.l
        (0.25 um2) in every tap. The drawn window is 0.70 by 0.36 um
        (0.252 um2), which the drc check passes.
      - serious
-     - The window primitive refuses a pSD window that encloses less than
-       pSD.l, so no later tap can be drawn with the stated size.
-     - Unit test of the window primitive just under pSD.l; sign-off drc
-       check on bf_tap.
+     - The window primitive refused a pSD window that enclosed less than
+       pSD.l. On the 3.78 um template bf_tap draws no upper pSD and needs no
+       window (row C1), so the primitive and its test were removed.
+     - Sign-off drc check on bf_tap and bf_tapstack.
    * - A2
      - Three Metal2 crossing tracks between the device bands are too few for
        bf_cfgbit (the storage node must pass under RBL) and for the mirrored
@@ -339,3 +339,178 @@ on bf_inv_1, bf_tap, bf_fill_1, bf_fill_2, bf_fill_4 and bf_dlyasym.
        check fails on any miss that is not listed. Rings do not switch
        these arcs.
      - ``make midpoints``.
+   * - T1
+     - Measured against sg13g2_stdcell, the cells of the 5.04 um template
+       were 1.33 to 3.85 times the area of their kit neighbours, with device
+       Activ on 18 to 29 % of a cell against 28 to 38 % in the kit, every gate
+       column 0.74 um from the next and a diffusion island for every stage.
+       bf_inv_1 had 14 % more input capacitance than sg13g2_inv_1 with the
+       same devices, from 4.6 um of poly.
+     - serious
+     - The template moved to a 3.78 um bit pitch with the contacted (0.51)
+       and uncontacted (0.31) gate pitches, and every cell was redrawn on
+       shared diffusion in an Euler order (section 4). The template cells
+       are now as wide as their kit cells or narrower, and bf_inv_1 reads
+       1.08 times the kit's input capacitance at tt.
+     - Layout beside sg13g2_stdcell and the area table of Comparison with
+       sg13g2_stdcell, both rewritten from the build; the area goals that
+       are still missed stand on the pending list.
+   * - T2
+     - The LEF wrote metal but no cuts. With tracks on the cell edges
+       OpenROAD placed its own vias beside drawn cuts under bf_tbuf OE and
+       bf_dlyasym A, and the kit's deck then failed V1.a, V1.b and M2.c1.
+       Output pins 0.16 um wide were narrower than a Via1 landing.
+     - serious
+     - The LEF writer puts every drawn Via1 and Via2 cut under its pin or
+       OBS, and the build refuses a cell whose LEF leaves one out. Signal
+       pins are at least 0.21 um wide (sections 4 and 9).
+     - LEF writer tests with a cut dropped, moved or put on a metal layer,
+       which must fail; sign-off lef check. The routed check is not built
+       yet.
+   * - C1
+     - A tie centred on the row edge in a bf_tap that tapcell places under a
+       logic cell of the next row overlaps that cell's Activ by 0.045 um,
+       against Act.b of 0.21 um, and its pSD reaches 0.075 um onto NMOS
+       Activ.
+     - serious
+     - Every cell keeps Activ Act.b / 2 and pSD pSD.b / 2 inside the row
+       edges. bf_tap holds its substrate tie on an island 0.155 um inside
+       every edge, and its NWell tie under the VDD rail 0.105 um inside.
+     - bf_tapstack, every row cell with bf_tap above and below it in both
+       flips, in the sign-off drc and abutment checks; template tests of
+       the inset and the tie island against the next row's NMOS.
+   * - C5
+     - A pSD that ends Mn.b clear of a cell side leaves a 0.21 um gap,
+       under pSD.b (0.31 um), and a 0.06 um pSD strip in a one-site cell,
+       under pSD.a.
+     - moderate
+     - pSD stops at least pSD.b / 2 short of a side or spans the full
+       width. Only the tie island of bf_tap stops short.
+     - Sign-off abutment check, which puts bf_fill_1 beside every cell, and
+       bf_tapstack.
+   * - C8
+     - With 9 Metal3 tracks only track 4 maps onto itself under MX, and
+       tracks 0 and 8 lie within M3.b of a rail via's Metal3 landing.
+     - moderate
+     - Word lines take the pairs 1 and 7 (WL, RWL) and 2 and 6 (WLB, RWLB),
+       routing takes tracks 3, 4 and 5, and tracks 0 and 8 stay free. The
+       complements get their pair now because a lean configuration bit saves
+       four devices a bit with them as lines (section 4).
+     - Template tests with a word line on track 0 and on track 8 and with
+       unmirrored sets, which must fail. The routed block's DRC is not built
+       yet.
+   * - G1
+     - With the pSD stopping pSD.b / 2 inside the VDD edge, a PMOS band
+       up to 3.38 um leaves 0.245 um of pSD over the PFET gate, against
+       pSD.i of 0.30 um.
+     - serious
+     - The PMOS band ends at 3.32 um, and tech/template.py refuses a band
+       top that leaves less than pSD.i and pSD.c below the inset pSD.
+     - Template tests just past the edge with pSD.i and pSD.c each the
+       larger; sign-off drc check.
+   * - G2
+     - A gate pad at a finger whose neighbouring column carries a strap
+       across the gap at the contacted pitch comes 0.0175 um from it, far
+       under M1.b. A pad beside a finger over a column shared by two gates
+       comes 0.04 um from the other finger, under Gat.b.
+     - serious
+     - Pads sit at a finger only where both neighbouring columns stay in
+       their bands, or beside the finger over a supply column or an island
+       end, and that column is widened until the pad's poly keeps Gat.b
+       (0.05 um) or two pads on the two gate tracks keep M1.b diagonally
+       (0.185 um).
+     - Sign-off drc and abutment checks on every cell.
+   * - G3
+     - Where two devices of different width share a contacted column, a
+       step in the Activ at the column centre leaves the wider device 0.19
+       um of drain beside it, against Act.c of 0.23 um. Found while bf_cfgbit
+       was drawn; a step at an uncontacted node cannot keep Act.c at all.
+     - moderate
+     - The strip builder carries the wider device's Activ to Gat.a / 2 +
+       Act.c from its gate and refuses a step at an uncontacted node.
+     - Strip builder tests of both; sign-off drc check.
+   * - G4
+     - In bf_tbuf the nets AN, OE and OEB all have to reach the output stage
+       through a gap of two tracks that the Z strap crosses, and the output
+       devices (1.00 and 1.50 um) exceed the widest single fingers that the
+       bands hold (0.85 and 1.21 um).
+     - moderate
+     - The split gate of the output stage takes OE and OEB on poly bars that
+       pass under the Z and OEB straps, and the output stage is one finger of
+       0.84 and 1.20 um. The cell drives less than before and about half as
+       hard as sg13g2_ebufn_2, which the datasheet states.
+     - Sign-off drc, lvs and arcs checks of bf_tbuf; the kit comparison.
+   * - G5
+     - The side inputs A and AB of bf_dlyasym reach stages in all five
+       islands, and with its chain on the two gap tracks they cannot share
+       the gap.
+     - moderate
+     - A and AB run on Metal2 lines over the bands, on tracks 1 and 5, with
+       drops to the side pads. The LEF writes the A line as pin metal and
+       the AB line as an obstruction. The cell misses the 25 um2 goal for
+       minimum-length stages.
+     - Sign-off lef and drc checks; the area row on the pending list.
+   * - G6
+     - With the narrower output stages, bf_tbuf A to Z at ss and bf_dlyasym
+       at 0.3 pF at ss had not settled within 2 % of a rail at the end of
+       the characteriser's window, and the characteriser stopped.
+     - moderate
+     - The settling allowances of those arcs in char/cells.toml were raised
+       (bf_tbuf 0.3 ns and 50 ns/pF, bf_dlyasym 40 ns/pF).
+     - The characteriser itself, which refuses an unsettled point; sign-off
+       arcs check.
+   * - G7
+     - A random draw of planted patches halved the NMOS of bf_inv_1 in
+       schematic and layout alike, and once the views were refreshed only
+       the midpoint test noticed, by chance. Nothing guarded a cell's drive.
+     - serious
+     - ``make kitcheck`` holds the delay of every compared arc and the input
+       capacitance of every mapped pin at the common point to 1.15 times the
+       kit cell's, unless char/cells.toml gives the cell another limit with
+       its reason. A figure over its limit stands on the pending list.
+     - Unit tests of the check (tests/test_kitcheck.py); the sign-off faults
+       check with inv_weak_nmos.
+   * - G8
+     - The same draw cut the delay-line bench load from 5 fF to 1 fF. The
+       ratio moved from 2.863 to 3.401 and still passed, because nothing
+       stated the load and edge at which the ratio is measured.
+     - moderate
+     - A guard states the 20 ps edge and 5 fF load, checks the deck's
+       parameters and requires the bench ratio to agree with the ratio of
+       the typical Liberty at that point within 2 %.
+     - tests/test_guards.py; the sign-off faults check with
+       dlyasym_light_load.
+   * - G9
+     - The same draw exchanged A and B of bf_nand2_1 in schematic and layout
+       alike, and it passed every check once the views were refreshed,
+       because "A is the faster input" was only a comment.
+     - moderate
+     - A guard requires A to Y to be at least 2 % faster than B to Y on both
+       edges at the common point and inside the ring window, at tt and ss.
+     - tests/test_guards.py; the sign-off faults check with
+       nand2_inputs_swapped.
+   * - G10
+     - The project's charge-over-swing capacitance read 3.748 fF on the
+       kit's own sg13g2_inv_1 netlist at tt, against 2.867 fF in the kit's
+       Liberty, so a capacitance ratio against the kit's Liberty carries
+       the difference of the two methods.
+     - minor
+     - None yet. The capacitance misses stand on the pending list, and the
+       pin-capacitance method is chosen in the next Liberty step
+       (section 8).
+     - ``make kitcheck``; the path check, not built yet.
+   * - G11
+     - The LEF writer took a macro's height from the row height, so
+       bf_tapstack, six rows high, would have been written 3.78 um high.
+     - minor
+     - The LEF writer takes the height of the drawn boundary.
+     - Sign-off lef check on bf_tapstack and bf_cfgbit2.
+   * - G12
+     - In the redrawn bf_cfgbit the NMOS and PMOS drains of S, SB and Q are
+       joined through the finger of the gate that they drive, so each join
+       carries two gate contacts and about 3 um of poly.
+     - minor
+     - None. S and SB hold static levels, and the poly of the Q join lies in
+       series with the Q output. The lean configuration bit of the next step
+       replaces the cell.
+     - Sign-off lvs and arcs checks; spec row cfgbit_retention.

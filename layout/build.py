@@ -3,31 +3,39 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import importlib
 import sys
 from pathlib import Path
 
 import gdstk
 
 from layout import lef
-from layout.cells import (bf_buf_1, bf_cfgbit, bf_cfgbit2, bf_dlyasym, bf_fill, bf_inv_1, bf_nand2_1,
-                          bf_tap, bf_tbuf, bf_tie)
 from tech import template as template_table
 
+# cell name, generator module, variant argument
 CELLS = {
-    "bf_inv_1":   (bf_inv_1, lambda t: bf_inv_1.draw(t)),
-    "bf_tap":     (bf_tap, lambda t: bf_tap.draw(t)),
-    "bf_fill_1":  (bf_fill, lambda t: bf_fill.draw(t, "bf_fill_1")),
-    "bf_fill_2":  (bf_fill, lambda t: bf_fill.draw(t, "bf_fill_2")),
-    "bf_fill_4":  (bf_fill, lambda t: bf_fill.draw(t, "bf_fill_4")),
-    "bf_dlyasym": (bf_dlyasym, lambda t: bf_dlyasym.draw(t)),
-    "bf_tbuf":    (bf_tbuf, lambda t: bf_tbuf.draw(t)),
-    "bf_buf_1":   (bf_buf_1, lambda t: bf_buf_1.draw(t)),
-    "bf_nand2_1": (bf_nand2_1, lambda t: bf_nand2_1.draw(t)),
-    "bf_tiehi":   (bf_tie, lambda t: bf_tie.draw(t, "bf_tiehi")),
-    "bf_tielo":   (bf_tie, lambda t: bf_tie.draw(t, "bf_tielo")),
-    "bf_cfgbit":  (bf_cfgbit, lambda t: bf_cfgbit.draw(t)),
-    "bf_cfgbit2": (bf_cfgbit2, lambda t: bf_cfgbit2.draw(t)),
+    "bf_inv_1":   ("bf_inv_1", None),
+    "bf_tap":     ("bf_tap", None),
+    "bf_fill_1":  ("bf_fill", "bf_fill_1"),
+    "bf_fill_2":  ("bf_fill", "bf_fill_2"),
+    "bf_fill_4":  ("bf_fill", "bf_fill_4"),
+    "bf_dlyasym": ("bf_dlyasym", None),
+    "bf_tbuf":    ("bf_tbuf", None),
+    "bf_buf_1":   ("bf_buf_1", None),
+    "bf_nand2_1": ("bf_nand2_1", None),
+    "bf_tiehi":   ("bf_tie", "bf_tiehi"),
+    "bf_tielo":   ("bf_tie", "bf_tielo"),
+    "bf_cfgbit":  ("bf_cfgbit", None),
+    "bf_cfgbit2": ("bf_cfgbit2", None),
+    "bf_tapstack": ("bf_tapstack", None),
 }
+
+
+def generator(name):
+    module_name, variant = CELLS[name]
+    module = importlib.import_module(f"layout.cells.{module_name}")
+    draw = (lambda t: module.draw(t, variant)) if variant else module.draw
+    return module, draw
 
 
 def main(argv=None):
@@ -50,7 +58,7 @@ def main(argv=None):
     for name in args.cells:
         if name not in CELLS:
             sys.exit(f"unknown cell {name}")
-        module, draw = CELLS[name]
+        module, draw = generator(name)
         drawing = draw(template)
         library = gdstk.Library("bf_slices", unit=1e-6, precision=1e-9)
         library.add(drawing.cell, *drawing.cell.dependencies(True))
@@ -58,8 +66,9 @@ def main(argv=None):
         source = "layout/cells/" + module.__name__.rsplit(".", 1)[1] + ".py"
         ports = module.ports(name) if hasattr(module, "ports") else module.PORTS
         text = lef.macro(drawing, ports, module.CLASS, source)
+        lef.check_cuts(drawing, text)
         (lef_dir / f"{name}.lef").write_text(text)
-        print(f"{name:12s} {drawing.width:6.2f} x {template.bit_pitch:.2f} um")
+        print(f"{name:12s} {drawing.width:6.2f} x {drawing.height:.2f} um")
 
 
 if __name__ == "__main__":

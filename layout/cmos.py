@@ -1,17 +1,11 @@
 # ----------------------------------------------------------------------------
-# cmos.py  row frame and static CMOS stages on the template
+# cmos.py  row frame and shared-diffusion device strips
 # ----------------------------------------------------------------------------
 
 import math
+from dataclasses import dataclass
 
 from layout import primitives as prim
-
-COLUMNS = {
-    "inv":      {"n": ["VSS", "out"], "p": ["VDD", "out"]},
-    "nand2":    {"n": ["VSS", None, "out"], "p": ["VDD", "out", "VDD"]},
-    "nor2":     {"n": ["VSS", "out", "VSS"], "p": ["VDD", None, "out"]},
-    "tristate": {"n": ["VSS", None, "out"], "p": ["VDD", None, "out"]},
-}
 
 
 # --- row frame -----------------------------------------------------------------
@@ -28,20 +22,9 @@ def frame(drawing, width, upper_psd=True):
     prim.region(drawing, "NWell", -t.nwell_side_overhang, t.nwell_bottom,
                 width + t.nwell_side_overhang, height + t.nwell_top_overhang)
     if upper_psd:
-        prim.region(drawing, "pSD", -t.psd_side_overhang, t.psd_bottom, width + t.psd_side_overhang, height)
+        prim.region(drawing, "pSD", -t.psd_side_overhang, t.psd_bottom,
+                    width + t.psd_side_overhang, height - t.psd_top_inset)
     drawing.boundary(width, height)
-
-
-def row_of_stages(drawing, stages):
-    """Frame a cell as wide as its stages and draw them side by side."""
-    widths = [stage.width(drawing) for stage in stages]
-    frame(drawing, round(sum(widths), 6))
-    placed = []
-    x0 = 0.0
-    for stage, width in zip(stages, widths):
-        placed.append(stage.draw(drawing, x0))
-        x0 = round(x0 + width, 6)
-    return placed
 
 
 def sites(drawing, length):
@@ -49,139 +32,290 @@ def sites(drawing, length):
     return round(math.ceil(length / site - 1e-9) * site, 6)
 
 
-# --- gate pads -----------------------------------------------------------------
+def track_x(drawing, index):
+    """Centre of Metal2 track index, counted from the cell's left side."""
+    site = drawing.template.site_width
+    return round(site * (index + 0.5), 6)
 
-def pad_box(drawing, x, y, away):
-    """Metal1 pad of area M1.d over a gate contact, running away from the middle track."""
+
+# --- strip items -----------------------------------------------------------------
+
+@dataclass
+class Col:
+    """A diffusion column: the NMOS and PMOS net contacted there, None for a
+    node with no contact. space widens the column on both sides, and strap
+    gives the Metal1 of each contacted band as (width, centre offset)."""
+    n: str = None
+    p: str = None
+    space: float = 0.0
+    strap: tuple = None
+
+
+@dataclass
+class Gate:
+    """A gate column with its NMOS and PMOS device; a net of None draws no device
+    there, and unequal nets split the poly between the pads."""
+    n: str
+    p: str
+    wn: float
+    wp: float
+
+
+@dataclass
+class Break:
+    """Diffusion ends and starts again, Act.b and space further on."""
+    space: float = 0.0
+
+
+# --- strip -----------------------------------------------------------------------
+
+class Strip:
+    """Devices on shared diffusion, columns and gates in Euler order, from the
+    first column centre at x0."""
+
+    def __init__(self, items, x0):
+        self.items = items
+        self.x0 = x0
+        self.check_order()
+
+    def check_order(self):
+        kinds = ["gate" if isinstance(item, Gate) else "break" if isinstance(item, Break) else "col"
+                 for item in self.items]
+        if kinds[0] != "col" or kinds[-1] != "col":
+            raise prim.LayoutError("a strip starts and ends with a column")
+        for before, after in zip(kinds, kinds[1:]):
+            if before == after and before != "col" or {before, after} == {"gate", "break"}:
+                raise prim.LayoutError(f"a strip has {before} next to {after}")
+            if before == after == "col":
+                raise prim.LayoutError("two columns meet without a gate or a break")
+
+    # --- positions -------------------------------------------------------------
+
+    def place(self, template, rules):
+        """x of every item, islands as lists of item indices."""
+        half = template.contacted_pitch / 2
+        end = rules["Cnt.a"] / 2 + rules["Cnt.c"]
+        xs = []
+        islands, island = [], []
+        for index, item in enumerate(self.items):
+            if index == 0:
+                x = self.x0
+            elif isinstance(item, Break):
+                x = xs[-1]
+                xs.append(x)
+                islands.append(island)
+                island = []
+                continue
+            else:
+                previous = self.items[index - 1]
+                if isinstance(previous, Break):
+                    x = xs[-1] + 2 * end + rules["Act.b"] + previous.space
+                elif isinstance(item, Gate):
+                    x = xs[-1] + self.step(previous, template, rules)
+                else:
+                    x = xs[-1] + self.step(item, template, rules)
+            xs.append(round(x, 6))
+            island.append(index)
+        islands.append(island)
+        return xs, islands
+
+    @staticmethod
+    def step(column, template, rules):
+        if column.n or column.p:
+            return template.contacted_pitch / 2 + column.space
+        return template.uncontacted_pitch / 2 + column.space
+
+    def bounds(self, template, rules):
+        """Left and right Activ edge of the whole strip."""
+        xs, islands = self.place(template, rules)
+        edges = []
+        for island in islands:
+            for band in ("n", "p"):
+                edges += list(self.island_edges(island, band, xs, rules))
+        return min(edges), max(edges)
+
+    def island_edges(self, island, band, xs, rules):
+        end = rules["Cnt.a"] / 2 + rules["Cnt.c"]
+        bare = rules["Gat.a"] / 2 + rules["Act.c"]
+        first, last = self.items[island[0]], self.items[island[-1]]
+        left = xs[island[0]] - end if getattr(first, band) else xs[island[1]] - bare
+        right = xs[island[-1]] + end if getattr(last, band) else xs[island[-2]] + bare
+        return round(left, 6), round(right, 6)
+
+    # --- drawing ---------------------------------------------------------------
+
+    def draw(self, drawing):
+        t, rules = drawing.template, drawing.rules
+        xs, islands = self.place(t, rules)
+        self.xs = xs
+        placed = {"x": xs, "gates": [], "columns": [], "straps": {}}
+
+        for island in islands:
+            for band in ("n", "p"):
+                self.draw_band(drawing, island, band, xs, placed)
+
+        for index, item in enumerate(self.items):
+            if isinstance(item, Gate):
+                placed["gates"].append(xs[index])
+                self.draw_finger(drawing, item, xs[index])
+            elif isinstance(item, Col):
+                placed["columns"].append(xs[index])
+        self.placed = placed
+        return placed
+
+    def widths(self, island, band):
+        return {index: getattr(self.items[index], "w" + band) for index in island
+                if isinstance(self.items[index], Gate)}
+
+    def draw_band(self, drawing, island, band, xs, placed):
+        t, rules = drawing.template, drawing.rules
+        widths = self.widths(island, band)
+        if any(width is None for width in widths.values()):
+            if all(width is None for width in widths.values()):
+                return
+            raise prim.LayoutError(f"{drawing.name}: an island has devices missing from one band")
+        kind = "sg13_lv_nmos" if band == "n" else "sg13_lv_pmos"
+        for width in widths.values():
+            if abs(width * 100 - round(width * 100)) > 1e-6:
+                raise prim.LayoutError(f"{drawing.name}: {kind} width {width} is off the 10 nm gate grid")
+            if width < rules["Act.a"] - 1e-9:
+                raise prim.LayoutError(f"{drawing.name}: {kind} width {width} is below Act.a")
+        limit_low, limit_high = (t.nmos_bottom, t.nmos_top) if band == "n" else (t.pmos_bottom, t.pmos_top)
+        if max(widths.values()) > limit_high - limit_low + 1e-9:
+            raise prim.LayoutError(f"{drawing.name}: {kind} width {max(widths.values())} leaves its band")
+
+        def span(width):
+            return (t.nmos_bottom, t.nmos_bottom + width) if band == "n" else (t.pmos_top - width, t.pmos_top)
+
+        # Activ, stepped between two widths where the wider device keeps Act.c
+        left, right = self.island_edges(island, band, xs, rules)
+        gates = [index for index in island if isinstance(self.items[index], Gate)]
+        reach = rules["Gat.a"] / 2 + rules["Act.c"]
+        for position, index in enumerate(gates):
+            x0 = left if position == 0 else min(xs[index - 1], xs[index] - reach)
+            x1 = right if position == len(gates) - 1 else max(xs[index + 1], xs[index] + reach)
+            for edge, neighbour in ((x0, index - 2), (x1, index + 2)):
+                if neighbour in widths and widths[neighbour] < widths[index]:
+                    clear = abs(xs[neighbour] - edge) - rules["Gat.a"] / 2
+                    if clear < rules["Gat.d"] - 1e-9:
+                        raise prim.LayoutError(f"{drawing.name}: the Activ step at {xs[index]} "
+                                               "comes within Gat.d of the narrower gate")
+            low, high = span(widths[index])
+            drawing.rect("Activ", x0, low, x1, high)
+
+        # contacts and straps
+        for index in island:
+            item = self.items[index]
+            if not isinstance(item, Col) or not getattr(item, band):
+                continue
+            near = [widths[i] for i in (index - 1, index + 1) if i in widths]
+            low, high = span(min(near))
+            if band == "n":
+                high = min(high - rules["Cnt.c"], t.nmos_strap_top - rules["M1.c1"]) + rules["Cnt.c"]
+            else:
+                low = max(low + rules["Cnt.c"], t.pmos_strap_bottom + rules["M1.c1"]) - rules["Cnt.c"]
+            limit = t.nmos_strap_top if band == "n" else t.pmos_strap_bottom
+            strap = contact_column(drawing, xs[index], low, high, getattr(item, band), item.strap, limit)
+            placed["straps"][(index, band)] = strap
+
+            # supply columns run to their rail
+            net = getattr(item, band)
+            if band == "n" and net == "VSS":
+                drawing.rect("Metal1", strap[0], 0, strap[2], strap[3], "VSS")
+            if band == "p" and net == "VDD":
+                drawing.rect("Metal1", strap[0], strap[1], strap[2], t.bit_pitch, "VDD")
+
+    def draw_finger(self, drawing, gate, x):
+        t, rules = drawing.template, drawing.rules
+        length = rules["Gat.a"]
+        bottom = t.nmos_bottom - rules["Gat.c"] if gate.n else t.nmos_top
+        top = t.pmos_top + rules["Gat.c"] if gate.p else t.pmos_bottom
+        if gate.n and gate.p and gate.n != gate.p:
+            return
+        if gate.n is None and gate.p is None:
+            raise prim.LayoutError(f"{drawing.name}: a gate with no device")
+        drawing.rect("GatPoly", x - length / 2, bottom, x + length / 2, top)
+
+    # --- lookups ---------------------------------------------------------------
+
+    def x(self, index):
+        return self.xs[index]
+
+    def strap(self, index, band):
+        return self.placed["straps"][(index, band)]
+
+
+def contact_column(drawing, x, bottom, top, net, strap=None, limit=None):
+    """As many contacts as fit on Activ from bottom to top, under one Metal1 strap.
+    A strap short of M1.d grows towards limit, the edge it may reach."""
     rules = drawing.rules
-    width = rules["V1.a"] + 2 * rules["V1.c"]
-    near = rules["V1.a"] / 2 + rules["V1.c1"]
-    height = prim.snap(max(rules["M1.d"] / width, 2 * near) + rules["grid"], rules["grid"])
-    if away < 0:
-        return (x - width / 2, y + near - height, x + width / 2, y + near)
-    if away > 0:
-        return (x - width / 2, y - near, x + width / 2, y - near + height)
-    return (x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-
-def gate_pad(drawing, x, track, net, style):
-    """Contact on the gate at a track: 'via' to Metal2, 'pin' or 'jumper'."""
-    t = drawing.template
-    y = t.track_y(track)
-    middle = sorted(t.gate_tracks)[len(t.gate_tracks) // 2]
-    prim.contact(drawing, x, y, on="GatPoly", metal=False)
-    if style == "jumper":
-        reach = drawing.rules["Cnt.a"] / 2 + drawing.rules["M1.c1"]
-        half = drawing.rules["Cnt.a"] / 2
-        return drawing.rect("Metal1", x - reach, y - half, x + reach, y + half, net)
-    box = pad_box(drawing, x, y, (track > middle) - (track < middle))
-    box = drawing.rect("Metal1", *box, net)
-    if style == "via":
-        prim.via(drawing, 1, x, y, net)
-    elif style != "pin":
-        raise prim.LayoutError(f"{drawing.name}: unknown pad style {style}")
-    return box
-
-
-# --- stage ---------------------------------------------------------------------
-
-class Stage:
-    """One static CMOS stage drawn from x0, its activ islands its own.
-
-    An input is one net, or an (NMOS net, PMOS net) pair for a gate that is
-    split between the bands; its pad is then a pair of (track, style) too.
-    A plan of other column nets replaces the kind's own; with no output the
-    cell joins the columns itself.
-    """
-
-    def __init__(self, kind, inputs, output, wn, wp, pads, jog=None, plan=None):
-        self.kind = kind
-        self.inputs = inputs
-        self.output = output
-        self.wn = wn
-        self.wp = wp
-        self.pads = pads          # (track, style) for each input
-        self.jog = jog            # track of the output jog, where N and P outputs differ
-        self.plan = plan or COLUMNS[kind]
-
-    def columns(self, template, rules, x0):
-        first = x0 + template.activ_side_margin + rules["Cnt.c"] + rules["Cnt.a"] / 2
-        step = 2 * template.diffusion_to_gate
-        count = len(self.inputs) + 1
-        columns = [round(first + index * step, 6) for index in range(count)]
-        gates = [round(x + template.diffusion_to_gate, 6) for x in columns[:-1]]
-        return columns, gates
-
-    def width(self, drawing):
-        t, rules = drawing.template, drawing.rules
-        columns, _ = self.columns(t, rules, 0)
-        right = columns[-1] + rules["Cnt.a"] / 2 + rules["Cnt.c"] + t.activ_side_margin
-        return sites(drawing, right)
-
-    def draw(self, drawing, x0):
-        t, rules = drawing.template, drawing.rules
-        columns, gates = self.columns(t, rules, x0)
-        plan = self.plan
-        name = lambda net: self.output if net == "out" else net
-
-        nmos = prim.mos(drawing, "sg13_lv_nmos", gates, columns, t.nmos_bottom, self.wn,
-                        [name(net) for net in plan["n"]])
-        pmos = prim.mos(drawing, "sg13_lv_pmos", gates, columns, t.pmos_top - self.wp, self.wp,
-                        [name(net) for net in plan["p"]])
-        if nmos["activ"][3] > t.nmos_top + 1e-9 or pmos["activ"][1] < t.pmos_bottom - 1e-9:
-            raise prim.LayoutError(f"{drawing.name}: {self.kind} devices leave their bands")
-
-        # gate bars, split between the bands where the input is a pair
-        bottom, top = t.nmos_bottom - rules["Gat.c"], t.pmos_top + rules["Gat.c"]
-        reach = rules["Cnt.a"] / 2 + rules["Cnt.d"]
-        for x, net, pad in zip(gates, self.inputs, self.pads):
-            if isinstance(net, tuple):
-                (n_track, _), (p_track, _) = pad
-                if n_track >= p_track:
-                    raise prim.LayoutError(f"{drawing.name}: split gate pads out of order")
-                prim.gate_bar(drawing, x, bottom, t.track_y(n_track) + reach)
-                prim.gate_bar(drawing, x, t.track_y(p_track) - reach, top)
-            else:
-                prim.gate_bar(drawing, x, bottom, top)
-
-        # rails
-        strap = rules["Cnt.a"] / 2
-        for x, net, box in zip(columns, plan["n"], nmos["strips"]):
-            if net == "VSS":
-                drawing.rect("Metal1", x - strap, 0, x + strap, box[3], "VSS")
-        for x, net, box in zip(columns, plan["p"], pmos["strips"]):
-            if net == "VDD":
-                drawing.rect("Metal1", x - strap, box[1], x + strap, t.bit_pitch, "VDD")
-
-        # output
-        if self.output is None:
-            pads = self.draw_pads(drawing, gates)
-            return {"columns": columns, "gates": gates, "pads": pads, "nmos": nmos, "pmos": pmos}
-        n_index = plan["n"].index("out")
-        p_index = plan["p"].index("out")
-        n_box = nmos["strips"][n_index]
-        p_box = pmos["strips"][p_index]
-        xn, xp = columns[n_index], columns[p_index]
-        width = rules["Cnt.a"]
-        if xn == xp:
-            out_box = drawing.rect("Metal1", xn - strap, n_box[1], xn + strap, p_box[3], self.output)
+    size = rules["Cnt.a"]
+    pitch = size + rules["Cnt.b"]
+    span = top - bottom - 2 * rules["Cnt.c"]
+    count = int(math.floor((span - size) / pitch + 1e-9)) + 1
+    if count < 1:
+        raise prim.LayoutError(f"{drawing.name}: no contact fits at {x} between {bottom} and {top}")
+    used = size + (count - 1) * pitch
+    first = prim.snap((bottom + top) / 2 - used / 2 + size / 2, rules["grid"])
+    for index in range(count):
+        prim.contact(drawing, x, first + index * pitch, metal=False)
+    low = first - size / 2 - rules["M1.c1"]
+    high = first + (count - 1) * pitch + size / 2 + rules["M1.c1"]
+    width, offset = strap or (size, 0.0)
+    shortfall = rules["M1.d"] / width - (high - low)
+    if shortfall > 0 and limit is not None:
+        grown = prim.snap(math.ceil(shortfall / rules["grid"]) * rules["grid"], rules["grid"])
+        if limit > high:
+            high = min(limit, high + grown)
         else:
-            y = t.track_y(self.jog)
-            path = [(xp, p_box[1] + strap), (xp, y), (xn, y), (xn, n_box[3] - strap)]
-            boxes = prim.wire(drawing, "Metal1", path, width, self.output)
-            out_box = boxes[0] if xp == columns[-1] else boxes[-1]
+            low = max(limit, low - grown)
+    centre = x + offset
+    if centre - width / 2 > x - size / 2 + 1e-9 or centre + width / 2 < x + size / 2 - 1e-9:
+        raise prim.LayoutError(f"{drawing.name}: the strap at {x} does not cover its contacts")
+    return drawing.rect("Metal1", centre - width / 2, low, centre + width / 2, high, net)
 
-        pads = self.draw_pads(drawing, gates)
-        return {"columns": columns, "gates": gates, "pads": pads, "out_x": columns[-1], "out_box": out_box,
-                "nmos": nmos, "pmos": pmos}
 
-    def draw_pads(self, drawing, gates):
-        pads = []
-        for x, net, pad in zip(gates, self.inputs, self.pads):
-            if isinstance(net, tuple):
-                for half_net, (track, style) in zip(net, pad):
-                    pads.append((x, track, half_net, gate_pad(drawing, x, track, half_net, style)))
-            else:
-                track, style = pad
-                pads.append((x, track, net, gate_pad(drawing, x, track, net, style)))
-        return pads
+# --- gate pads -------------------------------------------------------------------
+
+def gate_pad(drawing, x_gate, x_pad, track, net, band=None, width=None, metal=True):
+    """Contact on a gate at a track, joined to its finger by poly.
+
+    band names the half of a split gate that the pad serves, whose finger then
+    runs from its device to the pad.
+    """
+    t, rules = drawing.template, drawing.rules
+    y = t.track_y(track)
+    length = rules["Gat.a"]
+    prim.contact(drawing, x_pad, y, on="GatPoly", metal=False)
+
+    # poly from the finger to the pad, Gat.a high so split halves keep Gat.b apart
+    if abs(x_pad - x_gate) > 1e-9:
+        x0, x1 = sorted((x_gate, x_pad))
+        drawing.rect("GatPoly", x0 - length / 2, y - length / 2, x1 + length / 2, y + length / 2)
+    if band == "n":
+        drawing.rect("GatPoly", x_gate - length / 2, t.nmos_bottom - rules["Gat.c"],
+                     x_gate + length / 2, y + length / 2)
+    elif band == "p":
+        drawing.rect("GatPoly", x_gate - length / 2, y - length / 2,
+                     x_gate + length / 2, t.pmos_top + rules["Gat.c"])
+    elif band is not None:
+        raise prim.LayoutError(f"{drawing.name}: unknown band {band}")
+
+    if not metal:
+        reach = rules["Cnt.a"] / 2 + rules["M1.c1"]
+        side = rules["Cnt.a"] / 2
+        return drawing.rect("Metal1", x_pad - reach, y - side, x_pad + reach, y + side, net)
+    width = width or t.pad_width
+    high = (rules["V1.a"] + 2 * rules["V1.c1"]) / 2
+    return drawing.rect("Metal1", x_pad - width / 2, y - high, x_pad + width / 2, y + high, net)
+
+
+# --- wiring ----------------------------------------------------------------------
+
+def m1(drawing, net, points, width=None):
+    """Metal1 path with points as (x, y)."""
+    return prim.wire(drawing, "Metal1", points, width or drawing.rules["M1.a"], net)
+
+
+def m2(drawing, net, points, width=None):
+    return prim.wire(drawing, "Metal2", points, width or drawing.rules["Mn.a"], net)

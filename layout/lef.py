@@ -44,7 +44,7 @@ def macro(drawing, ports, cell_class, source):
     lines.append(f"  CLASS {cell_class} ;\n")
     lines.append("  ORIGIN 0 0 ;\n")
     lines.append(f"  FOREIGN {name} 0 0 ;\n")
-    lines.append(f"  SIZE {number(drawing.width)} BY {number(t.bit_pitch)} ;\n")
+    lines.append(f"  SIZE {number(drawing.width)} BY {number(drawing.height)} ;\n")
     lines.append("  SYMMETRY X Y ;\n")
     if cell_class != "BLOCK":
         lines.append(f"  SITE {t.site_name} ;\n")
@@ -53,9 +53,14 @@ def macro(drawing, ports, cell_class, source):
     if unknown:
         raise ValueError(f"{name}: metal without a net")
 
+    unknown = {net for _, net, _ in drawing.cuts if net is None}
+    if unknown:
+        raise ValueError(f"{name}: a via cut without a net")
+    drawn = drawing.metal + drawing.cuts
+
     for port, direction in ports.items():
-        shapes = [(layer, box) for layer, net, box in drawing.metal if net == port]
-        if not shapes:
+        shapes = [(layer, box) for layer, net, box in drawn if net == port]
+        if not any(layer.startswith("Metal") for layer, _ in shapes):
             raise ValueError(f"{name}: port {port} has no metal")
         lines.append(f"  PIN {port}\n")
         lines.append(f"    DIRECTION {direction} ;\n")
@@ -69,7 +74,7 @@ def macro(drawing, ports, cell_class, source):
         lines.append("    END\n")
         lines.append(f"  END {port}\n")
 
-    inner = [(layer, box) for layer, net, box in drawing.metal if net not in ports]
+    inner = [(layer, box) for layer, net, box in drawn if net not in ports]
     if inner:
         lines.append("  OBS\n")
         for layer, boxes in by_layer(inner).items():
@@ -78,3 +83,35 @@ def macro(drawing, ports, cell_class, source):
         lines.append("  END\n")
     lines.append(f"END {name}\n\nEND LIBRARY\n")
     return "".join(lines)
+
+
+# --- cuts --------------------------------------------------------------------
+
+def cut_boxes(text, layers=("Via1", "Via2")):
+    """Every RECT that a LEF writes on a cut layer, as rounded boxes."""
+    boxes, layer = set(), None
+    for line in text.splitlines():
+        words = line.replace(";", " ").split()
+        if not words:
+            continue
+        if words[0] == "LAYER":
+            layer = words[1] if len(words) > 1 else None
+        elif words[0] in ("PORT", "OBS", "END"):
+            layer = None
+        elif words[0] == "RECT" and layer in layers:
+            try:
+                boxes.add((layer, tuple(round(float(value), 3) for value in words[1:5])))
+            except ValueError:
+                raise ValueError(f"unparsed RECT line {line.strip()!r}") from None
+    return boxes
+
+
+def check_cuts(drawing, text):
+    """Refuse a LEF that leaves out a Via1 or Via2 cut drawn in the cell."""
+    written = cut_boxes(text)
+    missing = [(layer, box) for layer, _, box in drawing.cuts
+               if layer in ("Via1", "Via2") and (layer, tuple(round(v, 3) for v in box)) not in written]
+    if missing:
+        layer, box = missing[0]
+        raise ValueError(f"{drawing.name}: {len(missing)} drawn cuts are missing from the LEF, "
+                         f"the first {layer} at {box}")

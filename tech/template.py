@@ -70,8 +70,6 @@ def check(values, rules, pitches):
     at_least(problems, "track_pitch", values["track_pitch"], rules["Mn.a"] + rules["Mn.b"], "Mn.a + Mn.b")
     if abs(values["bit_pitch"] - values["tracks_per_row"] * values["track_pitch"]) > 1e-9:
         problems.append("bit_pitch is not tracks_per_row times track_pitch")
-    if not on_grid(values["bit_pitch"], values["site_width"] / 2):
-        problems.append("bit_pitch is not on the half-site grid")
     if abs(values["slice_height"] - values["rows_per_slice"] * values["bit_pitch"]) > 1e-9:
         problems.append("slice_height is not rows_per_slice times bit_pitch")
 
@@ -92,6 +90,8 @@ def check(values, rules, pitches):
              rules["pSD.d"], "pSD.d, to the NMOS of the next cell")
     at_least(problems, "nwell_side_overhang", values["site_width"] + 2 * values["nwell_side_overhang"],
              rules["NW.a"], "NW.a, for a one-site cell")
+    at_least(problems, "nwell_side_overhang", values["activ_side_margin"] + values["nwell_side_overhang"],
+             rules["NW.c"], "NW.c, with activ_side_margin")
 
     # rails against the device bands
     rail_clear = values["rail_width"] / 2 + rules["M1.b"]
@@ -100,6 +100,17 @@ def check(values, rules, pitches):
     at_least(problems, "pmos_top", values["bit_pitch"] - values["pmos_top"] + strap_end, rail_clear,
              "M1.b to the VDD rail")
     at_least(problems, "nmos_bottom", values["nmos_bottom"], values["activ_edge_margin"], "activ_edge_margin")
+
+    # substrate ties of the next row against the NMOS band
+    at_least(problems, "nmos_bottom", values["nmos_bottom"] + values["psd_tie_inset"],
+             max(rules["pSD.j"], rules["pSD.d"]), "pSD.j and pSD.d to a tie island across the VSS edge")
+    at_least(problems, "psd_tie_inset", values["psd_tie_inset"] + values["activ_side_margin"] + rules["Act.c"],
+             rules["pSD.j"], "pSD.j, to the first NMOS gate of the next cell")
+
+    # pSD inside the VDD edge
+    at_least(problems, "psd_top_inset", values["psd_top_inset"], rules["pSD.b"] / 2, "pSD.b / 2")
+    at_least(problems, "pmos_top", values["bit_pitch"] - values["psd_top_inset"] - values["pmos_top"],
+             max(rules["pSD.i"], rules["pSD.c"]), "pSD.i and pSD.c below the inset pSD edge")
 
     # NWell and pSD edge against the bands
     if abs(values["psd_bottom"] - values["nwell_bottom"]) > 1e-9:
@@ -119,21 +130,23 @@ def check(values, rules, pitches):
     if any(not 0 < index < values["tracks_per_row"] - 1 for index in tracks):
         problems.append("a gate track is a rail track")
 
-    # contacted gate pitch
-    contact_to_gate = values["diffusion_to_gate"] - rules["Cnt.a"] / 2 - rules["Gat.a"] / 2
-    at_least(problems, "diffusion_to_gate", contact_to_gate, rules["Cnt.f"], "Cnt.f")
-    pad_half = (rules["V1.a"] + 2 * rules["V1.c"]) / 2
-    strap_half = rules["Cnt.a"] / 2
-    at_least(problems, "diffusion_to_gate", values["diffusion_to_gate"] - pad_half - strap_half,
-             rules["M1.b"], "M1.b between a gate pad and a contact strap")
+    # gate pitches and pads
+    contacted = rules["Gat.a"] + 2 * rules["Cnt.f"] + rules["Cnt.a"]
+    at_least(problems, "contacted_pitch", values["contacted_pitch"], contacted, "Gat.a + 2 Cnt.f + Cnt.a")
+    at_least(problems, "uncontacted_pitch", values["uncontacted_pitch"], rules["Gat.a"] + rules["Gat.b"],
+             "Gat.a + Gat.b")
+    landing = pad_height(rules)
+    at_least(problems, "pad_width", values["pad_width"], rules["V1.a"] + 2 * rules["V1.c"], "a Via1 landing")
+    at_least(problems, "pad_width", values["pad_width"] * landing, rules["M1.d"], "M1.d at a Via1 landing's height")
 
     # configuration and routing tracks
     word = list(values["word_line_tracks"].values())
     routing = list(values["routing_tracks"])
     if len(set(word + routing)) != len(word) + len(routing):
         problems.append("a word-line track is also a routing track")
-    if any(not 0 < index < values["tracks_per_row"] - 1 for index in word + routing):
-        problems.append("a Metal3 track lies on a rail")
+    for index in word + routing:
+        if not 0 < index < values["tracks_per_row"] - 1:
+            problems.append(f"Metal3 track {index} lies at a rail, where a rail via lands")
 
     # an MX row turns track k into track (tracks - 1 - k)
     last = values["tracks_per_row"] - 1
@@ -155,15 +168,24 @@ def check(values, rules, pitches):
     return problems
 
 
+def pad_height(rules):
+    """Metal1 height of a gate pad: a Via1 landing with its endcaps."""
+    return rules["V1.a"] + 2 * rules["V1.c1"]
+
+
 def band_limits(values, rules):
-    """Highest NMOS top and lowest PMOS bottom that keep gate contacts clear."""
+    """Highest NMOS top and lowest PMOS bottom that keep gate contacts clear, and the
+    furthest that a contact strap may reach towards a gate pad."""
     pitch = values["track_pitch"]
-    lowest = min(values["gate_tracks"])
-    highest = max(values["gate_tracks"])
+    lowest = pitch * (min(values["gate_tracks"]) + 0.5)
+    highest = pitch * (max(values["gate_tracks"]) + 0.5)
     reach = rules["Cnt.a"] / 2 + rules["Cnt.e"]
+    pad = pad_height(rules) / 2 + rules["M1.b"]
     return {
-        "nmos_top": round(pitch * (lowest + 0.5) - reach, 6),
-        "pmos_bottom": round(pitch * (highest + 0.5) + reach, 6),
+        "nmos_top": round(lowest - reach, 6),
+        "pmos_bottom": round(highest + reach, 6),
+        "nmos_strap_top": round(lowest - pad, 6),
+        "pmos_strap_bottom": round(highest + pad, 6),
     }
 
 

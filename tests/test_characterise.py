@@ -2,6 +2,7 @@
 # test_characterise.py  characteriser parsing and set-up tests
 # ----------------------------------------------------------------------------
 
+import json
 import shutil
 from pathlib import Path
 
@@ -435,3 +436,31 @@ def test_disable_tables_in_ns():
 def test_garbled_disable_lines_fail(lines):
     with pytest.raises(CharError):
         characterise.parse_disable(lines, ONE, "case")
+
+
+# --- updating earlier results ------------------------------------------------------
+
+def test_update_replaces_only_named_cells(tmp_path):
+    path = tmp_path / "results.json"
+    path.write_text(json.dumps({"tt": {"bf_a": {"x": 1}, "bf_b": {"x": 2}}, "ss": {"bf_a": {"x": 3}, "bf_b": {"x": 4}}}))
+    merged = characterise.updated(path, {"tt": {"bf_b": {"x": 20}}, "ss": {"bf_b": {"x": 40}}})
+    assert merged == {"tt": {"bf_a": {"x": 1}, "bf_b": {"x": 20}}, "ss": {"bf_a": {"x": 3}, "bf_b": {"x": 40}}}
+
+
+def test_update_without_earlier_results_fails(tmp_path):
+    with pytest.raises(characterise.CharError, match="no earlier results to update"):
+        characterise.updated(tmp_path / "missing.json", {"tt": {}, "ss": {}})
+
+
+def test_update_of_garbled_results_fails(tmp_path):
+    path = tmp_path / "results.json"
+    path.write_text("{ not json")
+    with pytest.raises(characterise.CharError, match="no earlier results to update"):
+        characterise.updated(path, {"tt": {}, "ss": {}})
+
+
+def test_update_with_other_corners_fails(tmp_path):
+    path = tmp_path / "results.json"
+    path.write_text(json.dumps({"tt": {}}))
+    with pytest.raises(characterise.CharError, match="not \\['ss', 'tt'\\]"):
+        characterise.updated(path, {"tt": {}, "ss": {}})

@@ -70,7 +70,7 @@ def read_log(returncode, stdout, stderr, folder):
     return Run(returncode, figures, errors, sorted(set(missed)), folder)
 
 
-def simulate(folder, cell, params=(), waves=False):
+def simulate(folder, cell, params=(), waves=False, deck=DECK):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on the PATH")
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -87,7 +87,7 @@ def simulate(folder, cell, params=(), waves=False):
         ".option seed=1",
         f".temp {TYPICAL['temp']}",
         f'.include "{cell}"',
-        f'.include "{DECK}"',
+        f'.include "{deck}"',
         f".param vdd={TYPICAL['vdd']}",
         *params,
     ]

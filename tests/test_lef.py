@@ -19,11 +19,11 @@ PORTS = {"A": "INPUT", "VDD": "INOUT", "VSS": "INOUT"}
 def tiny(slice_template, kit_layers):
     drawing = prim.Drawing("bf_tiny", slice_template, kit_layers)
     drawing.rect("Metal1", 0, -0.24, 0.96, 0.24, "VSS")
-    drawing.rect("Metal1", 0, 4.80, 0.96, 5.28, "VDD")
+    drawing.rect("Metal1", 0, 3.54, 0.96, 4.02, "VDD")
     drawing.rect("Metal1", 0.40, 2.00, 0.56, 2.60, "A")
     drawing.rect("Metal1", 0.10, 1.00, 0.30, 1.50, "n1")
     drawing.rect("Metal2", 0.60, 1.00, 0.80, 3.00, "n1")
-    drawing.boundary(0.96, 5.04)
+    drawing.boundary(0.96, 3.78)
     return drawing
 
 
@@ -39,7 +39,7 @@ MACRO bf_tiny
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN bf_tiny 0 0 ;
-  SIZE 0.96 BY 5.04 ;
+  SIZE 0.96 BY 3.78 ;
   SYMMETRY X Y ;
   SITE bf_site ;
   PIN A
@@ -56,7 +56,7 @@ MACRO bf_tiny
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.8 0.96 5.28 ;
+        RECT 0 3.54 0.96 4.02 ;
     END
   END VDD
   PIN VSS
@@ -95,9 +95,68 @@ def test_port_without_metal_refused(tiny):
         lef.macro(tiny, dict(PORTS, B="OUTPUT"), "CORE", "tests/test_lef.py")
 
 
+# --- via cuts ------------------------------------------------------------------
+
+@pytest.fixture
+def with_cut(tiny):
+    prim.via(tiny, 1, 0.48, 2.30, "A")
+    prim.via(tiny, 1, 0.70, 1.25, "n1")
+    return tiny
+
+
+def test_cut_written_under_pin_and_obs(with_cut):
+    text = lef.macro(with_cut, PORTS, "CORE", "tests/test_lef.py")
+    pin = text[text.index("PIN A"):text.index("END A")]
+    obs = text[text.index("  OBS"):]
+    assert "LAYER Via1 ;\n        RECT 0.385 2.205 0.575 2.395 ;" in pin
+    assert "LAYER Via1 ;\n      RECT 0.605 1.155 0.795 1.345 ;" in obs
+    assert lef.cut_boxes(text) == {("Via1", (0.385, 2.205, 0.575, 2.395)), ("Via1", (0.605, 1.155, 0.795, 1.345))}
+    lef.check_cuts(with_cut, text)
+
+
+def test_cut_missing_from_lef_refused(with_cut):
+    text = lef.macro(with_cut, PORTS, "CORE", "tests/test_lef.py")
+    dropped = text.replace("        RECT 0.385 2.205 0.575 2.395 ;\n", "")
+    assert dropped != text
+    with pytest.raises(ValueError, match=r"bf_tiny: 1 drawn cuts are missing from the LEF, the first Via1"):
+        lef.check_cuts(with_cut, dropped)
+
+
+def test_cut_moved_in_lef_refused(with_cut):
+    text = lef.macro(with_cut, PORTS, "CORE", "tests/test_lef.py")
+    moved = text.replace("RECT 0.605 1.155 0.795 1.345", "RECT 0.61 1.155 0.8 1.345")
+    with pytest.raises(ValueError, match="missing from the LEF"):
+        lef.check_cuts(with_cut, moved)
+
+
+def test_cut_on_metal_layer_is_no_cut(with_cut):
+    text = lef.macro(with_cut, PORTS, "CORE", "tests/test_lef.py")
+    relabelled = text.replace("LAYER Via1 ;\n        RECT 0.385", "LAYER Metal2 ;\n        RECT 0.385")
+    with pytest.raises(ValueError, match="missing from the LEF"):
+        lef.check_cuts(with_cut, relabelled)
+
+
+def test_garbled_cut_line_refused(with_cut):
+    text = lef.macro(with_cut, PORTS, "CORE", "tests/test_lef.py")
+    with pytest.raises(ValueError, match="unparsed RECT line"):
+        lef.check_cuts(with_cut, text.replace("RECT 0.385 2.205", "RECT 0.385 two"))
+
+
+def test_cut_without_net_refused(tiny):
+    tiny.rect("Via1", 0.3, 0.3, 0.49, 0.49)
+    with pytest.raises(ValueError, match="bf_tiny: a via cut without a net"):
+        lef.macro(tiny, PORTS, "CORE", "tests/test_lef.py")
+
+
+@pytest.mark.parametrize("name", ["bf_dlyasym"])
+def test_built_cell_lef_holds_its_cuts(built, name):
+    text = (built / "lef" / f"{name}.lef").read_text()
+    assert lef.cut_boxes(text), f"{name} draws Via1 cuts, so its LEF must hold them"
+
+
 def test_site(slice_template):
     text = lef.site(slice_template)
-    assert "SITE bf_site\n  CLASS CORE ;\n  SYMMETRY X Y ;\n  SIZE 0.48 BY 5.04 ;\nEND bf_site\n" in text
+    assert "SITE bf_site\n  CLASS CORE ;\n  SYMMETRY X Y ;\n  SIZE 0.48 BY 3.78 ;\nEND bf_site\n" in text
     assert text.endswith("END LIBRARY\n")
 
 

@@ -56,7 +56,7 @@ def test_written_library_parses_back(results):
     assert library.args == ["bf_slices_tt_1p20V_25C"]
 
     cell = library.one("cell", "bf_inv_1")
-    assert float(cell.attributes["area"]) == pytest.approx(1.44 * 5.04)
+    assert float(cell.attributes["area"]) == pytest.approx(1.44 * 3.78)
     assert float(cell.attributes["cell_leakage_power"]) == pytest.approx((37.5 + 54.0) / 2)
     pin = cell.one("pin", "A")
     assert float(pin.attributes["capacitance"]) == pytest.approx(0.0032)
@@ -118,7 +118,7 @@ def test_cell_without_leakage_fails(results):
 # --- LEF area ----------------------------------------------------------------
 
 def test_lef_area():
-    assert liberty.lef_area(LEF, "bf_inv_1") == pytest.approx(7.2576)
+    assert liberty.lef_area(LEF, "bf_inv_1") == pytest.approx(5.4432)
 
 
 def test_missing_lef_fails(results, tmp_path):

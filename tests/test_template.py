@@ -28,8 +28,10 @@ def test_committed_template_passes(values, rule_copy, pitches):
 
 
 def test_committed_template_loads(slice_template, kit_rules):
-    assert slice_template.nmos_top == pytest.approx(1.67)
-    assert slice_template.pmos_bottom == pytest.approx(2.95)
+    assert slice_template.nmos_top == pytest.approx(1.25)
+    assert slice_template.pmos_bottom == pytest.approx(2.11)
+    assert slice_template.nmos_strap_top == pytest.approx(1.145)
+    assert slice_template.pmos_strap_bottom == pytest.approx(2.215)
     assert slice_template.rules == kit_rules
     assert slice_template.track_y(4) == pytest.approx(1.89)
 
@@ -73,6 +75,10 @@ LIMITS = [
     ("nwell_side_overhang", 0.242, 0.245, "nwell_side_overhang 0.242 is off the 0.005 um grid"),
     ("nmos_bottom",         0.401, 0.405, "nmos_bottom 0.401 is off the 0.005 um grid"),
     ("config_pin_inset",    0.1,   0.105, "config_pin_inset 0.1 is below 0.105 (Mn.b / 2)"),
+    ("contacted_pitch",     0.505, 0.51,  "contacted_pitch 0.505 is below 0.51 (Gat.a + 2 Cnt.f + Cnt.a)"),
+    ("uncontacted_pitch",   0.305, 0.31,  "uncontacted_pitch 0.305 is below 0.31 (Gat.a + Gat.b)"),
+    ("psd_top_inset",       0.15,  0.155, "psd_top_inset 0.15 is below 0.155 (pSD.b / 2)"),
+    ("pad_width",           0.31,  0.315, "pad_width 0.0899 is below 0.09 (M1.d at a Via1 landing's height)"),
 ]
 
 
@@ -94,25 +100,24 @@ def test_site_follows_lef_pitch(values, rule_copy, pitches):
 
 
 # --- activ margins -------------------------------------------------------------
-# Act.b is raised to 0.24 so that the committed 0.12 margins sit on Act.b / 2.
+# The committed 0.105 margins sit on Act.b / 2 of the kit.
 
 def test_act_b_just_past_both_margins_fails(values, rule_copy, pitches):
-    rule_copy["Act.b"] = 0.25
+    rule_copy["Act.b"] = 0.22
     problems = template.check(values, rule_copy, pitches)
-    assert "activ_side_margin 0.12 is below 0.125 (Act.b / 2)" in problems
-    assert "activ_edge_margin 0.12 is below 0.125 (Act.b / 2)" in problems
+    assert "activ_side_margin 0.105 is below 0.11 (Act.b / 2)" in problems
+    assert "activ_edge_margin 0.105 is below 0.11 (Act.b / 2)" in problems
 
 
 def test_act_b_at_both_margins_passes(values, rule_copy, pitches):
-    rule_copy["Act.b"] = 0.24
+    assert rule_copy["Act.b"] == 0.21
     assert template.check(values, rule_copy, pitches) == []
 
 
 @pytest.mark.parametrize("key", ["activ_side_margin", "activ_edge_margin"])
 def test_margin_just_below_act_b_fails(values, rule_copy, pitches, key):
-    rule_copy["Act.b"] = 0.24
-    values[key] = 0.115
-    assert template.check(values, rule_copy, pitches) == [f"{key} 0.115 is below 0.12 (Act.b / 2)"]
+    values[key] = 0.1
+    assert f"{key} 0.1 is below 0.105 (Act.b / 2)" in template.check(values, rule_copy, pitches)
 
 
 # --- greatest and least of several rules -------------------------------------
@@ -150,6 +155,7 @@ def test_nmos_clearance_follows_largest_rule(values, rule_copy, pitches, order):
 @pytest.mark.parametrize("order", ORDERS, ids=lambda order: "-".join(map(str, order)))
 def test_pmos_clearance_follows_largest_rule(values, rule_copy, pitches, order):
     clear = spread(rule_copy, PMOS_RULES, order)
+    values["psd_side_overhang"] = 0.2    # pSD.c also sets the side overhang
     pmos_bottom = template.band_limits(values, rule_copy)["pmos_bottom"]
 
     move_nwell(values, round(pmos_bottom - clear, 6))
@@ -173,27 +179,30 @@ def test_tap_reach_follows_smaller_rule(values, rule_copy, pitches, order):
 
 
 # --- gate tracks ---------------------------------------------------------------
-# nmos_top   = 0.42 * (4 + 0.5) - (0.16 / 2 + 0.14) = 1.67
-# pmos_bottom = 0.42 * (6 + 0.5) + (0.16 / 2 + 0.14) = 2.95
+# nmos_top    = 0.42 * (3 + 0.5) - (0.16 / 2 + 0.14) = 1.25
+# pmos_bottom = 0.42 * (4 + 0.5) + (0.16 / 2 + 0.14) = 2.11
+# nmos_strap_top    = 1.47 - (0.19 / 2 + 0.05) - 0.18 = 1.145
 
-@pytest.mark.parametrize("tracks", [[4, 6], [6, 4], [5, 6, 4]])
+@pytest.mark.parametrize("tracks", [[3, 4], [4, 3], [4, 3, 4]])
 def test_band_limits_take_lowest_and_highest_track(values, rule_copy, tracks):
     values["gate_tracks"] = tracks
     limits = template.band_limits(values, rule_copy)
-    assert limits["nmos_top"] == pytest.approx(1.67)
-    assert limits["pmos_bottom"] == pytest.approx(2.95)
+    assert limits["nmos_top"] == pytest.approx(1.25)
+    assert limits["pmos_bottom"] == pytest.approx(2.11)
+    assert limits["nmos_strap_top"] == pytest.approx(1.145)
+    assert limits["pmos_strap_bottom"] == pytest.approx(2.215)
 
 
-# The kit has NW.d = NW.c = 0.31, so the NWell edge may lie from 1.98 to 2.64.
+# The kit has NW.d = NW.c = 0.31, so the NWell edge may lie from 1.56 to 1.80.
 NWELL_EDGES = [
-    (1.975, "NMOS band"),
-    (1.98,  None),
-    (2.64,  None),
-    (2.645, "PMOS band"),
+    (1.555, "NMOS band"),
+    (1.56,  None),
+    (1.80,  None),
+    (1.805, "PMOS band"),
 ]
 
 
-@pytest.mark.parametrize("tracks", [[4, 6], [6, 4]], ids=["rising", "falling"])
+@pytest.mark.parametrize("tracks", [[3, 4], [4, 3]], ids=["rising", "falling"])
 @pytest.mark.parametrize("edge, problem", NWELL_EDGES)
 def test_nwell_edge_between_outer_gate_tracks(values, rule_copy, pitches, tracks, edge, problem):
     assert rule_copy["NW.d"] == 0.31 and rule_copy["NW.c"] == 0.31
@@ -220,19 +229,58 @@ def test_bit_line_on_pitch_passes(values, rule_copy, pitches):
 
 # --- track sets under an MX flip --------------------------------------------------
 
-@pytest.mark.parametrize("key, tracks", [("routing_tracks", [3, 5, 7, 8]), ("routing_tracks", [2, 4, 6, 8])])
+@pytest.mark.parametrize("key, tracks", [("routing_tracks", [3, 4]), ("routing_tracks", [4, 5])])
 def test_routing_tracks_not_mirrored_fail(values, rule_copy, pitches, key, tracks):
     values[key] = tracks
     problems = template.check(values, rule_copy, pitches)
-    assert any("not the same set in an MX row" in problem for problem in problems)
+    assert problems == [f"the routing tracks {tracks} are not the same set in an MX row"]
 
 
 def test_word_line_pair_not_mirrored_fails(values, rule_copy, pitches):
-    values["word_line_tracks"] = {"WL": 9, "RWL": 1}
+    values["word_line_tracks"] = {"WL": 1, "RWL": 6}
     problems = template.check(values, rule_copy, pitches)
-    assert "the word-line tracks [1, 9] are not the same set in an MX row" in problems
+    assert problems == ["the word-line tracks [1, 6] are not the same set in an MX row"]
 
 
 def test_mirrored_sets_pass(values, rule_copy, pitches):
-    values["routing_tracks"] = [1, 3, 8, 10]
+    values["routing_tracks"] = [3, 5]
+    values["word_line_tracks"] = {"WL": 2, "RWL": 6}
     assert template.check(values, rule_copy, pitches) == []
+
+
+# Tracks 0 and 8 lie within M3.b of a rail via's Metal3 landing.
+@pytest.mark.parametrize("track", [0, 8])
+def test_word_line_at_rail_fails(values, rule_copy, pitches, track):
+    values["word_line_tracks"] = {"WL": track, "RWL": 8 - track}
+    values["routing_tracks"] = [3, 4, 5]
+    problems = template.check(values, rule_copy, pitches)
+    assert f"Metal3 track {track} lies at a rail, where a rail via lands" in problems
+
+
+def test_word_line_shared_with_routing_fails(values, rule_copy, pitches):
+    values["routing_tracks"] = [1, 4, 7]
+    assert "a word-line track is also a routing track" in template.check(values, rule_copy, pitches)
+
+
+# --- pSD at the VDD edge and the ties of the next row ---------------------------
+
+def test_pmos_top_past_inset_psd_fails(values, rule_copy, pitches):
+    values["pmos_top"] = 3.33
+    problems = template.check(values, rule_copy, pitches)
+    assert problems == ["pmos_top 0.295 is below 0.3 (pSD.i and pSD.c below the inset pSD edge)"]
+
+
+@pytest.mark.parametrize("order", [(0.30, 0.18), (0.18, 0.30)], ids=["pSD.i-greater", "pSD.c-greater"])
+def test_inset_psd_follows_larger_rule(values, rule_copy, pitches, order):
+    rule_copy["pSD.i"], rule_copy["pSD.c"] = order
+    values["psd_side_overhang"] = 0.2    # pSD.c also sets the side overhang
+    values["pmos_top"] = 3.325
+    assert template.check(values, rule_copy, pitches) == []
+    values["pmos_top"] = 3.33
+    assert len(template.check(values, rule_copy, pitches)) == 1
+
+
+def test_nmos_bottom_near_next_row_tie_fails(values, rule_copy, pitches):
+    rule_copy["pSD.j"] = 0.56
+    problems = template.check(values, rule_copy, pitches)
+    assert "nmos_bottom 0.555 is below 0.56 (pSD.j and pSD.d to a tie island across the VSS edge)" in problems

@@ -51,13 +51,9 @@ def draw(template):
         x = round(index * bit.width, 6)
         drawing.cell.add(gdstk.Reference(bit.cell, (x, 0)))
         for layer, net, box in bit.metal:
-            if net in SUPPLIES:
-                name = net
-            elif net in bf_cfgbit.PORTS:
-                name = f"{net}{index}"
-            else:
-                name = f"x{index}_{net}"
-            drawing.metal.append((layer, name, shifted(box, x)))
+            drawing.metal.append((layer, block_net(net, index), shifted(box, x)))
+        for layer, net, box in bit.cuts:
+            drawing.cuts.append((layer, block_net(net, index), shifted(box, x)))
         for port, (layer, box) in pins.items():
             if port not in SUPPLIES:
                 drawing.pin(layer, f"{port}{index}", shifted(box, x))
@@ -66,12 +62,22 @@ def draw(template):
     x = round(BITS * bit.width, 6)
     drawing.cell.add(gdstk.Reference(tap.cell, (x, 0)))
     drawing.metal.extend((layer, net, shifted(box, x)) for layer, net, box in tap.metal)
+    drawing.cuts.extend((layer, net, shifted(box, x)) for layer, net, box in tap.cuts)
 
     half = t.rail_width / 2
     drawing.pin("Metal1", "VSS", (0, -half, width, half))
     drawing.pin("Metal1", "VDD", (0, t.bit_pitch - half, width, t.bit_pitch + half))
     drawing.boundary(width, t.bit_pitch)
     return drawing
+
+
+def block_net(net, index):
+    """Name of a bit's net in the block: supplies shared, ports numbered, the rest local."""
+    if net in SUPPLIES:
+        return net
+    if net in bf_cfgbit.PORTS:
+        return f"{net}{index}"
+    return f"x{index}_{net}"
 
 
 def shifted(box, x):

@@ -12,7 +12,7 @@ NAME = "bf_tap"
 PORTS = {"VDD": "INOUT", "VSS": "INOUT"}
 CLASS = "CORE WELLTAP"
 
-SITES = 3
+SITES = 2
 
 
 def draw(template):
@@ -23,15 +23,12 @@ def draw(template):
     width = SITES * t.site_width
     height = t.bit_pitch
     cmos.frame(drawing, width, upper_psd=False)
-    strap = rules["Cnt.a"] / 2 + rules["M1.c1"]
-    centre = width / 2
+    tie = rules["Cnt.a"] + 2 * rules["Cnt.c"]
 
     # substrate tie on its own pSD island, pSD.b / 2 inside every cell edge, so that
     # taps side by side or in the next row never leave a narrow pSD gap
     inset = t.psd_tie_inset
-    tie = rules["Cnt.a"] + 2 * rules["Cnt.c"]
-    island_height = max(tie + 2 * rules["pSD.c1"], rules["pSD.a"],
-                        rules["pSD.k"] / (width - 2 * inset))
+    island_height = max(tie + 2 * rules["pSD.c1"], rules["pSD.a"], rules["pSD.k"] / (width - 2 * inset))
     island_height = prim.snap(math.ceil(island_height / grid) * grid, grid)
     island = prim.region(drawing, "pSD", inset, inset, width - inset, inset + island_height)
     margin = rules["pSD.c1"]
@@ -39,19 +36,10 @@ def draw(template):
                         island[1] + margin, "VSS")
     drawing.rect("Metal1", strip[0], 0, strip[2], strip[3], "VSS")
 
-    # NWell tie in a pSD window in the PMOS band; the pSD around it matches every
-    # other cell at the sides and edges
-    window_height = max(tie + 2 * rules["pSD.d1"], rules["pSD.b"])
-    window_width = rules["pSD.l"] / window_height
-    window_width = prim.snap(math.ceil(window_width / grid) * grid + grid, grid)
-    window_bottom = prim.snap((t.pmos_bottom + t.pmos_top) / 2 - window_height / 2, grid)
-    window = (centre - window_width / 2, window_bottom,
-              centre + window_width / 2, window_bottom + window_height)
-    left, right = -t.psd_side_overhang, width + t.psd_side_overhang
-    prim.window_region(drawing, "pSD", (left, t.psd_bottom, right, height), window)
-
-    margin = rules["pSD.d1"]
-    strip, _ = prim.tap(drawing, "nwell", window[0] + margin, window[2] - margin,
-                        window[1] + margin, "VDD")
-    drawing.rect("Metal1", centre - strap, strip[1], centre + strap, height, "VDD")
+    # NWell tie under the VDD rail; the cell draws no upper pSD, and the pSD that
+    # a neighbour carries past its side stays pSD.d1 clear of the tie
+    side = t.activ_side_margin
+    bottom = height - t.activ_edge_margin - tie
+    strip, _ = prim.tap(drawing, "nwell", side, width - side, bottom, "VDD")
+    drawing.rect("Metal1", strip[0], strip[1], strip[2], height, "VDD")
     return drawing

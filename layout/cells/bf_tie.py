@@ -3,20 +3,21 @@
 # ----------------------------------------------------------------------------
 
 from layout import cmos
-from layout import primitives as prim
+from layout.cmos import Col, Gate, Strip
 from layout.primitives import Drawing
 
 CLASS = "CORE"
+SITES = 3
 
 # A diode-connected device holds a gate node near its own rail, and that node
 # turns on the device that drives the pin, so the gates that the pin feeds never
 # connect to a rail directly.
 VARIANTS = {
-    "bf_tiehi": {"pin": "H", "wn": 0.30, "wp": 0.84, "hold_track": 4, "pin_track": 6,
-                 "plan": {"n": ["VSS", "hold"], "p": ["VDD", "H"]}},
-    "bf_tielo": {"pin": "L", "wn": 0.60, "wp": 0.30, "hold_track": 6, "pin_track": 4,
-                 "plan": {"n": ["VSS", "L"], "p": ["VDD", "hold"]}},
+    "bf_tiehi": {"pin": "H", "wn": 0.30, "wp": 0.84, "band": "n", "track": 3},
+    "bf_tielo": {"pin": "L", "wn": 0.60, "wp": 0.30, "band": "p", "track": 4},
 }
+PIN_TRACK = 2
+PIN_WIDTH = 0.21
 
 
 def ports(name):
@@ -28,25 +29,26 @@ def draw(template, name):
     variant = VARIANTS[name]
     drawing = Drawing(name, t)
     rules = drawing.rules
-    stage = cmos.Stage("inv", ["hold"], None, variant["wn"], variant["wp"],
-                       pads=[(variant["hold_track"], "jumper")], plan=variant["plan"])
-    cmos.frame(drawing, stage.width(drawing))
-    placed = stage.draw(drawing, 0)
-    x = placed["columns"][1]
-    half = rules["Cnt.a"] / 2
-    high = name == "bf_tiehi"
-    n_box = placed["nmos"]["strips"][1]
-    p_box = placed["pmos"]["strips"][1]
+    width = SITES * t.site_width
+    cmos.frame(drawing, width)
 
-    # hold node, drain to gate
-    y = t.track_y(variant["hold_track"])
-    end = n_box[1] + half if high else p_box[3] - half
-    prim.wire(drawing, "Metal1", [(placed["gates"][0], y), (x, y), (x, end)], rules["Cnt.a"], "hold")
+    high = variant["band"] == "n"
+    nets = ("hold", variant["pin"]) if high else (variant["pin"], "hold")
+    column = width - t.activ_side_margin - rules["Cnt.a"] / 2 - rules["Cnt.c"]
+    strap = (PIN_WIDTH, round(cmos.track_x(drawing, PIN_TRACK) - column, 6))
+    strip = Strip([Col("VSS", "VDD"), Gate("hold", "hold", variant["wn"], variant["wp"]),
+                   Col(*nets, strap=strap)], x0=round(column - t.contacted_pitch, 6))
+    strip.draw(drawing)
 
-    # output strip to the pin track
-    pin_y = t.track_y(variant["pin_track"])
-    box = ((x - half, pin_y - half, x + half, p_box[3]) if high
-           else (x - half, n_box[1], x + half, pin_y + half))
-    out_box = drawing.rect("Metal1", *box, variant["pin"])
-    drawing.pin("Metal1", variant["pin"], out_box)
+    # hold node, drain to its own gate pad
+    pad = cmos.gate_pad(drawing, strip.x(1), strip.x(1), variant["track"], "hold")
+    drain = strip.strap(2, variant["band"])
+    if high:
+        drawing.rect("Metal1", drain[0], drain[1], drain[2], pad[3], "hold")
+    else:
+        drawing.rect("Metal1", drain[0], pad[1], drain[2], drain[3], "hold")
+    drawing.rect("Metal1", pad[0], pad[1], drain[2], pad[3], "hold")
+
+    out = strip.strap(2, "p" if high else "n")
+    drawing.pin("Metal1", variant["pin"], out)
     return drawing

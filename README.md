@@ -9,7 +9,7 @@ The whole set-up on a fresh machine is one of two commands, run from the reposit
 | Command | Does |
 |---|---|
 | `make` | installs the Python requirements into `.venv`, draws every cell, writes its LEF, extracts it, characterises it at tt and ss and runs sign-off |
-| `make test` | the unit tests, the check of the Liberty tables between grid points, the ring calibration, then the same sign-off |
+| `make test` | the unit tests, the check of the Liberty tables between grid points, the ring calibration, the limits against the kit's cells, then the same sign-off |
 
 The following tools must be installed on the machine and are not installed by the Makefile: the `signoff` command, KLayout, Magic, Netgen, ngspice, Python 3.11 and the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`).
 
@@ -29,6 +29,7 @@ The table below lists where each view of a cell lives.
 | Liberty | `lib/bf_slices_tt_1p20V_25C.lib`, `lib/bf_slices_ss_1p08V_125C.lib` | `char/characterise.py` and `char/liberty.py` from the extracted netlists |
 | Specify delays | the `specify` block of `cells/CELL.v` | `char/verilog.py` from the tt Liberty |
 | Kit comparison | `doc/kit_comparison.rst` | `char/compare.py` from both Liberty files and both LEFs |
+| Layout pictures | `doc/pictures/CELL.png`, `doc/layout_comparison.rst` | `layout/render.py` from the built GDS and the kit's GDS (`make pictures`) |
 
 After a deliberate change, `make views` copies the rebuilt LEF, Liberty and Verilog over the committed files and rewrites the kit comparison. Sign-off compares the committed views with the rebuilt ones on every run.
 
@@ -36,6 +37,6 @@ After a deliberate change, `make views` copies the rebuilt LEF, Liberty and Veri
 
 `char/cells.toml` names each cell's arcs and the table index. One ngspice process runs every point of one arc at one corner, single-threaded, and a pool of one worker a core runs the arcs, each in its own folder under `build/char`. Delays are taken at 50 % and slews from 20 % to 80 % of the supply, with a linear input ramp. Pin capacitance is the charge over swing under a ramp, and leakage is read for every input state.
 
-`char/midpoints.py` compares each delay and transition table with ngspice halfway between grid points (`make midpoints`). `char/calibration.py` compares the period of a five-stage bf_inv_1 ring in ngspice with the period that `char/ring.py` predicts from the Liberty tables (`make calibration`).
+`char/midpoints.py` compares each delay and transition table with ngspice halfway between grid points (`make midpoints`). `char/calibration.py` compares the period of a five-stage bf_inv_1 ring in ngspice with the period that `char/ring.py` predicts from the Liberty tables (`make calibration`). `make kitcheck` holds the delay and input capacitance of every cell at the kit comparison's common point to its limit against the nearest sg13g2_stdcell cell (`char/compare.py --check`). After one cell changes, `python -m char.characterise CELL --update` characterises it alone into the existing results.
 
 The slice template and the design review are documented under `doc/`.
