@@ -630,12 +630,16 @@ def render(result, paths):
 
     # area
     heading(lines, 1, "Area")
+    if math.isclose(height, kit_height):
+        rows_sentence = (f"The bf cells sit on rows as high as the kit's ({length(height)} um), so "
+                         "an area ratio is a width ratio.")
+    else:
+        rows_sentence = (f"The bf cells sit on a {length(height)} um row against the kit's "
+                         f"{length(kit_height)} um, which alone makes a bf cell "
+                         f"{number(height_ratio, 2)} times the area of a kit cell of the same width.")
     lines += wrap(
-        f"The bf cells sit on a {length(height)} um row against the kit's {length(kit_height)} "
-        f"um, which alone makes a bf cell {number(height_ratio, 2)} times the area of a kit "
-        "cell of the same width. Areas are taken from the SIZE of each cell in the LEF views, "
-        "and the ratio is the bf area over the kit area. The table below lists every compared "
-        "cell.")
+        f"{rows_sentence} Areas are taken from the SIZE of each cell in the LEF views, and the "
+        "ratio is the bf area over the kit area. The table below lists every compared cell.")
     lines += [""]
     rows = []
     for item in areas:
@@ -647,18 +651,23 @@ def render(result, paths):
     lines += list_table(["Cell", "Size (um)", "Area (um2)", "Kit cell", "Kit size (um)",
                          "Kit area (um2)", "Ratio"], rows, [16, 13, 11, 22, 13, 12, 8])
     same = [item["cell"] for item in areas if math.isclose(item["size"][0], item["kit_size"][0])]
-    if same:
-        being, their = ("is", "its kit cell") if len(same) == 1 else ("are", "their kit cells")
-        lines += wrap(f"{names(same)} {being} as wide as {their}, so the row height is the whole "
-                      "of the ratio there.")
-    for item in areas:
-        if item["cell"] in same:
-            continue
-        width_ratio = item["size"][0] / item["kit_size"][0]
-        share = ("its width sets most of the ratio" if abs(math.log(width_ratio)) >
-                 abs(math.log(height_ratio)) else "the row height sets most of the ratio")
-        lines += [""] + wrap(f"{item['cell']} is {number(width_ratio, 2)} times as wide as "
-                             f"{item['kit']}, and {share} of {number(item['ratio'], 2)}.")
+    if math.isclose(height, kit_height):
+        if same:
+            being, their = ("is", "its kit cell") if len(same) == 1 else ("are", "their kit cells")
+            lines += wrap(f"{names(same)} {being} as wide as {their}.")
+    else:
+        if same:
+            being, their = ("is", "its kit cell") if len(same) == 1 else ("are", "their kit cells")
+            lines += wrap(f"{names(same)} {being} as wide as {their}, so the row height is the "
+                          "whole of the ratio there.")
+        for item in areas:
+            if item["cell"] in same:
+                continue
+            width_ratio = item["size"][0] / item["kit_size"][0]
+            share = ("its width sets most of the ratio" if abs(math.log(width_ratio)) >
+                     abs(math.log(height_ratio)) else "the row height sets most of the ratio")
+            lines += [""] + wrap(f"{item['cell']} is {number(width_ratio, 2)} times as wide as "
+                                 f"{item['kit']}, and {share} of {number(item['ratio'], 2)}.")
 
     if not arcs:
         limits_section(lines, 2, result)

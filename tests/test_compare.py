@@ -238,3 +238,16 @@ def test_committed_document_is_current():
     paths = dict(compare.DEFAULTS)
     assert COMMITTED.is_file(), f"{COMMITTED} is missing"
     assert compare.render(compare.compare(paths), paths) == COMMITTED.read_text()
+
+
+# --- rows as high as the kit's ---------------------------------------------------
+
+def test_equal_row_heights_state_width_ratios(tmp_path):
+    text = (CASES / "compare_bf.lef").read_text().replace("BY 5.04", "BY 3.78")
+    lef = tmp_path / "equal_rows.lef"
+    lef.write_text(text)
+    paths = case_paths(tmp_path, lef=lef)
+    document = compare.render(compare.compare(paths), paths)
+    assert "rows as high as the kit's (3.78 um), so an area ratio is a\nwidth ratio." in document
+    assert "bf_inv_1 and bf_fill_1 are as wide as their kit cells.\n" in document
+    assert "row height" not in document
