@@ -93,7 +93,6 @@ class Strip:
 
     def place(self, template, rules):
         """x of every item, islands as lists of item indices."""
-        half = template.contacted_pitch / 2
         end = rules["Cnt.a"] / 2 + rules["Cnt.c"]
         xs = []
         islands, island = [], []
@@ -101,6 +100,11 @@ class Strip:
             if index == 0:
                 x = self.x0
             elif isinstance(item, Break):
+                # islands end Cnt.c past a contact on either side of a break
+                for column in (self.items[index - 1], self.items[index + 1]):
+                    if not (column.n and column.p):
+                        raise prim.LayoutError("a break needs a column contacted in both bands "
+                                               "on either side")
                 x = xs[-1]
                 xs.append(x)
                 islands.append(island)

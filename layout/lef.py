@@ -106,11 +106,23 @@ def cut_boxes(text, layers=("Via1", "Via2")):
     return boxes
 
 
+def drawn_cuts(drawing):
+    """Via1 and Via2 cuts of the cell with its instances flattened, as rounded boxes."""
+    flat = drawing.cell.copy(drawing.name + "_flat", deep_copy=True).flatten()
+    cuts = []
+    for layer in ("Via1", "Via2"):
+        pair = drawing.layers[layer + ".drawing"]
+        for polygon in flat.polygons:
+            if (polygon.layer, polygon.datatype) == pair:
+                (x0, y0), (x1, y1) = polygon.bounding_box()
+                cuts.append((layer, tuple(round(float(v), 3) for v in (x0, y0, x1, y1))))
+    return cuts
+
+
 def check_cuts(drawing, text):
     """Refuse a LEF that leaves out a Via1 or Via2 cut drawn in the cell."""
     written = cut_boxes(text)
-    missing = [(layer, box) for layer, _, box in drawing.cuts
-               if layer in ("Via1", "Via2") and (layer, tuple(round(v, 3) for v in box)) not in written]
+    missing = [(layer, box) for layer, box in drawn_cuts(drawing) if (layer, box) not in written]
     if missing:
         layer, box = missing[0]
         raise ValueError(f"{drawing.name}: {len(missing)} drawn cuts are missing from the LEF, "

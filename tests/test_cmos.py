@@ -193,3 +193,10 @@ def test_step_at_uncontacted_node_refused(drawing, widths):
              Col("Y", "Y")]
     with pytest.raises(prim.LayoutError, match="within Gat.d of the narrower gate"):
         Strip(items, x0=0.255).draw(drawing)
+
+
+def test_break_beside_uncontacted_column_refused(drawing):
+    items = [Col("VSS", "VDD"), Gate("A", "A", 0.5, 0.75), Col("Y", None), Break(),
+             Col("VSS", "VDD"), Gate("B", "B", 0.5, 0.75), Col("Z", "Z")]
+    with pytest.raises(prim.LayoutError, match="a break needs a column contacted in both bands"):
+        Strip(items, x0=0.255).draw(drawing)

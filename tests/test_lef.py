@@ -198,3 +198,13 @@ def test_built_gds_holds_cell(built, name):
 @pytest.mark.parametrize("name", ["bf_site"] + list(build.CELLS))
 def test_built_lef_matches_committed(built, name):
     assert (built / "lef" / f"{name}.lef").read_text() == (COMMITTED / f"{name}.lef").read_text()
+
+
+def test_cut_inside_an_instance_counts(tiny, kit_layers):
+    inner = gdstk.Cell("bf_inner")
+    number, datatype = kit_layers["Via1.drawing"]
+    inner.add(gdstk.rectangle((0.1, 0.1), (0.29, 0.29), layer=number, datatype=datatype))
+    tiny.cell.add(gdstk.Reference(inner, (0.5, 1.0)))
+    text = lef.macro(tiny, PORTS, "CORE", "tests/test_lef.py")
+    with pytest.raises(ValueError, match=r"1 drawn cuts are missing from the LEF, the first Via1 at \(0.6, 1.1"):
+        lef.check_cuts(tiny, text)
