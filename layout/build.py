@@ -67,6 +67,8 @@ def main(argv=None):
         ports = module.ports(name) if hasattr(module, "ports") else module.PORTS
         text = lef.macro(drawing, ports, module.CLASS, source)
         lef.check_cuts(drawing, text)
+        if module.CLASS != "BLOCK":
+            lef.check_sides(drawing)
         (lef_dir / f"{name}.lef").write_text(text)
         print(f"{name:12s} {drawing.width:6.2f} x {drawing.height:.2f} um")
 

@@ -6,6 +6,7 @@ import math
 from dataclasses import dataclass
 
 from layout import primitives as prim
+from tech import template as template_table
 
 
 # --- row frame -----------------------------------------------------------------
@@ -297,11 +298,9 @@ def gate_pad(drawing, x_gate, x_pad, track, net, band=None, width=None, metal=Tr
         x0, x1 = sorted((x_gate, x_pad))
         drawing.rect("GatPoly", x0 - length / 2, y - length / 2, x1 + length / 2, y + length / 2)
     if band == "n":
-        drawing.rect("GatPoly", x_gate - length / 2, t.nmos_bottom - rules["Gat.c"],
-                     x_gate + length / 2, y + length / 2)
+        half_finger(drawing, x_gate, band, y + length / 2)
     elif band == "p":
-        drawing.rect("GatPoly", x_gate - length / 2, y - length / 2,
-                     x_gate + length / 2, t.pmos_top + rules["Gat.c"])
+        half_finger(drawing, x_gate, band, y - length / 2)
     elif band is not None:
         raise prim.LayoutError(f"{drawing.name}: unknown band {band}")
 
@@ -310,8 +309,17 @@ def gate_pad(drawing, x_gate, x_pad, track, net, band=None, width=None, metal=Tr
         side = rules["Cnt.a"] / 2
         return drawing.rect("Metal1", x_pad - reach, y - side, x_pad + reach, y + side, net)
     width = width or t.pad_width
-    high = (rules["V1.a"] + 2 * rules["V1.c1"]) / 2
+    high = template_table.pad_height(rules) / 2
     return drawing.rect("Metal1", x_pad - width / 2, y - high, x_pad + width / 2, y + high, net)
+
+
+def half_finger(drawing, x, band, end):
+    """One half of a split gate, from its band to the height end."""
+    t, rules = drawing.template, drawing.rules
+    half = rules["Gat.a"] / 2
+    if band == "n":
+        return drawing.rect("GatPoly", x - half, t.nmos_bottom - rules["Gat.c"], x + half, end)
+    return drawing.rect("GatPoly", x - half, end, x + half, t.pmos_top + rules["Gat.c"])
 
 
 # --- wiring ----------------------------------------------------------------------

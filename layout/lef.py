@@ -127,3 +127,18 @@ def check_cuts(drawing, text):
         layer, box = missing[0]
         raise ValueError(f"{drawing.name}: {len(missing)} drawn cuts are missing from the LEF, "
                          f"the first {layer} at {box}")
+
+
+# --- sides -------------------------------------------------------------------
+
+def check_sides(drawing):
+    """Refuse a row cell whose metal, rails aside, comes nearer than half its
+    spacing to a side, where a neighbour's metal may stand as near."""
+    rules = drawing.rules
+    for layer, net, (x0, y0, x1, y1) in drawing.metal:
+        if x0 <= 1e-9 and x1 >= drawing.width - 1e-9:
+            continue
+        half = (rules["M1.b"] if layer == "Metal1" else rules["Mn.b"]) / 2
+        if x0 < half - 1e-9 or x1 > drawing.width - half + 1e-9:
+            raise ValueError(f"{drawing.name}: {layer} of {net} at {(x0, y0, x1, y1)} is nearer than "
+                             f"{half:g} to a side")

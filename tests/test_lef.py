@@ -208,3 +208,26 @@ def test_cut_inside_an_instance_counts(tiny, kit_layers):
     text = lef.macro(tiny, PORTS, "CORE", "tests/test_lef.py")
     with pytest.raises(ValueError, match=r"1 drawn cuts are missing from the LEF, the first Via1 at \(0.6, 1.1"):
         lef.check_cuts(tiny, text)
+
+
+# --- metal at the sides -----------------------------------------------------------
+# A neighbour's metal may come as near its own side, so each cell keeps half the
+# spacing: M1.b / 2 = 0.09 on Metal1, Mn.b / 2 = 0.105 on Metal2.
+
+@pytest.mark.parametrize("layer, x0, x1", [("Metal1", 0.09, 0.30), ("Metal1", 0.60, 0.87),
+                                            ("Metal2", 0.105, 0.305), ("Metal2", 0.655, 0.855)])
+def test_metal_half_spacing_inside_passes(tiny, layer, x0, x1):
+    tiny.rect(layer, x0, 2.0, x1, 2.6, "n2")
+    lef.check_sides(tiny)
+
+
+@pytest.mark.parametrize("layer, x0, x1", [("Metal1", 0.085, 0.30), ("Metal1", 0.60, 0.875),
+                                            ("Metal2", 0.10, 0.30), ("Metal2", 0.66, 0.86)])
+def test_metal_one_step_past_half_spacing_refused(tiny, layer, x0, x1):
+    tiny.rect(layer, x0, 2.0, x1, 2.6, "n2")
+    with pytest.raises(ValueError, match=f"{layer} of n2 .* is nearer than"):
+        lef.check_sides(tiny)
+
+
+def test_rails_may_reach_the_sides(tiny):
+    lef.check_sides(tiny)

@@ -284,3 +284,34 @@ def test_nmos_bottom_near_next_row_tie_fails(values, rule_copy, pitches):
     rule_copy["pSD.j"] = 0.56
     problems = template.check(values, rule_copy, pitches)
     assert "nmos_bottom 0.555 is below 0.56 (pSD.j and pSD.d to a tie island across the VSS edge)" in problems
+
+
+# --- side overhangs, tie islands and pads ---------------------------------------
+
+def test_nwell_side_overhang_just_short_of_nw_c_fails(values, rule_copy, pitches):
+    values["nwell_side_overhang"] = 0.2
+    problems = template.check(values, rule_copy, pitches)
+    assert problems == ["nwell_side_overhang 0.305 is below 0.31 (NW.c, with activ_side_margin)"]
+
+
+def test_nwell_side_overhang_at_nw_c_passes(values, rule_copy, pitches):
+    values["nwell_side_overhang"] = 0.205
+    assert template.check(values, rule_copy, pitches) == []
+
+
+# pSD.j is raised so that inset 0.155 + margin 0.105 + Act.c 0.23 = 0.49 meets it exactly
+@pytest.mark.parametrize("limit, problems", [(0.49, 0), (0.495, 1)])
+def test_tie_island_to_next_cell_gate_follows_pSD_j(values, rule_copy, pitches, limit, problems):
+    rule_copy["pSD.j"] = limit
+    found = [problem for problem in template.check(values, rule_copy, pitches)
+             if "first NMOS gate of the next cell" in problem]
+    assert len(found) == problems
+
+
+# With M1.d lowered, only the landing width bounds the pad.
+def test_pad_narrower_than_a_landing_fails(values, rule_copy, pitches):
+    rule_copy["M1.d"] = 0.05
+    values["pad_width"] = 0.21
+    assert template.check(values, rule_copy, pitches) == []
+    values["pad_width"] = 0.205
+    assert template.check(values, rule_copy, pitches) == ["pad_width 0.205 is below 0.21 (a Via1 landing)"]

@@ -145,15 +145,6 @@ def stub(drawing, x_gate, x, y):
     return poly(drawing, x0 - half, y - pad, x1 + half, y + pad)
 
 
-def half_finger(drawing, x, band, end):
-    """One half of a split gate, from its band to the height end."""
-    t, rules = drawing.template, drawing.rules
-    half = rules["Gat.a"] / 2
-    if band == "n":
-        return poly(drawing, x - half, t.nmos_bottom - rules["Gat.c"], x + half, end)
-    return poly(drawing, x - half, end, x + half, t.pmos_top + rules["Gat.c"])
-
-
 def riser(drawing, strap, x, y, net):
     """Metal1 from a strap to the lane at height y."""
     half = drawing.rules["M1.a"] / 2
@@ -273,20 +264,20 @@ def draw_write(drawing, strip):
     wl_track = cmos.track_x(drawing, WL_TRACK)
     wl_pad = via_pad(drawing, wl_track, lane["high"], "WL", left=wl_track + cover - PAD_WIDTH)
     wl_x = round(wl_pad[0] + rules["Cnt.a"] / 2, 6)
-    half_finger(drawing, x_i, "n", lane["high"] + half)
+    cmos.half_finger(drawing, x_i, "n", lane["high"] + half)
     stub(drawing, x_i, wl_x, lane["high"])
     poly(drawing, x_i - half, lane["high"] - half, x_j + half, lane["high"] + half)
-    half_finger(drawing, x_j, "p", lane["high"] - half)
+    cmos.half_finger(drawing, x_j, "p", lane["high"] - half)
     prim.contact(drawing, wl_x, lane["high"], on="GatPoly", metal=False)
     drop(drawing, wl_track, "WL", lane["high"])
 
     # WLB on Metal1
     wlb_x = round(wl_pad[0] - rules["M1.b"] - wire, 6)
     wlb_y = contact_y(t, rules, "p", WRITE[1])
-    half_finger(drawing, x_i, "p", wlb_y)
+    cmos.half_finger(drawing, x_i, "p", wlb_y)
     stub(drawing, x_i, wlb_x, wlb_y)
     top = poly_contact(drawing, wlb_x, wlb_y, "WLB")
-    half_finger(drawing, x_j, "n", lane["low"] + half)
+    cmos.half_finger(drawing, x_j, "n", lane["low"] + half)
     poly_contact(drawing, x_j, lane["low"], "WLB", upright=False)
     cmos.m1(drawing, "WLB", [(wlb_x, top[3] - wire), (wlb_x, lane["low"]),
                              (cmos.track_x(drawing, WLB_TRACK), lane["low"])])
@@ -403,7 +394,7 @@ def draw_read(drawing, strip, width):
     cmos.m1(drawing, "RWLB", [(x(RWLB_COL), lane["low"]), (x_join, lane["low"]),
                               (x_join, lane["p"]), (x(RWLB_COL), lane["p"])])
     x_h = x(READ_GATE)
-    half_finger(drawing, x_h, "p", lane["high"] - half)
+    cmos.half_finger(drawing, x_h, "p", lane["high"] - half)
     poly_contact(drawing, x_h, lane["high"], "RWLB", upright=False)
     cmos.m1(drawing, "RWLB", [(x_join, lane["high"]), (x_h, lane["high"])])
 
@@ -413,7 +404,7 @@ def draw_read(drawing, strip, width):
     stub(drawing, x(RWLB_INV), x_b, rwl_y)
     poly_contact(drawing, x_b, rwl_y, "RWL", upright=False)
     x_hn = round(x_h + RWL_SHIFT, 6)
-    half_finger(drawing, x_h, "n", rwl_y + half)
+    cmos.half_finger(drawing, x_h, "n", rwl_y + half)
     stub(drawing, x_h, x_hn, rwl_y)
     poly_contact(drawing, x_hn, rwl_y, "RWL", upright=False)
     cmos.m1(drawing, "RWL", [(x_b, lane["n"]), (x_hn, lane["n"])])
