@@ -62,6 +62,7 @@ views: verilog
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v cells/
 	$(PYTHON) -m char.compare
+	$(PYTHON) -m char.datasheet
 
 # --- pictures ----------------------------------------------------------------
 

@@ -4,17 +4,19 @@
 
 `timescale 1ns / 1ps
 
-module bf_cfgbit (WL, BL, RWL, RBL, Q, QB);
+module bf_cfgbit (WL, WLB, BL, RWL, RWLB, RBL, Q, QB);
   input  WL;
+  input  WLB;
   input  BL;
   input  RWL;
+  input  RWLB;
   output RBL;
   output Q;
   output QB;
 
   reg S;
 
-  // transparent while WL is high
+  // transparent while WL is high; WLB and RWLB are the row's complements
   always @(WL or BL)
     if (WL)
       S <= BL;
@@ -25,14 +27,14 @@ module bf_cfgbit (WL, BL, RWL, RBL, Q, QB);
 
   // specify delays written by char/verilog.py from the tt Liberty
   specify
-    (BL => Q) = (0.1456, 0.1464);
-    (posedge WL => (Q : BL)) = (0.1823, 0.1592);
-    (BL => QB) = (0.1684, 0.1649);
-    (posedge WL => (QB : BL)) = (0.1811, 0.2017);
-    (BL => RBL) = (0.1628, 0.1610);
-    (RWL => RBL) = (0.0595, 0.0451, 0.0091, 0.0595, 0.0336, 0.0451);
-    (posedge WL => (RBL : BL)) = (0.1996, 0.1738);
-    $width(posedge WL, 0.0626);
-    $setuphold(negedge WL, BL, 0.0477, -0.0148);
+    (BL => Q) = (0.1172, 0.1063);
+    (posedge WL => (Q : BL)) = (0.1244, 0.1101);
+    (BL => QB) = (0.0816, 0.0883);
+    (posedge WL => (QB : BL)) = (0.0848, 0.0953);
+    (BL => RBL) = (0.1451, 0.1298);
+    (RWL => RBL) = (0.0514, 0.0397, 0.0017, 0.0514, 0.0088, 0.0397);
+    (posedge WL => (RBL : BL)) = (0.1524, 0.1335);
+    $width(posedge WL, 0.0587);
+    $setuphold(negedge WL, BL, 0.0516, -0.0344);
   endspecify
 endmodule

@@ -3,11 +3,13 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import functools
 import itertools
 import json
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -89,8 +91,30 @@ def hold_inputs(lines, nodes, side, vdd):
         nodes[name] = f"side_{name}"
 
 
+@functools.cache
+def complement_pairs(cell):
+    """Each input that the row drives as the complement of another, both ways round."""
+    pairs = {}
+    for pin, partner in load_table().get(cell, {}).get("complements", {}).items():
+        pairs[pin], pairs[partner] = partner, pin
+    return pairs
+
+
+def independent_inputs(entry):
+    """Inputs less those that only ever carry the complement of another."""
+    return [name for name in entry.get("inputs", []) if name not in entry.get("complements", {})]
+
+
 def instance(cell, ports, nodes):
-    return f"X1 {' '.join(nodes.get(port, port.lower()) for port in ports)} {cell}"
+    """The cell's instance line; an unset complement input follows its partner
+    through an ideal inverting source."""
+    lines = []
+    for pin, partner in complement_pairs(cell).items():
+        if pin in ports and pin not in nodes and partner in nodes:
+            nodes[pin] = f"bar_{pin}"
+            lines.append(f"B{pin} bar_{pin} 0 V=v(vdd)-v({nodes[partner]})")
+    lines.append(f"X1 {' '.join(nodes.get(port, port.lower()) for port in ports)} {cell}")
+    return "\n".join(lines)
 
 
 def window(slew_ns, load_pf, intrinsic_ns=INTRINSIC_NS, ns_per_pf=DRIVE_NS_PER_PF):
@@ -478,7 +502,9 @@ def job_disable(arguments):
 def job_capacitance(arguments):
     cell, entry, corner, pin, netlist, folder, setting = arguments
     ports = subckt_ports(netlist, cell)
-    side = {name: 0 for name in entry["inputs"] if name != pin}
+    partner = complement_pairs(cell).get(pin)
+    # complement inputs are left unset, so that they follow their partners
+    side = {name: 0 for name in independent_inputs(entry) if name not in (pin, partner)}
     side.update(entry.get("capacitance_when", {}).get(pin, {}))
     loads = [name for name in entry["function"] if name != pin]
     deck = capacitance_deck(cell, netlist, corner, pin, side, loads, ports, setting)
@@ -494,7 +520,7 @@ def job_capacitance(arguments):
 
 def job_leakage(arguments):
     cell, entry, corner, netlist, folder = arguments
-    inputs = entry.get("inputs", [])
+    inputs = independent_inputs(entry)
     ports = subckt_ports(netlist, cell)
     lines = run_deck(folder, leakage_deck(cell, netlist, corner, inputs, ports, entry.get("latch")))
     expected = {"".join(str(level) for level in state) or "-"
@@ -548,7 +574,17 @@ def jobs(table, corners, cells, extracted, work):
                                         table["capacitance"])
 
 
-def characterise(cells, extracted="build/extracted", work="build/char", workers=None):
+def timed(function, arguments):
+    """A job's result and the processor seconds of the ngspice runs that it started."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = function(arguments)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return result, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def characterise(cells, extracted="build/extracted", work="build/char", workers=None, cost=None):
+    """Tables of every cell at every corner; cost, where given, collects the
+    ngspice processor seconds of each cell's jobs by kind."""
     table = load_table()
     corners = load_corners()
     unknown = [cell for cell in cells if cell not in table]
@@ -557,11 +593,14 @@ def characterise(cells, extracted="build/extracted", work="build/char", workers=
     results = {name: {cell: {"arcs": [], "capacitance": {}, "leakage": {}, "constraints": {}}
                       for cell in cells}
                for name in corners}
+    cost = {} if cost is None else cost
     work_list = list(jobs(table, corners, cells, extracted, work))
     with ProcessPoolExecutor(max_workers=workers or os.cpu_count()) as pool:
-        futures = [pool.submit(function, arguments) for function, arguments in work_list]
+        futures = [pool.submit(timed, function, arguments) for function, arguments in work_list]
         for future in futures:
-            kind, cell, corner, key, data = future.result()
+            (kind, cell, corner, key, data), seconds = future.result()
+            spent = cost.setdefault(cell, {}).setdefault(corner, {})
+            spent[kind] = spent.get(kind, 0.0) + seconds
             target = results[corner][cell]
             if kind == "arc":
                 target["arcs"].append({"arc": key, "tables": data})
@@ -586,14 +625,18 @@ def main(argv=None):
     args = parser.parse_args(argv)
     cells = args.cells or [name for name in load_table() if name.startswith("bf_")]
     out = Path(args.out)
+    cost_path = out.with_name("cost.json")
+    cost = {}
     try:
-        _, _, results = characterise(cells, args.extracted, args.work, args.workers)
+        _, _, results = characterise(cells, args.extracted, args.work, args.workers, cost)
         if args.update:
             results = updated(out, results)
+            cost = dict(json.loads(cost_path.read_text()) if cost_path.is_file() else {}, **cost)
     except CharError as error:
         sys.exit(f"characterisation failed: {error}")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(results, indent=1))
+    cost_path.write_text(json.dumps(cost, indent=1))
 
 
 def updated(path, results):

@@ -59,7 +59,8 @@ PINS = {
     "bf_buf_1":   {"A": "A", "X": "X"},
     "bf_nand2_1": {"A": "A", "B": "B", "Y": "Y"},
     "bf_tbuf":    {"A": "A", "Z": "Z", "OE": None},
-    "bf_cfgbit":  {"BL": "D", "WL": "GATE", "Q": "Q", "QB": None, "RWL": None, "RBL": None},
+    "bf_cfgbit":  {"BL": "D", "WL": "GATE", "WLB": None, "Q": "Q", "QB": None, "RWL": None,
+                   "RWLB": None, "RBL": None},
 }
 
 # arcs left out of delay and energy
@@ -69,6 +70,8 @@ LEFT_OUT = {
     ("bf_cfgbit", "QB"): "sg13g2_dlhq_1 has no complement output",
     ("bf_cfgbit", "RWL"): "sg13g2_dlhq_1 has no read port",
     ("bf_cfgbit", "RBL"): "sg13g2_dlhq_1 has no read port",
+    ("bf_cfgbit", "WLB"): "sg13g2_dlhq_1 makes its gate complement inside the cell",
+    ("bf_cfgbit", "RWLB"): "sg13g2_dlhq_1 has no read port",
 }
 
 # input pins whose capacitance is not judged
@@ -78,6 +81,8 @@ CAPACITANCE_LEFT_OUT = {
                           "of a drive 2 stack, so the ratio would measure the two output stages "
                           "and not the input",
     ("bf_cfgbit", "RWL"): "sg13g2_dlhq_1 has no read port",
+    ("bf_cfgbit", "RWLB"): "sg13g2_dlhq_1 has no read port",
+    ("bf_cfgbit", "WLB"): "sg13g2_dlhq_1 has no gate complement pin",
 }
 
 # input pins whose arcs are left out but whose capacitance is judged

@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from char.characterise import load_corners, load_table
+from char.characterise import independent_inputs, load_corners, load_table
 
 LIBRARY = "bf_slices"
 
@@ -57,9 +57,12 @@ def table_lines(kind, template, index, rows, indent, axes=("slew_ns", "load_pf")
     return lines
 
 
-def when_expression(inputs, code):
-    terms = [name if level == "1" else f"!{name}" for name, level in zip(inputs, code)]
-    return "&".join(terms)
+def when_expression(inputs, code, complements=None):
+    """Liberty condition of a leakage state; complement inputs take the other level."""
+    levels = dict(zip(inputs, code))
+    for pin, partner in (complements or {}).items():
+        levels[pin] = "0" if levels[partner] == "1" else "1"
+    return "&".join(name if level == "1" else f"!{name}" for name, level in levels.items())
 
 
 def constraint_table_lines(kind, values, index, indent):
@@ -102,7 +105,8 @@ def cell_lines(name, entry, data, area, constraint_index=None):
     inputs = entry.get("inputs", [])
     if inputs:
         for code, value in sorted(leakage.items()):
-            lines += ["    leakage_power () {", f'      when : "{when_expression(inputs, code)}";',
+            when = when_expression(independent_inputs(entry), code, entry.get("complements"))
+            lines += ["    leakage_power () {", f'      when : "{when}";',
                       f"      value : {number(value)};", "    }"]
     kind = entry.get("kind")
     if kind in ("tap", "fill"):

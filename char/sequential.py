@@ -2,6 +2,8 @@
 # sequential.py  latch arcs, setup, hold and pulse width
 # ----------------------------------------------------------------------------
 
+import math
+
 from char.characterise import (SLEW_HIGH, SLEW_LOW, CharError, arc_window, edge_measures, grid,
                                header, hold_inputs, instance, number, pair_edges, parse_points,
                                run_deck, subckt_ports)
@@ -12,6 +14,8 @@ BISECTION_STEPS = 8     # first point of a constraint table, 4 ps apart at the e
 SEEDED_STEPS = 5        # later points, searched around their neighbour's result, 5 ps apart
 SEARCH_NS = (-0.3, 0.7)
 SEED_SPAN_NS = 0.08
+STEPS_PER_RAMP = 5       # largest time step of a trial, a fraction of its faster ramp
+MIN_STEP_NS = 0.002
 
 
 def pwl(points):
@@ -71,127 +75,185 @@ def job_edge(arguments):
     return ("arc", cell, corner["name"], arc, parse_points(lines, corner, judged, index, folder))
 
 
-# --- capture trials --------------------------------------------------------------
+# --- constraint tables -------------------------------------------------------------
+# Each table is searched inside one ngspice process. Python writes the trial as
+# control-language text once for every place the search runs it, and ngspice
+# bisects on the offset vector, so the models are loaded once per table.
 
-def capture_deck(cell, netlist, corner, latch, side, ports, trial):
-    """One transient: does the latch hold the wanted value after the closing edge?
+NO_PASS = 1e9            # written where no offset in the window passes
 
-    trial: kind (setup, hold or pulse), value the data carries into the check,
-    data slew, enable slew and the offset in ns (data change before the closing
-    50 % for setup, after it for hold, enable width at 50 % for pulse).
+
+def seconds(name):
+    return f"{name}_s"
+
+
+def trial_lines(kind, value, data_slew, enable_slew, vdd, step_ns):
+    """Control lines of one capture trial at the offset vector (ns); sets passed.
+
+    kind is setup (data change before the closing 50 %), hold (after it) or
+    pulse (enable width at 50 %). The enable starts high, so the operating point
+    stores the old value with no settling window of its own.
     """
-    vdd = corner["vdd"]
-    kind, value, data_slew, enable_slew, offset = trial
-    enable, data, output = latch["enable"], latch["data"], latch["output"]
     data_ramp = data_slew / (SLEW_HIGH - SLEW_LOW)
     enable_ramp = enable_slew / (SLEW_HIGH - SLEW_LOW)
     level = vdd if value else 0
     other = vdd - level
-
-    lines = header(f"{cell} {kind} trial at {corner['name']}", cell, netlist, corner)
-    start = SET_UP_NS + max(data_ramp, enable_ramp) + abs(offset) + SEARCH_NS[1] - SEARCH_NS[0]
+    base = SET_UP_NS + max(data_ramp, enable_ramp)
+    if kind == "pulse":
+        # the new data has settled for SET_UP_NS before the pulse opens
+        base = 2 * SET_UP_NS + 3 * FAST_NS + enable_ramp
+    lines = [f"let start = {base:.6g} + abs(offset)"]
     if kind == "pulse":
         # old value stored, data at the new one, one enable pulse of the trial width
-        rise_mid = start
-        fall_mid = start + offset
-        enable_wave = [(0, vdd), (SET_UP_NS, vdd), (SET_UP_NS + FAST_NS, 0),
-                       (rise_mid - enable_ramp / 2, 0), (rise_mid + enable_ramp / 2, vdd),
-                       (fall_mid - enable_ramp / 2, vdd), (fall_mid + enable_ramp / 2, 0)]
-        data_wave = [(0, other), (SET_UP_NS + 2 * FAST_NS, other), (SET_UP_NS + 3 * FAST_NS, level)]
-        close_mid = fall_mid
-        wanted = level
-    else:
-        close_mid = start
-        enable_wave = [(0, vdd), (close_mid - enable_ramp / 2, vdd), (close_mid + enable_ramp / 2, 0)]
+        lines += ["let close = start + offset"]
+        enable = [("0", vdd), (f"{SET_UP_NS:.6g}", vdd), (f"{SET_UP_NS + FAST_NS:.6g}", 0),
+                  (f"start - {enable_ramp / 2:.6g}", 0), (f"start + {enable_ramp / 2:.6g}", vdd),
+                  (f"close - {enable_ramp / 2:.6g}", vdd), (f"close + {enable_ramp / 2:.6g}", 0)]
+        data = [("0", other), (f"{SET_UP_NS + 2 * FAST_NS:.6g}", other),
+                (f"{SET_UP_NS + 3 * FAST_NS:.6g}", level)]
+    elif kind in ("setup", "hold"):
+        lines += ["let close = start"]
+        enable = [("0", vdd), (f"close - {enable_ramp / 2:.6g}", vdd), (f"close + {enable_ramp / 2:.6g}", 0)]
         if kind == "setup":
             # old value held, the data moves to the new one offset before the closing edge
-            change = close_mid - offset
-            data_wave = [(0, other), (change - data_ramp / 2, other), (change + data_ramp / 2, level)]
-            wanted = level
-        elif kind == "hold":
-            # value held, the data leaves it offset after the closing edge
-            change = close_mid + offset
-            data_wave = [(0, level), (change - data_ramp / 2, level), (change + data_ramp / 2, other)]
-            wanted = level
+            lines += ["let change = close - offset"]
+            first, second = other, level
         else:
-            raise CharError(f"unknown trial {kind}")
-    stop = close_mid + abs(offset) + enable_ramp + data_ramp + 2 * SET_UP_NS
-    enable_wave.append((stop + 1, enable_wave[-1][1]))
-    data_wave.append((stop + 1, data_wave[-1][1]))
-    for waveform in (enable_wave, data_wave):
-        for (first, _), (second, _) in zip(waveform, waveform[1:]):
-            if second <= first:
-                raise CharError(f"{cell} {kind} trial at offset {offset} ns has overlapping edges")
+            # value held, the data leaves it offset after the closing edge
+            lines += ["let change = close + offset"]
+            first, second = level, other
+        data = [("0", first), (f"change - {data_ramp / 2:.6g}", first),
+                (f"change + {data_ramp / 2:.6g}", second)]
+    else:
+        raise CharError(f"unknown trial {kind}")
+    lines += [f"let stop = close + abs(offset) + {enable_ramp + data_ramp + 2 * SET_UP_NS:.6g}",
+              "let end = stop + 1"]
+    enable.append(("end", enable[-1][1]))
+    data.append(("end", data[-1][1]))
 
-    nodes = {enable: "enable", data: "data", output: "out", "VDD": "vdd", "VSS": "vss"}
-    lines += [f"V{enable} enable 0 PWL({pwl(enable_wave)})", f"V{data} data 0 PWL({pwl(data_wave)})"]
+    def wave(points):
+        names = []
+        for index, (time, _) in enumerate(points):
+            name = f"t{index}"
+            lines.append(f"let {seconds(name)} = ({time}) * 1e-9")
+            names.append(name)
+        return " ".join(f"$&{seconds(name)} {level:g}" for name, (_, level) in zip(names, points))
+
+    enable_wave = wave(enable)
+    lines.append(f"alter @Venable[pwl] = [ {enable_wave} ]")
+    data_wave = wave(data)
+    lines += [f"alter @Vdata[pwl] = [ {data_wave} ]",
+              "let stop_s = stop * 1e-9",
+              "let at_s = (stop - 0.001) * 1e-9",
+              f"tran {step_ns / 10:.4g}n $&stop_s 0 {step_ns:.4g}n",
+              "meas tran v_end find v(out) at=$&at_s",
+              'set final = "$&v_end"',
+              "destroy all",
+              f"let passed = abs($final - {level:g}) lt {vdd / 2:g}",
+              "let trials = trials + 1"]
+    return lines
+
+
+def search_lines(trial, i, j, window, seed_name, steps):
+    """Control lines that bisect one table point into the vector r_i_j.
+
+    window is (floor, ceiling) of the full search. A seeded point first tries
+    SEED_SPAN_NS either side of its neighbour's result and falls back to the
+    full window when that misses; the first point searches the full window.
+    """
+    floor, ceiling = window
+    lines = [f"* point {i} {j}"]
+    if seed_name:
+        lines += [f"let low = {seed_name} - {SEED_SPAN_NS:g}",
+                  f"if low lt {floor:.6g}", f"  let low = {floor:.6g}", "end",
+                  f"let high = {seed_name} + {SEED_SPAN_NS:g}",
+                  f"let steps = {SEEDED_STEPS}", "let searched = 0"]
+    else:
+        lines += [f"let low = {floor:.6g}", f"let high = {ceiling:.6g}",
+                  f"let steps = {steps}", "let searched = 1"]
+    lines += ["let done = 0", "while done eq 0",
+              "  let offset = high", *("  " + line for line in trial), "  let high_passed = passed",
+              "  let offset = low", *("  " + line for line in trial), "  let low_passed = passed",
+              "  if high_passed",
+              "    if low_passed",
+              "      let result = low",
+              "    else",
+              "      let count = 0",
+              "      while count lt steps",
+              "        let offset = (low + high) / 2",
+              *("        " + line for line in trial),
+              "        if passed",
+              "          let high = offset",
+              "        else",
+              "          let low = offset",
+              "        end",
+              "        let count = count + 1",
+              "      end",
+              "      let result = high",
+              "    end",
+              "    let done = 1",
+              "  else",
+              "    if searched",
+              f"      let result = {NO_PASS:g}",
+              "      let done = 1",
+              "    else",
+              f"      let low = {floor:.6g}",
+              f"      let high = {ceiling:.6g}",
+              f"      let steps = {BISECTION_STEPS}",
+              "      let searched = 1",
+              "    end",
+              "  end",
+              "end",
+              f"let r_{i}_{j} = result",
+              f'echo "RESULT {i} {j} $&result $&trials" >> points.txt']
+    return lines
+
+
+def constraint_deck(cell, netlist, corner, latch, side, ports, kind, value, index):
+    """One deck that searches a whole constraint table, point by point."""
+    vdd = corner["vdd"]
+    enable, data = latch["enable"], latch["data"]
+    lines = header(f"{cell} {kind} table for {value} at {corner['name']}", cell, netlist, corner)
+    nodes = {enable: "enable", data: "data", latch["output"]: "out", "VDD": "vdd", "VSS": "vss"}
+    lines += ["Venable enable 0 PWL(0 0 1 0)", "Vdata data 0 PWL(0 0 1 0)"]
     hold_inputs(lines, nodes, side, vdd)
     lines += [instance(cell, ports, nodes), f"CL out 0 {latch.get('load_pf', 0.005)}p",
-              ".control", "set num_threads=1",
-              f"tran {min(data_ramp, enable_ramp) / 100:.4g}n {stop:.6g}n 0 "
-              f"{max(min(data_ramp, enable_ramp) / 10, 0.001):.4g}n",
-              f"meas tran v_end find v(out) at={stop - 0.001:.6g}n",
-              f'echo "END $&v_end {wanted:g}" >> points.txt', ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+              ".control", "set num_threads=1", "let trials = 0"]
 
-
-def captured(lines, vdd, where):
-    if len(lines) != 1:
-        raise CharError(f"{where}: {len(lines)} result lines, not one")
-    fields = lines[0].split()
-    if len(fields) != 3 or fields[0] != "END":
-        raise CharError(f"{where}: unparsed line {lines[0]!r}")
-    final, wanted = number(fields[1], where), number(fields[2], where)
-    return abs(final - wanted) < vdd / 2
-
-
-def bisect(trial_passes, low, high, steps):
-    """Least offset that passes, with the pass known at high and the failure at low."""
-    if not trial_passes(high):
-        raise CharError(f"no pass even at {high:.4g} ns")
-    if trial_passes(low):
-        return low
-    for _ in range(steps):
-        middle = (low + high) / 2
-        if trial_passes(middle):
-            high = middle
-        else:
-            low = middle
-    return high
-
-
-def constraint_table(cell, netlist, corner, latch, side, ports, kind, value, index, folder):
-    """A 3 by 3 table of the least passing offset in ns, seeded point to point."""
-    vdd = corner["vdd"]
     data_slews, enable_slews = index["data_ns"], index["enable_ns"]
-    table = [[None] * len(enable_slews) for _ in data_slews]
-    runs = 0
     for i, data_slew in enumerate(data_slews):
         for j, enable_slew in enumerate(enable_slews):
-            seed = table[i][j - 1] if j else (table[i - 1][j] if i else None)
+            seed = f"r_{i}_{j - 1}" if j else (f"r_{i - 1}_{j}" if i else None)
             # a pulse is never narrower than its own two edges
             floor = 1.01 * enable_slew / (SLEW_HIGH - SLEW_LOW) if kind == "pulse" else SEARCH_NS[0]
             ceiling = max(SEARCH_NS[1], floor + SEARCH_NS[1] - SEARCH_NS[0])
-            if seed is None:
-                low, high, steps = floor, ceiling, BISECTION_STEPS
-            else:
-                low, high, steps = max(seed - SEED_SPAN_NS, floor), seed + SEED_SPAN_NS, SEEDED_STEPS
+            ramp = min(data_slew, enable_slew) / (SLEW_HIGH - SLEW_LOW)
+            step = max(ramp / STEPS_PER_RAMP, MIN_STEP_NS)
+            trial = trial_lines(kind, value, data_slew, enable_slew, vdd, step)
+            lines += search_lines(trial, i, j, (floor, ceiling), seed, BISECTION_STEPS)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
-            def trial_passes(offset):
-                nonlocal runs
-                runs += 1
-                deck = capture_deck(cell, netlist, corner, latch, side, ports,
-                                    (kind, value, data_slew, enable_slew, offset))
-                return captured(run_deck(folder / f"run{runs}", deck), vdd, folder)
 
-            try:
-                table[i][j] = bisect(trial_passes, low, high, steps)
-            except CharError:
-                if seed is None:
-                    raise
-                # the seeded window missed, so the point is searched in full
-                table[i][j] = bisect(trial_passes, floor, ceiling, BISECTION_STEPS)
-    return table
+def parse_constraints(lines, size, where):
+    """Table of least passing offsets in ns from the RESULT lines, and the trial count."""
+    table = [[None] * size[1] for _ in range(size[0])]
+    trials = 0
+    for line in lines:
+        fields = line.split()
+        if len(fields) != 5 or fields[0] != "RESULT" or not (fields[1].isdigit() and fields[2].isdigit()):
+            raise CharError(f"{where}: unparsed line {line!r}")
+        i, j = int(fields[1]), int(fields[2])
+        if i >= size[0] or j >= size[1] or table[i][j] is not None:
+            raise CharError(f"{where}: point {i} {j} is off the table or repeated")
+        value = number(fields[3], where)
+        if not math.isfinite(value) or value >= NO_PASS / 2:
+            raise CharError(f"{where}: no pass at point {i} {j}, even across the whole window")
+        table[i][j] = value
+        trials = max(trials, int(number(fields[4], where)))
+    if any(value is None for row in table for value in row):
+        raise CharError(f"{where}: constraint table incomplete")
+    return table, trials
 
 
 def job_constraint(arguments):
@@ -202,6 +264,7 @@ def job_constraint(arguments):
     if kind == "pulse":
         # pulse width depends on the enable edge alone
         index = {"data_ns": [FAST_NS], "enable_ns": index["enable_ns"]}
-    table = constraint_table(cell, netlist, corner, latch, latch.get("side", {}), ports, kind, value,
-                             index, folder)
+    deck = constraint_deck(cell, netlist, corner, latch, latch.get("side", {}), ports, kind, value, index)
+    size = (len(index["data_ns"]), len(index["enable_ns"]))
+    table, _ = parse_constraints(run_deck(folder, deck), size, folder)
     return ("constraint", cell, corner["name"], (kind, value), table)

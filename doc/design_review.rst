@@ -15,8 +15,9 @@ while the first cells were drawn, S1 and S2 come from the second review of
 the plan, A1 to A5 come from the review of the changes made while the
 first cells were drawn, E1 to E4 were found by the characteriser, its
 checks and the ring calibration, and F1 to F5 by the three-state and latch
-cells. T1, T2, C1, C5 and C8 come from the review of the revised plan, and G1
-to G12 were found while the library was moved onto the 3.78 um template.
+cells. T1, T2, C1, C3, C5 and C8 come from the review of the revised plan, G1
+to G12 were found while the library was moved onto the 3.78 um template, and
+H1 to H8 while the lean configuration bit was chosen, drawn and benched.
 Section numbers refer to benchfabric architecture. Rows whose part is not
 built yet name the test or run that will cover them.
 
@@ -379,6 +380,23 @@ built yet name the test or run that will cover them.
      - bf_tapstack, every row cell with bf_tap above and below it in both
        flips, in the sign-off drc and abutment checks; template tests of
        the inset and the tie island against the next row's NMOS.
+   * - C3
+     - The planned library's characterisation came to about 240 core-minutes
+       at the measured costs, against 120 for the whole CI on two cores. The
+       setup, hold and pulse-width search of bf_cfgbit started one ngspice
+       process for every trial.
+     - serious
+     - One ngspice process searches each constraint table, bisecting in its
+       control script, and trials no longer carry a 1 ns search margin.
+       The constraint runs of bf_cfgbit fell from 5.5 to 1.3 core-minutes,
+       and the library from 37.6 to 26.1 core-minutes of make views. The
+       characterisation datasheet keeps a cost model for each cell. It puts
+       the planned library at 185.8 core-minutes against 30, most of it the
+       long settling windows of the three-state and edge arcs, so the
+       budget row stays on the pending list.
+     - CI's printed stage times; the cost table of the characterisation
+       datasheet; tests/test_sequential.py against a stand-in latch with a
+       100 ps data delay.
    * - C5
      - A pSD that ends Mn.b clear of a cell side leaves a 0.21 um gap,
        under pSD.b (0.31 um), and a 0.06 um pSD strip in a one-site cell,
@@ -511,6 +529,131 @@ built yet name the test or run that will cover them.
        carries two gate contacts and about 3 um of poly.
      - minor
      - None. S and SB hold static levels, and the poly of the Q join lies in
-       series with the Q output. The lean configuration bit of the next step
-       replaces the cell.
+       series with the Q output. In the lean bit that replaced the cell only
+       S is joined this way, through about 1.2 um of the forward inverter's
+       finger.
      - Sign-off lvs and arcs checks; spec row cfgbit_retention.
+   * - H1
+     - The lean bit with a weak keeper (10 devices, keeper 0.15 um wide, an
+       estimated 8 sites) failed its write in 6 of 40 mismatch samples at
+       mos_fs, 1.08 V and 125 C, and at tt once its keeper was 0.25 um wide.
+     - serious
+     - The clocked keeper (12 devices, 9 sites) is chosen. Its keeper is cut
+       while WL is high, so the write never fights it, and none of its 40
+       samples failed (slowest write 35 ps). See the candidates below.
+     - ``python study/cfgbit/run.py --benches cfgwrite --corners fs
+       --samples 40``; spec row cfgbit_write at tt and ss.
+   * - H2
+     - WL of the lean bit reads 3.74 fF at tt against 2.28 fF for GATE of
+       sg13g2_dlhq_1. WL and WLB lie on neighbouring Metal3 tracks with
+       1.10 fF between them in one bit, which counts twice because the lines
+       switch in opposition.
+     - moderate
+     - None yet. A supply track between the pair is a template change. The
+       WL capacitance rows stand on the pending list.
+     - ``make kitcheck``.
+   * - H3
+     - BL couples 14.4 aF into the stored node of the lean bit, against
+       8.9 aF in the 20-device drawing, mostly from the BL line to the riser
+       of S on the PMOS side.
+     - minor
+     - None. The supply shields are kept (54 aF without them), and the
+       largest excursion over the retention hold is 0.12 mV. A Metal2 shield
+       on track 1 would halve it but block that track.
+     - Spec row cfgbit_retention.
+   * - H4
+     - In the first read bench the precharge of RBL for the second read
+       started while RWL of the first read was still closing, and pulled a
+       stored 1 down a further 3 mV. A stand-in bit with a known charge
+       share showed it.
+     - moderate
+     - The precharge for the second read starts 0.3 ns after RWL closes.
+     - tests/test_cfgbit_bench.py, the disturb against the charge-sharing
+       calculation within 1 %.
+   * - H5
+     - Once trials lost their search margin, the new data of a pulse-width
+       trial reached a slow latch only as the pulse opened, so the search
+       measured a setup time. The stand-in latch read 59 ps against its
+       31 ps floor.
+     - moderate
+     - The pulse opens 0.3 ns after its data has settled.
+     - tests/test_sequential.py.
+   * - H6
+     - A write that crosses half the supply within the bench's 2 ps time
+       step can be placed before WL's own midpoint, and then prints the
+       failing figure of 1000 ns.
+     - minor
+     - None. The bit writes in 26 ps to 43 ps. The stand-in cases of the
+       tests write in at least 20 ps.
+     - tests/test_cfgbit_bench.py.
+   * - H7
+     - QB of the lean bit is the forward inverter's own output (0.40 um and
+       0.60 um devices), and at ss it had not settled to 2 % of a rail at
+       0.3 pF in the 25 ns/pF window of a drive-1 output.
+     - minor
+     - The arcs to QB settle for 50 ns/pF.
+     - The characteriser, which refuses an unsettled point.
+   * - H8
+     - QB is also the bit's second storage node, and a switch gated by Q and
+       QB moves it by 158 mV to 168 mV at each edge of the switch's channel,
+       against 29 mV to 37 mV on S.
+     - minor
+     - None. The kick bench judges S and prints the QB and Q excursions.
+       The keeper and the Q stage ride through them, and the bit holds at
+       both corners.
+     - Spec row cfgbit_kick.
+
+
+Configuration bit candidates
+============================
+
+Two lean forms of the configuration bit were simulated on their schematics
+with the project's benches at tt and ss (``python study/cfgbit/run.py``). Both
+take WLB and RWLB as row lines, take QB from the forward inverter and Q from
+a stage that also feeds the read gate, so that neither RBL nor a switch on Q
+reaches the stored node. The keeper form cuts its keeper while WL is high.
+The ratioed form keeps a minimum-width keeper that the write gate must
+overpower. The write is judged from WL at 50 % to the stored node at 50 %,
+the disturb and kick as the largest stored-node excursion, on the column and
+switch of the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Figure
+     - Clocked keeper (chosen)
+     - Weak keeper
+   * - Devices
+     - 12
+     - 10
+   * - Area
+     - 3.88 um of diffusion, 9 sites estimated; drawn 4.32 x 3.78 um,
+       16.33 um2
+     - 3.57 um of diffusion, 8 sites (14.52 um2) estimated; not drawn
+   * - Write, tt and ss
+     - 30 ps, 39 ps
+     - 46 ps, 58 ps
+   * - Write at mos_fs, 1.08 V, 125 C, 40 mismatch samples
+     - none failed, slowest 35 ps
+     - 6 failed, slowest passing 443 ps
+   * - Read disturb, tt and ss
+     - 3.5 mV, 3.5 mV
+     - 3.5 mV, 4.0 mV
+   * - Kick, tt and ss
+     - 25.7 mV, 33.3 mV
+     - 24.1 mV, 36.7 mV
+   * - Retention droop, tt and ss
+     - 0.11 mV, 0.21 mV
+     - 0.003 mV, 0.002 mV
+
+The weak keeper saves two devices and would meet the 15.42 um2 goal, but its
+write margin is too thin for the fabric's most repeated cell. Its write
+failed in 6 of 40 mismatch samples at the skewed corner, and at tt once the
+keeper was widened from 0.15 um to 0.25 um. The clocked keeper never fights
+its write, so it was chosen at the cost of one site.
+
+On the extracted layout the chosen bit writes in 32 ps and 43 ps, reads in
+0.76 ns and 1.25 ns with a disturb of 4.1 mV and 4.5 mV, holds 29 mV and
+37 mV of kick and droops 0.12 mV at most over the hold, at tt and ss in the
+sign-off run of this change.

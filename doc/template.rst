@@ -211,8 +211,10 @@ lies at a rail or that breaks the symmetry.
 The complements WLB and RWLB have their own pair because a lean
 configuration bit takes them as lines made once per row, which saves four
 devices in each of the 384 bits of the 4 by 4 array. That costs the fourth
-routing track, and leaves three a row, twelve a slice. The present bf_cfgbit
-still makes its complements inside the bit and leaves tracks 2 and 6 empty.
+routing track, and leaves three a row, twelve a slice. bf_cfgbit takes WLB
+and RWLB as pins on tracks 2 and 6. Because a line and its complement switch
+in opposition, the 1.10 fF between WL and WLB in one bit counts twice in the
+load on WL.
 
 The template's tracks lie half a pitch off the default tracks of the kit's
 technology LEF (Metal1 and Metal3 at multiples of 0.42 um, Metal2 at
@@ -340,20 +342,20 @@ writes.
      - sg13g2_dlygate4sd3_1
    * - bf_cfgbit
      - configuration bit
-     - 7.68
-     - 29.0304
-     - 0.94
+     - 4.32
+     - 16.3296
+     - 0.53
      - sg13g2_dlhq_1
 
 Two blocks are drawn from these cells. bf_cfgbit2 holds two bits and a tap
-(16.32 wide) and shows that the word and bit lines of two bits side by side
+(9.60 wide) and shows that the word and bit lines of two bits side by side
 stay apart. bf_tapstack (44.64 by 22.68) holds every row cell between taps in
 an MX row and in an R0 row, with rows of bf_tap above and below both, as
 tapcell places taps in alternate rows. Sign-off judges both as cells.
 
 The stretch rows of the specification measure a cell's bounding box, which
 includes the NWell and pSD past the sides, so they read larger than the
-boundary areas above (bf_tbuf 16.63, bf_dlyasym 39.49 and bf_cfgbit 35.33
+boundary areas above (bf_tbuf 16.63, bf_dlyasym 39.49 and bf_cfgbit 20.78
 um2 in the sign-off run of this datasheet).
 
 Pictures of every cell beside its kit neighbour at one scale, with the Activ
@@ -367,9 +369,12 @@ bf_dlyasym holds 20 minimum-length devices in five diffusion islands, because
 its two side inputs reach every stage and the gap carries only two tracks.
 Its A and AB side inputs therefore run on two Metal2 lines over the bands,
 and it misses the 25 um2 goal for minimum-length stages. The kit cell makes
-its delay with four stages, two of them long-channel devices. bf_cfgbit keeps
-its 20-device circuit with word-line inverters in every bit on 7.68 um, and
-misses the 15.42 um2 goal until the lean bit is drawn. bf_tiehi and bf_tielo
+its delay with four stages, two of them long-channel devices. bf_cfgbit holds
+12 devices on 4.32 um, half the area of sg13g2_dlhq_1, and misses the 15.42
+um2 goal by one site. Its diffusion needs one break and 3.88 um with its side
+margins, 0.04 um more than eight sites hold. Its devices are 0.30 um to
+0.75 um wide, so Activ covers 21 % of it against 33 % of the kit latch, whose
+output and clock devices are 0.74 um to 1.12 um wide. bf_tiehi and bf_tielo
 have less Activ than their kit cells (17 % and 13 % of the cell against 38 %
 and 34 %), because each holds two small devices that only hold a rail, and
 they are a quarter narrower.

@@ -279,6 +279,55 @@ def test_blank_capacitance_line_fails(simulated):
         capacitance()
 
 
+# --- complement inputs -------------------------------------------------------
+
+CFGBIT_PORTS = ["WL", "WLB", "BL", "RWL", "RWLB", "RBL", "Q", "QB", "VDD", "VSS"]
+
+
+def test_complement_follows_a_driven_partner():
+    nodes = {"WL": "in", "RWL": "side_RWL", "VDD": "vdd", "VSS": "vss"}
+    text = characterise.instance("bf_cfgbit", CFGBIT_PORTS, nodes)
+    assert "BWLB bar_WLB 0 V=v(vdd)-v(in)" in text.split("\n")
+    assert "BRWLB bar_RWLB 0 V=v(vdd)-v(side_RWL)" in text.split("\n")
+    assert text.split("\n")[-1] == "X1 in bar_WLB bl side_RWL bar_RWLB rbl q qb vdd vss bf_cfgbit"
+
+
+def test_partner_follows_a_driven_complement():
+    text = characterise.instance("bf_cfgbit", CFGBIT_PORTS, {"WLB": "in"})
+    assert "BWL bar_WL 0 V=v(vdd)-v(in)" in text.split("\n")
+
+
+def test_complement_set_on_its_own_is_left_alone():
+    text = characterise.instance("bf_cfgbit", CFGBIT_PORTS, {"WL": "in", "WLB": "side_WLB"})
+    assert "BWLB" not in text
+    assert "X1 in side_WLB " in text
+
+
+def test_cell_without_complements_has_no_sources():
+    text = characterise.instance("bf_inv_1", ["A", "Y", "VDD", "VSS"], {"A": "in"})
+    assert text == "X1 in y vdd vss bf_inv_1"
+
+
+def test_bit_line_capacitance_taken_with_the_word_line_low(simulated):
+    decks = simulated(["CAP 1e-15 -1e-15"])
+    entry = characterise.load_table()["bf_cfgbit"]
+    netlist = "cells/bf_cfgbit.spice"
+    characterise.job_capacitance(("bf_cfgbit", entry, CORNER, "BL", netlist, "work", SETTING))
+    lines = decks[0].split("\n")
+    assert "VWL side_WL 0 0" in lines
+    assert "BWLB bar_WLB 0 V=v(vdd)-v(side_WL)" in lines
+    assert not any(line.startswith("VWLB") for line in lines)
+
+
+def test_leakage_states_of_the_independent_inputs(simulated):
+    states = [f"LEAK {a}{b}{c} -1e-11" for a in "01" for b in "01" for c in "01"]
+    decks = simulated(states)
+    entry = characterise.load_table()["bf_cfgbit"]
+    result = characterise.job_leakage(("bf_cfgbit", entry, CORNER, "cells/bf_cfgbit.spice", "work"))
+    assert sorted(result[4]) == sorted(line.split()[1] for line in states)
+    assert "BWLB bar_WLB 0 V=v(vdd)-v(in_WL)" in decks[0].split("\n")
+
+
 # --- inputs ------------------------------------------------------------------
 
 def test_committed_corners():

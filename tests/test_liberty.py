@@ -95,6 +95,13 @@ def test_when_expression(code, expression):
     assert liberty.when_expression(["A", "B"], code) == expression
 
 
+@pytest.mark.parametrize("code, expression", [("101", "WL&!BL&RWL&!WLB&!RWLB"),
+                                              ("010", "!WL&BL&!RWL&WLB&RWLB")])
+def test_when_expression_with_complements(code, expression):
+    complements = {"WLB": "WL", "RWLB": "RWL"}
+    assert liberty.when_expression(["WL", "BL", "RWL"], code, complements) == expression
+
+
 # --- incomplete results ------------------------------------------------------
 
 def test_input_without_capacitance_fails(results):

@@ -2,101 +2,91 @@
 # test_sequential.py  latch constraint search tests
 # ----------------------------------------------------------------------------
 
+from pathlib import Path
+
 import pytest
 
 from char import sequential
 from char.characterise import CharError
 
 
-# --- bisection ---------------------------------------------------------------
+# --- result lines ------------------------------------------------------------
 
-def threshold(limit):
-    calls = []
-
-    def passes(offset):
-        calls.append(offset)
-        return offset >= limit
-    return passes, calls
+def test_results_fill_the_table_and_count_trials():
+    lines = ["RESULT 0 0 0.1 10", "RESULT 0 1 0.12 17", "RESULT 1 0 0.2 24", "RESULT 1 1 0.25 31"]
+    table, trials = sequential.parse_constraints(lines, (2, 2), "case")
+    assert table == [[0.1, 0.12], [0.2, 0.25]]
+    assert trials == 31
 
 
-@pytest.mark.parametrize("limit", [0.123, -0.2, 0.69])
-def test_bisection_lands_within_one_step(limit):
-    passes, calls = threshold(limit)
-    found = sequential.bisect(passes, -0.3, 0.7, 8)
-    assert limit <= found <= limit + 1.0 / 2 ** 8
-    assert len(calls) == 2 + 8
-
-
-def test_bisection_returns_low_end_when_it_passes():
-    passes, _ = threshold(-1.0)
-    assert sequential.bisect(passes, -0.3, 0.7, 8) == -0.3
-
-
-def test_bisection_without_a_pass_fails():
-    passes, _ = threshold(5.0)
-    with pytest.raises(CharError, match="no pass"):
-        sequential.bisect(passes, -0.3, 0.7, 8)
-
-
-# --- trial results -----------------------------------------------------------
-
-@pytest.mark.parametrize("final, wanted, ok", [(1.15, 1.2, True), (0.05, 1.2, False),
-                                               (0.05, 0.0, True), (1.15, 0.0, False),
-                                               (0.61, 1.2, True), (0.59, 1.2, False)])
-def test_capture_judged_at_half_supply(final, wanted, ok):
-    assert sequential.captured([f"END {final} {wanted}"], 1.2, "case") is ok
-
-
-@pytest.mark.parametrize("lines", [[], ["END 1.2"], ["END x 1.2"], ["OFF 1.2 1.2"],
-                                   ["END 1.2 1.2", "END 1.2 1.2"]])
-def test_garbled_trial_output_fails(lines):
+@pytest.mark.parametrize("lines", [
+    [],
+    ["RESULT 0 0 0.1 10"],
+    ["RESULT 0 0 0.1 10", "RESULT 0 1 0.1 10", "RESULT 1 0 0.1 10"],
+    ["RESULT 0 0 0.1 10", "RESULT 0 1 0.1", "RESULT 1 0 0.1 10", "RESULT 1 1 0.1 10"],
+    ["RESULT 0 0 0.1 10", "RESULT 0 1 x 10", "RESULT 1 0 0.1 10", "RESULT 1 1 0.1 10"],
+    ["RESULT 0 0 0.1 10", "RESULT 0 2 0.1 10", "RESULT 1 0 0.1 10", "RESULT 1 1 0.1 10"],
+    ["RESULT 0 0 0.1 10", "RESULT 0 0 0.1 10", "RESULT 1 0 0.1 10", "RESULT 1 1 0.1 10"],
+    ["RESULT 0 0 0.1 10", "END 0 1 0.1 10", "RESULT 1 0 0.1 10", "RESULT 1 1 0.1 10"],
+    ["RESULT 0 0 0.1 10", "RESULT 0 1 nan 10", "RESULT 1 0 0.1 10", "RESULT 1 1 0.1 10"],
+])
+def test_garbled_or_missing_results_fail(lines):
     with pytest.raises(CharError):
-        sequential.captured(lines, 1.2, "case")
+        sequential.parse_constraints(lines, (2, 2), "case")
 
 
-# --- trial decks -------------------------------------------------------------
-
-LATCH = {"enable": "WL", "data": "BL", "output": "Q"}
-CORNER = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 25}
-PORTS = ["WL", "BL", "RWL", "RBL", "Q", "QB", "VDD", "VSS"]
-
-
-def deck(kind, offset, value=1):
-    return sequential.capture_deck("bf_cfgbit", "net.spice", CORNER, LATCH, {"RWL": 0}, PORTS,
-                                   (kind, value, 0.05, 0.05, offset))
-
-
-def times(text, source):
-    line = next(line for line in text.splitlines() if line.startswith(f"V{source} "))
-    values = [float(word) for word in line.split("PWL(")[1].rstrip(")").split()]
-    return values[0::2], values[1::2]
-
-
-def test_setup_trial_moves_data_offset_before_closing_edge():
-    text = deck("setup", 0.1)
-    enable_times, enable_levels = times(text, "WL")
-    data_times, data_levels = times(text, "BL")
-    close = (enable_times[1] + enable_times[2]) / 2
-    change = (data_times[1] + data_times[2]) / 2
-    assert close - change == pytest.approx(0.1e-9)
-    assert data_levels[:3] == [0, 0, 1.2]
-
-
-def test_hold_trial_moves_data_offset_after_closing_edge():
-    text = deck("hold", 0.05, value=0)
-    enable_times, _ = times(text, "WL")
-    data_times, data_levels = times(text, "BL")
-    close = (enable_times[1] + enable_times[2]) / 2
-    change = (data_times[1] + data_times[2]) / 2
-    assert change - close == pytest.approx(0.05e-9)
-    assert data_levels[:3] == [0, 0, 1.2]
-
-
-def test_pulse_narrower_than_its_edges_refused():
-    with pytest.raises(CharError, match="overlapping"):
-        deck("pulse", 0.05)
+def test_point_without_a_pass_fails():
+    lines = ["RESULT 0 0 0.1 10", f"RESULT 0 1 {sequential.NO_PASS:g} 30"]
+    with pytest.raises(CharError, match="no pass"):
+        sequential.parse_constraints(lines, (1, 2), "case")
 
 
 def test_unknown_trial_refused():
     with pytest.raises(CharError):
-        deck("recovery", 0.1)
+        sequential.trial_lines("recovery", 1, 0.05, 0.05, 1.2, 0.002)
+
+
+# --- search in ngspice --------------------------------------------------------
+# The stand-in latch samples BL through a 100 ps line, so its setup is 0.1 ns
+# and its hold -0.1 ns at every slew. The search ends on the passing side,
+# within one bisection step of the threshold.
+
+LATCH = {"enable": "WL", "data": "BL", "output": "Q", "side": {"RWL": 0}}
+CORNER = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 25}
+STAND_IN = Path(__file__).with_name("cases") / "latch_delayed.spice"
+INDEX = {"data_ns": [0.0186, 0.5], "enable_ns": [0.0186, 0.08]}
+FIRST_STEP = (sequential.SEARCH_NS[1] - sequential.SEARCH_NS[0]) / 2 ** sequential.BISECTION_STEPS
+SEEDED_STEP = 2 * sequential.SEED_SPAN_NS / 2 ** sequential.SEEDED_STEPS
+TIME_STEP = 0.004      # the stand-in's switch acts at the time step nearest its threshold
+
+
+def search(tmp_path, kind, value):
+    entry = {"latch": LATCH, "constraint_index": INDEX}
+    result = sequential.job_constraint(("bf_cfgbit", entry, CORNER, kind, value, STAND_IN.resolve(),
+                                        tmp_path / f"{kind}_{value}"))
+    return result[4]
+
+
+@pytest.mark.parametrize("kind, value, threshold", [("setup", 1, 0.1), ("setup", 0, 0.1),
+                                                    ("hold", 1, -0.1), ("hold", 0, -0.1)])
+def test_search_finds_the_stand_in_threshold(tmp_path, kind, value, threshold):
+    table = search(tmp_path, kind, value)
+    assert table[0][0] == pytest.approx(threshold + FIRST_STEP / 2, abs=FIRST_STEP / 2 + TIME_STEP)
+    for row in table:
+        for found in row:
+            assert threshold - TIME_STEP <= found <= threshold + SEEDED_STEP + TIME_STEP
+
+
+def test_missed_seed_window_falls_back_to_the_whole_window(tmp_path, monkeypatch):
+    # a window that lies wholly below the seed can never hold the threshold
+    monkeypatch.setattr(sequential, "SEED_SPAN_NS", -0.05)
+    table = search(tmp_path, "setup", 1)
+    for row in table:
+        for found in row:
+            assert found == pytest.approx(0.1 + FIRST_STEP / 2, abs=FIRST_STEP / 2 + TIME_STEP)
+
+
+def test_pulse_is_never_narrower_than_its_edges(tmp_path):
+    table = search(tmp_path, "pulse", 1)
+    ramps = [slew / (sequential.SLEW_HIGH - sequential.SLEW_LOW) for slew in INDEX["enable_ns"]]
+    assert table[0] == pytest.approx([1.01 * ramp for ramp in ramps], rel=1e-3)

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# bf_cfgbit.py  configuration bit with write and read gates
+# bf_cfgbit.py  configuration bit with a clocked keeper
 # ----------------------------------------------------------------------------
 
 import gdstk
@@ -10,32 +10,27 @@ from layout.cmos import Break, Col, Gate, Strip
 from layout.primitives import Drawing
 
 NAME = "bf_cfgbit"
-PORTS = {"WL": "INPUT", "BL": "INPUT", "RWL": "INPUT", "RBL": "OUTPUT TRISTATE",
-         "Q": "OUTPUT", "QB": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
+PORTS = {"WL": "INPUT", "WLB": "INPUT", "BL": "INPUT", "RWL": "INPUT", "RWLB": "INPUT",
+         "RBL": "OUTPUT TRISTATE", "Q": "OUTPUT", "QB": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
 CLASS = "CORE"
-SITES = 16
+SITES = 9
 
-WRITE = (0.40, 0.60)     # word-line inverters, write gate, keeper, forward inverter
-OUTPUT = (0.50, 0.75)    # Q and QB stages, read inverter, read gate
+WRITE   = (0.40, 0.40)   # write gate
+KEEPER  = (0.30, 0.30)   # clocked keeper
+FORWARD = (0.40, 0.60)   # forward inverter, S to QB
+OUTPUT  = (0.50, 0.75)   # Q stage
+READ    = (0.40, 0.60)   # read gate
 
 # --- strip -----------------------------------------------------------------------------
-# Four islands, in this order: write gate, keeper and forward inverter; WLB
-# inverter and Q stage; QB stage; RWLB inverter and read path.
+# Two islands: write gate, keeper and forward inverter; Q stage and read gate.
 
-BL_COL, WRITE_GATE, S_COL, KEEP_GATE, STACK_COL, KEEP_DATA, KEEP_SUPPLY, FORWARD, SB_COL = range(9)
-WLB_COL, WLB_INV, Q_SUPPLY, Q_STAGE, Q_COL = range(10, 15)
-QB_SUPPLY, QB_STAGE, QB_COL = range(16, 19)
-RWLB_COL, RWLB_INV, READ_SUPPLY, READ_INV, RD_COL, READ_GATE, RBL_COL = range(20, 27)
+BL_COL, WRITE_GATE, S_COL, KEEP_GATE, STACK_COL, KEEP_DATA, KEEP_SUPPLY, FORWARD_GATE, QB_COL = range(9)
+Q_SUPPLY, Q_STAGE, Q_COL, READ_GATE, RBL_COL = range(10, 15)
 
-# Column spaces. The BL space makes room for the supply shields between BL and
-# S, and with the keeper supply's puts the WLB and QB columns beside their
-# Metal2 tracks.
-BL_SPACE     = 0.33      # BL
-STACK_SPACE  = 0.05      # KN and KP: keeper WLB contact clear of the SB finger
-KEEP_SPACE   = 0.025     # keeper supply
-Q_SPACE      = 0.02      # Q-stage supply: its SB contact clear of the WL finger
-READ_SPACE   = 0.02      # read supply: RWL contact clear of the SB finger
-RWLB_SPACE   = 0.18      # RWLB: the rest of the sixteenth site, RBL ends the cell
+# The BL space holds the WL landing and the supply shields between BL and S.
+# The break space puts the RBL column at the right end of the cell.
+BL_SPACE    = 0.32
+BREAK_SPACE = 0.12
 
 
 def items(straps=None):
@@ -45,58 +40,44 @@ def items(straps=None):
         Col("BL", "BL", space=BL_SPACE, strap=straps.get(BL_COL)),
         Gate("WL", "WLB", *WRITE),
         Col("S", "S"),
-        Gate("WLB", "WL", *WRITE),
-        Col(space=STACK_SPACE),
-        Gate("SB", "SB", *WRITE),
-        Col("VSS", "VDD", space=KEEP_SPACE, strap=straps.get(KEEP_SUPPLY)),
-        Gate("S", "S", *WRITE),
-        Col("SB", "SB"),
-        Break(),
-        # WLB inverter, Q stage
-        Col("WLB", "WLB", strap=straps.get(WLB_COL)),
-        Gate("WL", "WL", *WRITE),
-        Col("VSS", "VDD", space=Q_SPACE, strap=straps.get(Q_SUPPLY)),
-        Gate("SB", "SB", *OUTPUT),
+        Gate("WLB", "WL", *KEEPER),
+        Col(),
+        Gate("QB", "QB", *KEEPER),
+        Col("VSS", "VDD", strap=straps.get(KEEP_SUPPLY)),
+        Gate("S", "S", *FORWARD),
+        Col("QB", "QB"),
+        Break(space=BREAK_SPACE),
+        # Q stage, read gate
+        Col("VSS", "VDD", strap=straps.get(Q_SUPPLY)),
+        Gate("QB", "QB", *OUTPUT),
         Col("Q", "Q"),
-        Break(),
-        # QB stage
-        Col("VSS", "VDD"),
-        Gate("Q", "Q", *OUTPUT),
-        Col("QB", "QB", strap=straps.get(QB_COL)),
-        Break(),
-        # RWLB inverter, read inverter, read gate
-        Col("RWLB", "RWLB", space=RWLB_SPACE),
-        Gate("RWL", "RWL", *WRITE),
-        Col("VSS", "VDD", space=READ_SPACE, strap=straps.get(READ_SUPPLY)),
-        Gate("SB", "SB", *OUTPUT),
-        Col("RD", "RD", strap=straps.get(RD_COL)),
-        Gate("RWL", "RWLB", *OUTPUT),
+        Gate("RWL", "RWLB", *READ),
         Col("RBL", "RBL", strap=straps.get(RBL_COL)),
     ]
 
 
 # --- lanes and tracks ------------------------------------------------------------------
-# Metal1 runs between the bands on the two gate-pad tracks and on a lane along
-# each band, which a strap reaches without crossing the pads. The strip grows a
-# short strap towards the pads, so a strap under a lane is drawn wide enough
-# that it does not grow.
+# Metal1 runs between the bands on a lane along each band and on the two
+# gate-pad tracks. A supply or bit-line strap under a lane is drawn wide, so
+# that it meets M1.d without growing towards the lane.
 
 LANE_STRAP = 0.32
 PAD_WIDTH  = 0.315       # Via1 landing with M1.d at the landing's height
 
 # Metal2 tracks from the left side
-WL_TRACK       = 1       # WL drop to the write gate and keeper
-WLB_TRACK      = 6       # WLB jumper
-WLB_INV_TRACK  = 7       # WL drop to the WLB inverter
-Q_TRACK        = 9       # Q pin
-QB_TRACK       = 10      # QB jumper and pin
-RWL_TRACK      = 13      # RWL drop
+WL_TRACK   = 1           # WL drop
+WLB_TRACK  = 2           # WLB drop
+QB_TRACK   = 5           # QB pin
+RWL_TRACK  = 6           # RWL drop
+RWLB_TRACK = 7           # RWLB drop, and the Q pin below it
 
 # Gate contacts beside their fingers, positive to the right
-KEEP_SHIFT     = 0.05    # keeper SB contact
-READ_SHIFT     = -0.10   # read inverter SB contact
-RWL_SHIFT      = -0.05   # read gate RWL contact
-INVERTER_SHIFT = 0.10    # WLB inverter WL contact
+WRITE_SHIFT  = -0.11     # WL and WLB contacts of the write gate, under the WL drop
+KEEP_SHIFT   = -0.085    # keeper WLB contact, Gat.b clear of the QB finger
+DATA_SHIFT   = 0.085     # keeper QB contact, Gat.b clear of the keeper finger
+FORWARD_SHIFT = -0.09    # forward inverter S contacts, clear of the QB column
+STAGE_SHIFT  = -0.14     # Q-stage QB contact, clear of the Q column
+READ_SHIFT   = -0.115    # read-gate contacts, Gat.b clear of the Q-stage finger
 
 
 def lanes(t, rules):
@@ -110,14 +91,12 @@ def lanes(t, rules):
 
 
 def contact_y(t, rules, band, width):
-    """Height of a gate contact on the lane beside a band, Cnt.e clear of a
-    device of the given width, and on the P side Gat.b clear of the upper pads."""
+    """Lowest gate-contact height above an NMOS of the given width, Cnt.e clear,
+    or the highest below a PMOS."""
     reach = rules["Cnt.e"] + rules["Cnt.a"] / 2
-    pad = rules["Cnt.a"] / 2 + rules["Cnt.d"]
     if band == "n":
-        return round(max(t.nmos_strap_top - rules["M1.a"] / 2, t.nmos_bottom + width + reach), 6)
-    gap = rules["Gat.d"] + pad
-    return round(min(t.pmos_top - width - max(reach, gap), t.track_y(4) + 2 * pad + rules["Gat.b"]), 6)
+        return round(t.nmos_bottom + width + reach, 6)
+    return round(t.pmos_top - width - reach, 6)
 
 
 # --- drawing helpers ---------------------------------------------------------------------
@@ -145,6 +124,13 @@ def stub(drawing, x_gate, x, y):
     return poly(drawing, x0 - half, y - pad, x1 + half, y + pad)
 
 
+def side_contact(drawing, x_gate, shift, y, net, upright=True):
+    """Gate contact shift beside its finger at height y; returns its Metal1."""
+    x = round(x_gate + shift, 6)
+    stub(drawing, x_gate, x, y)
+    return poly_contact(drawing, x, y, net, upright)
+
+
 def riser(drawing, strap, x, y, net):
     """Metal1 from a strap to the lane at height y."""
     half = drawing.rules["M1.a"] / 2
@@ -153,12 +139,12 @@ def riser(drawing, strap, x, y, net):
     return drawing.rect("Metal1", x - half, y - half, x + half, strap[3], net)
 
 
-def via_pad(drawing, x, y, net, left=None):
-    """Metal1 of a Via1 landing with M1.d, long in x; left pins its left edge."""
+def via_pad(drawing, x, y, net, left=None, width=PAD_WIDTH):
+    """Metal1 of a Via1 landing, long in x; left pins its left edge."""
     rules = drawing.rules
     high = rules["V1.a"] / 2 + rules["V1.c1"]
-    x0 = x - PAD_WIDTH / 2 if left is None else left
-    return drawing.rect("Metal1", x0, y - high, x0 + PAD_WIDTH, y + high, net)
+    x0 = x - width / 2 if left is None else left
+    return drawing.rect("Metal1", x0, y - high, x0 + width, y + high, net)
 
 
 def strap_via(drawing, strap, band, x, net):
@@ -168,24 +154,21 @@ def strap_via(drawing, strap, band, x, net):
     return prim.via(drawing, 1, x, y, net, lower_long="y", upper_long="y")[0]
 
 
-def jumper(drawing, strip, index, x, net, via_y=()):
-    """Metal2 on a track from the N strap of a column to its P strap, with Via1
-    at any further heights; returns the Metal1 cover on the N strap."""
-    low = strap_via(drawing, strip.strap(index, "n"), "n", x, net)
-    high = strap_via(drawing, strip.strap(index, "p"), "p", x, net)
-    for y in via_y:
-        prim.via(drawing, 1, x, y, net, lower_long="y", upper_long="y")
-    cmos.m2(drawing, net, [(x, (low[1] + low[3]) / 2), (x, (high[1] + high[3]) / 2)])
-    return low
-
-
 def drop(drawing, x, net, y, lower_long="y"):
-    """Via2 from a word line down a Metal2 drop to a Via1 at height y."""
-    t = drawing.template
+    """Via2 from a word line down a Metal2 drop to a Via1 at height y, the drop
+    lengthened past the Via1 where it would fall short of Mn.d."""
+    t, rules = drawing.template, drawing.rules
     line_y = t.track_y(t.word_line_tracks[net])
     prim.via(drawing, 2, x, line_y, net, lower_long="y", upper_long="x")
-    cmos.m2(drawing, net, [(x, line_y), (x, y)])
     prim.via(drawing, 1, x, y, net, lower_long=lower_long, upper_long="y")
+    end = rules["Vn.a"] / 2 + rules["Vn.c1"]
+    low, high = min(line_y, y) - end, max(line_y, y) + end
+    short = rules["Mn.d"] / rules["Mn.a"] - (high - low)
+    if short > 0:
+        grown = prim.snap(short + rules["grid"] / 2, rules["grid"])
+        low, high = (low - grown, high) if y < line_y else (low, high + grown)
+    half = rules["Mn.a"] / 2
+    return drawing.rect("Metal2", x - half, low, x + half, high, net)
 
 
 def label(drawing, layer, net, point):
@@ -197,31 +180,28 @@ def label(drawing, layer, net, point):
 # --- cell --------------------------------------------------------------------------------
 
 def place_straps(drawing, xs, width):
-    """Strap (width, offset) of every column that carries a Via1 or lies under a lane."""
+    """Strap (width, offset) of the columns that carry a Via1 or lie under a lane."""
     t, rules = drawing.template, drawing.rules
     contact = rules["Cnt.a"] / 2
     cover = rules["V1.a"] / 2 + rules["V1.c"]
+    side = rules["M1.b"] / 2
 
-    def reach(index, x_track, least=0.0):
-        x = xs[index]
-        low, high = min(x - contact, x_track - cover), max(x + contact, x_track + cover)
-        grow = max(0.0, least - (high - low)) / 2
-        low, high = low - grow, high + grow
-        return round(high - low, 6), round((high + low) / 2 - x, 6)
+    # BL from the side to past its Via1, so that the strap stays short of the WL landing
+    bl_left = side
+    bl_right = round(max(xs[BL_COL] + contact, t.bit_line_offsets["BL"] + cover), 6)
 
-    rd_track = round(width - t.bit_line_offsets["RBL"] - t.site_width, 6)
-    rd_offset = round(rd_track + cover - LANE_STRAP / 2 - xs[RD_COL], 6)
-    rbl_left = round(xs[RD_COL] + rd_offset + LANE_STRAP / 2 + rules["M1.b"], 6)
-    rbl_right = round(width - rules["M1.b"] / 2, 6)
+    # RBL from its Via1 leftwards, over the read gate
+    rbl_right = round(max(xs[RBL_COL] + contact, width - t.bit_line_offsets["RBL"] + cover), 6)
+    rbl_left = round(min(xs[RBL_COL] - contact, rbl_right - LANE_STRAP), 6)
+
+    def span(left, right, x):
+        return round(right - left, 6), round((left + right) / 2 - x, 6)
+
     return {
-        BL_COL: reach(BL_COL, t.bit_line_offsets["BL"]),
+        BL_COL: span(bl_left, bl_right, xs[BL_COL]),
         KEEP_SUPPLY: (LANE_STRAP, 0.0),
-        WLB_COL: reach(WLB_COL, cmos.track_x(drawing, WLB_TRACK), LANE_STRAP),
         Q_SUPPLY: (LANE_STRAP, 0.0),
-        QB_COL: reach(QB_COL, cmos.track_x(drawing, QB_TRACK), LANE_STRAP),
-        READ_SUPPLY: (LANE_STRAP, 0.0),
-        RD_COL: (LANE_STRAP, rd_offset),
-        RBL_COL: (round(rbl_right - rbl_left, 6), round((rbl_left + rbl_right) / 2 - xs[RBL_COL], 6)),
+        RBL_COL: span(rbl_left, rbl_right, xs[RBL_COL]),
     }
 
 
@@ -241,52 +221,52 @@ def draw(template):
 
     draw_write(drawing, strip)
     draw_storage(drawing, strip)
-    draw_outputs(drawing, strip)
-    draw_read(drawing, strip, width)
+    draw_output(drawing, strip, width)
     draw_lines(drawing, strip, width)
     return drawing
 
 
-# --- write gate and clocked keeper pair ------------------------------------------------------
-# The write NMOS and the keeper PMOS take WL, joined on poly along the upper pad
-# track; the write PMOS and the keeper NMOS take WLB, joined by Metal1 that drops
-# past the WL pad at the left side and runs the lower track.
+# --- write gate and keeper word lines --------------------------------------------------------
+# The write NMOS and the keeper PMOS take WL, joined by poly along the upper
+# pad track. The write PMOS and the keeper NMOS take WLB, joined by Metal1 that
+# comes down beside the write gate and runs the lower track across the S column.
+# Both contacts of the write gate sit under the WL drop.
 
 def draw_write(drawing, strip):
     t, rules = drawing.template, drawing.rules
     lane = lanes(t, rules)
     half = rules["Gat.a"] / 2
-    wire = rules["M1.a"] / 2
+    pad = rules["Cnt.a"] / 2 + rules["Cnt.d"]
     cover = rules["V1.a"] / 2 + rules["V1.c"]
-    x_i, x_j = strip.x(WRITE_GATE), strip.x(KEEP_GATE)
-
-    # WL on poly, one contact under the drop
+    x_w, x_k = strip.x(WRITE_GATE), strip.x(KEEP_GATE)
     wl_track = cmos.track_x(drawing, WL_TRACK)
-    wl_pad = via_pad(drawing, wl_track, lane["high"], "WL", left=wl_track + cover - PAD_WIDTH)
-    wl_x = round(wl_pad[0] + rules["Cnt.a"] / 2, 6)
-    cmos.half_finger(drawing, x_i, "n", lane["high"] + half)
-    stub(drawing, x_i, wl_x, lane["high"])
-    poly(drawing, x_i - half, lane["high"] - half, x_j + half, lane["high"] + half)
-    cmos.half_finger(drawing, x_j, "p", lane["high"] - half)
-    prim.contact(drawing, wl_x, lane["high"], on="GatPoly", metal=False)
-    drop(drawing, wl_track, "WL", lane["high"])
+    wlb_track = cmos.track_x(drawing, WLB_TRACK)
+
+    # WL on poly, its contact on the N lane and its landing stopped short of the S column
+    cmos.half_finger(drawing, x_w, "n", lane["high"] + half)
+    poly(drawing, x_w - half, lane["high"] - half, x_k + half, lane["high"] + half)
+    cmos.half_finger(drawing, x_k, "p", lane["high"] - half)
+    side_contact(drawing, x_w, WRITE_SHIFT, lane["n"], "WL")
+    via_pad(drawing, wl_track, lane["n"], "WL", left=wl_track + cover - PAD_WIDTH)
+    drop(drawing, wl_track, "WL", lane["n"])
 
     # WLB on Metal1
-    wlb_x = round(wl_pad[0] - rules["M1.b"] - wire, 6)
-    wlb_y = contact_y(t, rules, "p", WRITE[1])
-    cmos.half_finger(drawing, x_i, "p", wlb_y)
-    stub(drawing, x_i, wlb_x, wlb_y)
-    top = poly_contact(drawing, wlb_x, wlb_y, "WLB")
-    cmos.half_finger(drawing, x_j, "n", lane["low"] + half)
-    poly_contact(drawing, x_j, lane["low"], "WLB", upright=False)
-    cmos.m1(drawing, "WLB", [(wlb_x, top[3] - wire), (wlb_x, lane["low"]),
-                             (cmos.track_x(drawing, WLB_TRACK), lane["low"])])
+    cmos.half_finger(drawing, x_w, "p", lane["p"] - pad)
+    top = side_contact(drawing, x_w, WRITE_SHIFT, lane["p"], "WLB")
+    cmos.half_finger(drawing, x_k, "n", lane["low"] + pad)
+    bottom = side_contact(drawing, x_k, KEEP_SHIFT, lane["low"], "WLB", upright=False)
+    x_down = (top[0] + top[2]) / 2
+    cmos.m1(drawing, "WLB", [(x_down, top[3] - rules["M1.a"] / 2), (x_down, lane["low"]),
+                             (bottom[2] - rules["M1.a"] / 2, lane["low"])])
+    via_pad(drawing, wlb_track, lane["low"], "WLB")
+    drop(drawing, wlb_track, "WLB", lane["low"])
 
 
-# --- storage node and SB --------------------------------------------------------------------
-# S reaches the forward inverter on both lanes and its finger joins the two. SB
-# leaves its P drain along the upper track to every SB gate, and its N drain
-# along the N lane to the Q stage, whose finger joins the two.
+# --- storage node and QB ------------------------------------------------------------------
+# S leaves its column on both lanes for the forward inverter, whose finger
+# joins the two. QB joins its straps down its own column, runs between the
+# pad tracks to the keeper and just above the Q-stage NMOS to the Q stage,
+# where it is pinned.
 
 def draw_storage(drawing, strip):
     t, rules = drawing.template, drawing.rules
@@ -296,126 +276,87 @@ def draw_storage(drawing, strip):
     x = strip.x
 
     # A BL edge couples into S across the write gate. Supply strips between the
-    # BL and S columns, short of the WL and WLB metal, hold the wiring between
-    # the two nets to about 0.01 fF.
+    # BL and S columns, short of the WL and WLB metal, keep the two nets apart.
     left = strip.strap(BL_COL, "n")[2]
     right = strip.strap(S_COL, "n")[0]
     middle = round((left + right) / 2, 6)
-    drawing.rect("Metal1", middle - wire, 0, middle + wire, lane["low"] - wire - rules["M1.b"], "VSS")
-    drawing.rect("Metal1", middle - wire, lane["p"] - wire, middle + wire, t.bit_pitch, "VDD")
+    landing = rules["V1.a"] / 2 + rules["V1.c1"]
+    vss_top = round(lane["n"] - landing - rules["M1.b"], 6)
+    vdd_bottom = round(lane["p"] + contact + rules["M1.c1"] + rules["M1.b"], 6)
+    drawing.rect("Metal1", middle - wire, 0, middle + wire, vss_top, "VSS")
+    drawing.rect("Metal1", middle - wire, vdd_bottom, middle + wire, t.bit_pitch, "VDD")
 
     # S, labelled for the retention bench
     riser(drawing, strip.strap(S_COL, "n"), x(S_COL), lane["n"], "S")
     riser(drawing, strip.strap(S_COL, "p"), x(S_COL), lane["p"], "S")
-    x_f = round(x(SB_COL) - wire - rules["M1.b"] - contact, 6)
+    x_f = round(x(FORWARD_GATE) + FORWARD_SHIFT, 6)
     for band in ("n", "p"):
-        y = contact_y(t, rules, band, WRITE[0] if band == "n" else WRITE[1])
-        stub(drawing, x(FORWARD), x_f, y)
-        poly_contact(drawing, x_f, y, "S")
+        side_contact(drawing, x(FORWARD_GATE), FORWARD_SHIFT, lane[band], "S")
         box = cmos.m1(drawing, "S", [(x(S_COL), lane[band]), (x_f, lane[band])])[0]
         if band == "n":
             label(drawing, "Metal1", "S", ((box[0] + box[2]) / 2, lane[band]))
 
-    # SB
-    riser(drawing, strip.strap(SB_COL, "n"), x(SB_COL), lane["n"], "SB")
-    riser(drawing, strip.strap(SB_COL, "p"), x(SB_COL), lane["high"], "SB")
-    x_d = round(x(KEEP_DATA) + KEEP_SHIFT, 6)
-    stub(drawing, x(KEEP_DATA), x_d, lane["high"])
-    poly_contact(drawing, x_d, lane["high"], "SB")
+    # QB column, keeper and Q stage
+    n_strap, p_strap = strip.strap(QB_COL, "n"), strip.strap(QB_COL, "p")
+    drawing.rect("Metal1", x(QB_COL) - wire, n_strap[1], x(QB_COL) + wire, p_strap[3], "QB")
+    middle_y = round((lane["low"] + lane["high"]) / 2, 6)
+    keeper = side_contact(drawing, x(KEEP_DATA), DATA_SHIFT, middle_y, "QB", upright=False)
+    cmos.m1(drawing, "QB", [((keeper[0] + keeper[2]) / 2, middle_y), (x(QB_COL), middle_y)])
 
-    x_qn = round(x(Q_COL) - wire - rules["M1.b"] - contact - rules["M1.c1"], 6)
-    q_y = contact_y(t, rules, "n", OUTPUT[0])
-    stub(drawing, x(Q_STAGE), x_qn, q_y)
-    poly_contact(drawing, x_qn, q_y, "SB", upright=False)
-    poly_contact(drawing, x(Q_STAGE), lane["high"], "SB")
-    cmos.m1(drawing, "SB", [(x(SB_COL), lane["n"]), (x_qn, lane["n"])])
-
-    x_g = round(x(READ_INV) + READ_SHIFT, 6)
-    stub(drawing, x(READ_INV), x_g, lane["high"])
-    poly_contact(drawing, x_g, lane["high"], "SB")
-    cmos.m1(drawing, "SB", [(x_d, lane["high"]), (x_g, lane["high"])])
-
-
-# --- WLB inverter, Q and QB ------------------------------------------------------------------
-# WLB comes down a jumper to the lower track. WL reaches the inverter's gate
-# above the upper track. Q runs the lower track and the P lane to the QB stage,
-# whose finger joins them.
-
-def draw_outputs(drawing, strip):
-    t, rules = drawing.template, drawing.rules
-    lane = lanes(t, rules)
-    x = strip.x
-
-    # WLB inverter
-    jumper(drawing, strip, WLB_COL, cmos.track_x(drawing, WLB_TRACK), "WLB", via_y=[lane["low"]])
-    wl_track = cmos.track_x(drawing, WLB_INV_TRACK)
-    wl_y = contact_y(t, rules, "p", OUTPUT[1])
-    wl_x = round(x(WLB_INV) + INVERTER_SHIFT, 6)
-    stub(drawing, x(WLB_INV), wl_x, wl_y)
-    poly_contact(drawing, wl_x, wl_y, "WL", upright=False)
-    via_pad(drawing, wl_track, wl_y, "WL", left=wl_x)
-    drop(drawing, wl_track, "WL", wl_y)
-
-    # Q, with its pin on the lower track
-    riser(drawing, strip.strap(Q_COL, "n"), x(Q_COL), lane["low"], "Q")
-    riser(drawing, strip.strap(Q_COL, "p"), x(Q_COL), lane["p"], "Q")
-    q_y = contact_y(t, rules, "p", OUTPUT[1])
-    poly_contact(drawing, x(QB_STAGE), lane["low"], "Q", upright=False)
-    poly_contact(drawing, x(QB_STAGE), q_y, "Q", upright=False)
-    cmos.m1(drawing, "Q", [(x(Q_COL), lane["low"]), (x(QB_STAGE), lane["low"])])
-    cmos.m1(drawing, "Q", [(x(Q_COL), lane["p"]), (x(QB_STAGE), lane["p"])])
-    q_track = cmos.track_x(drawing, Q_TRACK)
-    q_pin = via_pad(drawing, q_track, lane["low"], "Q")
-    drawing.rect("Metal1", x(Q_COL), q_pin[1], q_pin[0], q_pin[3], "Q")   # no notch to the riser
-    drawing.pin("Metal1", "Q", q_pin)
-
-    # QB, pinned at the jumper's landing
-    qb_pin = jumper(drawing, strip, QB_COL, cmos.track_x(drawing, QB_TRACK), "QB")
+    stage_y = contact_y(t, rules, "n", OUTPUT[0])
+    stage = side_contact(drawing, x(Q_STAGE), STAGE_SHIFT, stage_y, "QB", upright=False)
+    cmos.m1(drawing, "QB", [(x(QB_COL), stage_y), ((stage[0] + stage[2]) / 2, stage_y)])
+    qb_pin = via_pad(drawing, cmos.track_x(drawing, QB_TRACK), stage_y, "QB")
     drawing.pin("Metal1", "QB", qb_pin)
 
 
-# --- read path -------------------------------------------------------------------------------
-# RWLB runs the lower track and the P lane and joins past the read inverter,
-# where it turns down to the read gate's PMOS. RWL comes down a drop onto the N
-# lane from the RWLB inverter to the read gate's NMOS.
+# --- Q and the read gate ---------------------------------------------------------------------
+# Q leaves its column on both lanes and joins them at the right end of the
+# cell, past the read gate. The read gate's RWL and RWLB contacts sit on its
+# left, inside that loop, and reach their drops across the Q column between
+# the lanes.
 
-def draw_read(drawing, strip, width):
+def draw_output(drawing, strip, width):
     t, rules = drawing.template, drawing.rules
     lane = lanes(t, rules)
-    half = rules["Gat.a"] / 2
     contact = rules["Cnt.a"] / 2
     wire = rules["M1.a"] / 2
+    pad = contact + rules["Cnt.d"]
     x = strip.x
 
-    # RWLB
-    riser(drawing, strip.strap(RWLB_COL, "n"), x(RWLB_COL), lane["low"], "RWLB")
-    riser(drawing, strip.strap(RWLB_COL, "p"), x(RWLB_COL), lane["p"], "RWLB")
-    x_join = round(x(READ_INV) + READ_SHIFT + contact + rules["M1.b"] + wire, 6)
-    cmos.m1(drawing, "RWLB", [(x(RWLB_COL), lane["low"]), (x_join, lane["low"]),
-                              (x_join, lane["p"]), (x(RWLB_COL), lane["p"])])
-    x_h = x(READ_GATE)
-    cmos.half_finger(drawing, x_h, "p", lane["high"] - half)
-    poly_contact(drawing, x_h, lane["high"], "RWLB", upright=False)
-    cmos.m1(drawing, "RWLB", [(x_join, lane["high"]), (x_h, lane["high"])])
+    # read gate contacts, one Gat.b over the other
+    rwl_y = lane["low"]
+    rwlb_y = round(rwl_y + 2 * pad + rules["Gat.b"], 6)
+    cmos.half_finger(drawing, x(READ_GATE), "n", rwl_y + pad)
+    cmos.half_finger(drawing, x(READ_GATE), "p", rwlb_y - pad)
+    rwl = side_contact(drawing, x(READ_GATE), READ_SHIFT, rwl_y, "RWL", upright=False)
+    rwlb = side_contact(drawing, x(READ_GATE), READ_SHIFT, rwlb_y, "RWLB", upright=False)
 
-    # RWL, the drop's landing filled to the contact so that no notch is left
-    rwl_y = contact_y(t, rules, "n", OUTPUT[0])
-    x_b = round(x(RWLB_COL) + wire + rules["M1.b"] + contact + rules["M1.c1"], 6)
-    stub(drawing, x(RWLB_INV), x_b, rwl_y)
-    poly_contact(drawing, x_b, rwl_y, "RWL", upright=False)
-    x_hn = round(x_h + RWL_SHIFT, 6)
-    cmos.half_finger(drawing, x_h, "n", rwl_y + half)
-    stub(drawing, x_h, x_hn, rwl_y)
-    poly_contact(drawing, x_hn, rwl_y, "RWL", upright=False)
-    cmos.m1(drawing, "RWL", [(x_b, lane["n"]), (x_hn, lane["n"])])
+    # RWL across the Q column, its landing clear of the Q-stage contact
+    landing = rules["V1.a"] / 2 + rules["V1.c1"]
     rwl_track = cmos.track_x(drawing, RWL_TRACK)
-    drop(drawing, rwl_track, "RWL", lane["n"], lower_long="x")
-    end = rules["V1.a"] / 2 + rules["V1.c"]
-    drawing.rect("Metal1", x_b, lane["n"] - end, rwl_track, lane["n"] + end, "RWL")
+    rwl_via_y = round(rwl_y - wire + landing, 6)
+    via_pad(drawing, rwl_track, rwl_via_y, "RWL")
+    cmos.m1(drawing, "RWL", [(rwl_track, rwl_y), (rwl[2] - wire, rwl_y)])
+    drop(drawing, rwl_track, "RWL", rwl_via_y)
 
-    # RD on the track beside RBL
-    rd_track = round(width - t.bit_line_offsets["RBL"] - t.site_width, 6)
-    jumper(drawing, strip, RD_COL, rd_track, "RD")
+    # RWLB on the track beside its contact, the landing M1.b below the Q lane
+    rwlb_track = cmos.track_x(drawing, RWLB_TRACK)
+    cover = rules["V1.a"] / 2 + rules["V1.c"]
+    via_pad(drawing, rwlb_track, lane["high"], "RWLB", left=rwlb_track - cover)
+    drawing.rect("Metal1", rwlb_track, rwlb[1], rwlb[2], rwlb[3], "RWLB")
+    drop(drawing, rwlb_track, "RWLB", lane["high"])
+
+    # Q loop, closed past the read-gate contacts; the pin sits below the RWLB drop
+    x_join = round(rwl[2] + rules["M1.b"] + wire, 6)
+    if x_join + wire > width - rules["M1.b"] / 2 + 1e-9:
+        raise prim.LayoutError(f"{NAME}: the Q loop at {x_join} leaves the cell")
+    riser(drawing, strip.strap(Q_COL, "n"), x(Q_COL), lane["n"], "Q")
+    riser(drawing, strip.strap(Q_COL, "p"), x(Q_COL), lane["p"], "Q")
+    cmos.m1(drawing, "Q", [(x(Q_COL), lane["n"]), (x_join, lane["n"]), (x_join, lane["p"]),
+                           (x(Q_COL), lane["p"])])
+    q_pin = via_pad(drawing, rwlb_track, lane["n"], "Q", width=2 * cover)
+    drawing.pin("Metal1", "Q", q_pin)
 
 
 # --- bit and word lines ----------------------------------------------------------------------
@@ -424,7 +365,7 @@ def draw_lines(drawing, strip, width):
     t, rules = drawing.template, drawing.rules
     inset = t.config_pin_inset
     half = rules["Mn.a"] / 2
-    for net in ("WL", "RWL"):
+    for net in ("WL", "WLB", "RWLB", "RWL"):
         y = t.track_y(t.word_line_tracks[net])
         box = drawing.rect(t.word_line_layer, inset, y - half, width - inset, y + half, net)
         drawing.pin(t.word_line_layer, net, box)

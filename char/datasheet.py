@@ -1,0 +1,249 @@
+# ----------------------------------------------------------------------------
+# datasheet.py  pin states and characterisation cost tables
+# ----------------------------------------------------------------------------
+
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from char.characterise import independent_inputs, load_table  # noqa: E402
+from char.rst import heading, list_table, wrap  # noqa: E402
+
+BUDGET_CORE_MINUTES = 30      # characterisation at two corners, architecture section 14
+CORNERS = 2
+TABLES_PER_LATCH = 6          # setup, hold and pulse width, each for both values
+DEVICE = re.compile(r"^\s*X\S*\s.*\bsg13_lv_[np]mos\b", re.I)
+
+# Cells still to come, with the transistors, arcs and constraint tables that
+# the plan gives them. These are estimates until each cell is drawn.
+PLANNED = {
+    "bf_mux4":            {"transistors": 32, "combinational": 8, "two_edge": 0, "tables": 0},
+    "bf_cfgff":           {"transistors": 30, "combinational": 0, "two_edge": 1, "tables": 12},
+    "bf_swpass":          {"transistors": 4,  "combinational": 2, "two_edge": 4, "tables": 0},
+    "bf_latpp":           {"transistors": 14, "combinational": 1, "two_edge": 2, "tables": 12},
+    "bf_latnn":           {"transistors": 14, "combinational": 1, "two_edge": 2, "tables": 12},
+    "bf_dlysym":          {"transistors": 8,  "combinational": 1, "two_edge": 0, "tables": 0},
+    "drives _2 and _4":   {"transistors": 60, "combinational": 8, "two_edge": 4, "tables": 0},
+}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# --- inputs ------------------------------------------------------------------
+
+def transistors(schematic):
+    try:
+        text = Path(schematic).read_text()
+    except OSError as error:
+        raise DatasheetError(f"schematic {schematic} not readable: {error}") from None
+    if not re.search(r"^\s*\.ends\b", text, re.M | re.I):
+        raise DatasheetError(f"{schematic} has no .ends")
+    count = sum(1 for line in text.splitlines() if DEVICE.match(line))
+    return count
+
+
+def read_cost(path):
+    try:
+        cost = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise DatasheetError(f"cost record {path} not readable: {error}") from None
+    if not isinstance(cost, dict):
+        raise DatasheetError(f"{path} holds no cells")
+    for cell, corners in cost.items():
+        if not isinstance(corners, dict) or len(corners) != CORNERS:
+            raise DatasheetError(f"{path}: {cell} has {corners!r}, not one record a corner")
+        for corner, kinds in corners.items():
+            if not isinstance(kinds, dict) or not all(
+                    isinstance(value, (int, float)) and value >= 0 for value in kinds.values()):
+                raise DatasheetError(f"{path}: {cell} at {corner} has garbled seconds {kinds!r}")
+    return cost
+
+
+# --- cost model --------------------------------------------------------------
+
+def table_points(entry, index):
+    """Transients a corner spends on the cell's arcs: one a grid point for a
+    combinational arc, two for an opening edge, enable or disable."""
+    grid = len(index["slew_ns"]) * len(index["load_pf"])
+    return sum(grid * (1 if arc.get("type", "combinational") == "combinational" else 2)
+               for arc in entry.get("arcs", []))
+
+
+def tables(entry):
+    return TABLES_PER_LATCH if entry.get("latch") else 0
+
+
+def fit(rows):
+    """Seconds a transistor-point and seconds a transistor-table, through the origin."""
+    point_work = sum(row["transistors"] * row["points"] for row in rows)
+    table_work = sum(row["transistors"] * row["tables"] for row in rows)
+    if point_work <= 0:
+        raise DatasheetError("no arc work to fit the cost of a transistor-point")
+    point_cost = sum(row["arc_s"] for row in rows) / point_work
+    table_cost = sum(row["constraint_s"] for row in rows) / table_work if table_work else None
+    return point_cost, table_cost
+
+
+def model(rows, point_cost, table_cost):
+    for row in rows:
+        table_part = row["transistors"] * row["tables"] * (table_cost or 0)
+        row["model_s"] = row["transistors"] * row["points"] * point_cost + table_part
+    return rows
+
+
+def built_rows(table, cost, schematics):
+    rows = []
+    for cell, entry in table.items():
+        if not cell.startswith("bf_") or not entry.get("arcs"):
+            continue
+        if cell not in cost:
+            raise DatasheetError(f"no cost record for {cell}")
+        spent = cost[cell]
+        total = sum(sum(kinds.values()) for kinds in spent.values())
+        count = transistors(Path(schematics) / f"{cell}.spice")
+        if not count:
+            raise DatasheetError(f"the schematic of {cell} holds no transistor")
+        rows.append({"cell": cell, "transistors": count,
+                     "points": CORNERS * table_points(entry, table["index"]),
+                     "tables": CORNERS * tables(entry),
+                     "arc_s": sum(kinds.get("arc", 0.0) for kinds in spent.values()),
+                     "constraint_s": sum(kinds.get("constraint", 0.0) for kinds in spent.values()),
+                     "measured_s": total})
+    if not rows:
+        raise DatasheetError("no characterised cell with arcs")
+    return rows
+
+
+def planned_rows(index):
+    grid = len(index["slew_ns"]) * len(index["load_pf"])
+    return [{"cell": cell, "transistors": plan["transistors"],
+             "points": CORNERS * grid * (plan["combinational"] + 2 * plan["two_edge"]),
+             "tables": CORNERS * plan["tables"], "measured_s": None}
+            for cell, plan in PLANNED.items()]
+
+
+# --- pin states --------------------------------------------------------------
+
+def level_text(levels, complements):
+    words = []
+    for name, level in levels.items():
+        text = f"{name} {'high' if level else 'low'}"
+        partner = next((pin for pin, true in complements.items() if true == name), None)
+        if partner:
+            text += f" ({partner} {'low' if level else 'high'})"
+        words.append(text)
+    return ", ".join(words) if words else "no other input"
+
+
+def capacitance_states(table):
+    """(cell, pin, state) of every pin whose capacitance the Liberty states."""
+    rows = []
+    for cell, entry in table.items():
+        if not cell.startswith("bf_") or not entry.get("inputs"):
+            continue
+        complements = entry.get("complements", {})
+        pairs = dict(complements, **{true: pin for pin, true in complements.items()})
+        for pin in list(entry["inputs"]) + list(entry.get("three_state", {})):
+            partner = pairs.get(pin)
+            levels = {name: 0 for name in independent_inputs(entry) if name not in (pin, partner)}
+            levels.update(entry.get("capacitance_when", {}).get(pin, {}))
+            state = level_text(levels, complements)
+            if partner:
+                state += f", {partner} switching as its complement"
+            if pin in entry.get("three_state", {}):
+                state += ", driver off"
+            rows.append((cell, pin, state))
+    return rows
+
+
+# --- document ----------------------------------------------------------------
+
+def minutes(seconds):
+    return "" if seconds is None else f"{seconds / 60:.1f}"
+
+
+def document(table, cost, schematics, run):
+    built = built_rows(table, cost, schematics)
+    point_cost, table_cost = fit(built)
+    planned = planned_rows(table["index"])
+    model(built + planned, point_cost, table_cost)
+    measured = sum(row["measured_s"] for row in built)
+    library = sum(row["model_s"] for row in built + planned)
+
+    lines = [".. generated by char/datasheet.py from char/cells.toml, the schematics and",
+             f".. {run}; do not edit", "",
+             "=================", "Characterisation", "=================", ""]
+    lines += wrap("Every cell is characterised at tt and ss from the netlist that signoff "
+                  "extract writes, with the kit's thresholds (delay at 50 %, slew from 20 % to "
+                  "80 % of the supply) and a linear input ramp. This sheet gives the state in "
+                  "which each pin capacitance is taken, the constraint search and the cost of "
+                  "the runs against the characterisation budget.")
+
+    heading(lines, 1, "Pin capacitance")
+    lines += wrap("Pin capacitance is the charge drawn from the pin's source over a rising and "
+                  "a falling ramp of 50 ps slew, divided by the supply. It is taken in the state "
+                  "below. A three-state output is measured with its driver off. An input that "
+                  "the row drives as the complement of another is switched with its partner.")
+    lines.append("")
+    lines += list_table(["Cell", "Pin", "Other inputs"],
+                        [list(row) for row in capacitance_states(table)], [20, 10, 70])
+
+    heading(lines, 2, "Constraint search")
+    lines += wrap("Setup, hold and minimum pulse width are 3 by 3 tables over data and enable "
+                  "slew, found for each stored value. One ngspice process searches a whole "
+                  "table. Its control script bisects the offset of each point, 8 steps across "
+                  "the full window at the first point and 5 steps within 80 ps of the "
+                  "neighbouring result at the others, and searches the full window again where "
+                  "the narrow one holds no threshold. A trial starts with the enable open, so "
+                  "that the operating point sets the value it starts from, and it is judged by "
+                  "the output half a supply from the wanted level at the end of the trial.")
+
+    heading(lines, 3, "Cost")
+    lines += wrap(f"The measured cost is {point_cost * 1e3:.2f} ms a transistor-point over every arc"
+                  + (f" and {table_cost:.2f} s a transistor-table over every constraint table."
+                     if table_cost else ", and no cell has a constraint table.")
+                  + " The model multiplies these by each cell's transistors and table points, "
+                  "counted over both corners. Capacitance and leakage runs are in the measured "
+                  "figure alone. Planned cells carry the transistors and arcs that the plan "
+                  "gives them, which are estimates until each cell is drawn.")
+    lines.append("")
+    rows = [[row["cell"], row["transistors"], row["points"], row["tables"],
+             minutes(row["measured_s"]), minutes(row["model_s"])] for row in built]
+    rows += [[f"{row['cell']} (planned)", row["transistors"], row["points"], row["tables"], "",
+              minutes(row["model_s"])] for row in planned]
+    rows.append(["Library", "", "", "", minutes(measured), minutes(library)])
+    lines += list_table(["Cell", "Transistors", "Table points", "Constraint tables",
+                         "Measured core-min", "Model core-min"], rows, [28, 12, 12, 12, 14, 14])
+    verdict = "within" if library <= BUDGET_CORE_MINUTES * 60 else "over"
+    lines += wrap(f"The planned library comes to {library / 60:.1f} core-minutes by the model, "
+                  f"{verdict} the budget of {BUDGET_CORE_MINUTES} core-minutes for "
+                  "characterisation at two corners.")
+    return "\n".join(lines) + "\n", library
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write the pin-state and cost tables")
+    parser.add_argument("--cost", default="build/char/cost.json")
+    parser.add_argument("--schematics", default="cells")
+    parser.add_argument("--run", default="the cost record of make views")
+    parser.add_argument("--out", default="doc/characterisation.rst")
+    args = parser.parse_args(argv)
+    try:
+        text, library = document(load_table(), read_cost(args.cost), args.schematics, args.run)
+    except DatasheetError as error:
+        sys.exit(f"datasheet tables not written: {error}")
+    Path(args.out).write_text(text)
+    print(f"planned library {library / 60:.1f} core-minutes against {BUDGET_CORE_MINUTES}")
+
+
+if __name__ == "__main__":
+    main()

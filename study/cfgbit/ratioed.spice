@@ -1,0 +1,27 @@
+* ----------------------------------------------------------------------------
+* ratioed.spice  configuration bit candidate with a weak keeper
+* ----------------------------------------------------------------------------
+
+.subckt bf_cfgbit WL WLB BL RWL RWLB RBL Q QB VDD VSS
+
+* write gate, on while WL is high, overpowers the keeper
+XNW S WL BL VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
+XPW S WLB BL VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+
+* forward inverter; SB is QB
+XNF QB S VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
+XPF QB S VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+
+* weak keeper
+XNK S QB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XPK S QB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+
+* Q stage, which also feeds the read gate
+XNQ Q QB VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+XPQ Q QB VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+
+* read gate, on while RWL is high
+XNR RBL RWL Q VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
+XPR RBL RWLB Q VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
+
+.ends bf_cfgbit

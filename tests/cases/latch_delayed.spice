@@ -1,0 +1,20 @@
+* ----------------------------------------------------------------------------
+* latch_delayed.spice  stand-in latch with a 100 ps data delay
+* ----------------------------------------------------------------------------
+* BL reaches an ideal sampling switch through a 100 ps line, and the switch
+* opens as WL falls through half the supply. A value is therefore captured
+* when BL crosses half the supply at least 100 ps before that point, and held
+* when it leaves no sooner than 100 ps before it: setup is 0.1 ns and hold
+* -0.1 ns at every slew.
+
+.subckt bf_cfgbit WL WLB BL RWL RWLB RBL Q QB VDD VSS
+TD   BL 0 BLD 0 z0=50 td=100p
+RT   BLD 0 50
+SS   BLD S WL 0 sample
+CS   S 0 1f
+RS   S 0 1t
+EQ   Q 0 S 0 1
+EQB  QB 0 VDD S 1
+RRBL RBL 0 1t
+.model sample sw vt=0.6 vh=0 ron=100 roff=1e12
+.ends bf_cfgbit

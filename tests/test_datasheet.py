@@ -1,0 +1,105 @@
+# ----------------------------------------------------------------------------
+# test_datasheet.py  pin-state and cost tables
+# ----------------------------------------------------------------------------
+
+import json
+
+import pytest
+
+from char import datasheet
+from char.characterise import load_table
+from char.datasheet import DatasheetError
+
+INDEX = {"slew_ns": [0.02, 0.1], "load_pf": [0.001, 0.01, 0.1]}
+
+
+# --- cost model --------------------------------------------------------------
+
+def test_table_points_count_two_transients_for_an_edge():
+    entry = {"arcs": [{"pin": "A", "output": "Y"}, {"pin": "WL", "output": "Q", "type": "rising_edge"},
+                      {"pin": "OE", "output": "Z", "type": "three_state_disable"}]}
+    assert datasheet.table_points(entry, INDEX) == 6 + 12 + 12
+
+
+def test_fit_and_model_by_hand():
+    rows = [{"transistors": 2, "points": 100, "tables": 0, "arc_s": 4.0, "constraint_s": 0.0},
+            {"transistors": 10, "points": 300, "tables": 12, "arc_s": 60.0, "constraint_s": 24.0}]
+    point_cost, table_cost = datasheet.fit(rows)
+    # 64 s over 2 x 100 + 10 x 300 transistor-points, 24 s over 10 x 12 transistor-tables
+    assert point_cost == pytest.approx(64 / 3200)
+    assert table_cost == pytest.approx(24 / 120)
+    datasheet.model(rows, point_cost, table_cost)
+    assert rows[0]["model_s"] == pytest.approx(4.0)
+    assert rows[1]["model_s"] == pytest.approx(60.0 + 24.0)
+
+
+def test_fit_without_arc_work_fails():
+    with pytest.raises(DatasheetError):
+        datasheet.fit([{"transistors": 2, "points": 0, "tables": 0, "arc_s": 1.0, "constraint_s": 0.0}])
+
+
+def test_transistors_of_the_inverter():
+    assert datasheet.transistors("cells/bf_inv_1.spice") == 2
+
+
+def test_cut_off_schematic_fails(tmp_path):
+    path = tmp_path / "cut.spice"
+    path.write_text(".subckt bf_inv_1 A Y VDD VSS\nXN Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u\n")
+    with pytest.raises(DatasheetError, match="no .ends"):
+        datasheet.transistors(path)
+
+
+# --- cost record --------------------------------------------------------------
+
+GOOD = {"bf_inv_1": {"tt": {"arc": 3.0, "leakage": 0.5}, "ss": {"arc": 3.5}}}
+
+
+@pytest.mark.parametrize("record", [
+    "not json",
+    json.dumps([1, 2]),
+    json.dumps({"bf_inv_1": {"tt": {"arc": 3.0}}}),
+    json.dumps({"bf_inv_1": {"tt": {"arc": "x"}, "ss": {"arc": 1.0}}}),
+    json.dumps({"bf_inv_1": {"tt": {"arc": -1.0}, "ss": {"arc": 1.0}}}),
+])
+def test_garbled_cost_record_fails(tmp_path, record):
+    path = tmp_path / "cost.json"
+    path.write_text(record)
+    with pytest.raises(DatasheetError):
+        datasheet.read_cost(path)
+
+
+def test_missing_cost_record_fails(tmp_path):
+    with pytest.raises(DatasheetError):
+        datasheet.read_cost(tmp_path / "none.json")
+
+
+def test_cell_without_a_cost_record_fails():
+    with pytest.raises(DatasheetError, match="no cost record"):
+        datasheet.built_rows(load_table(), GOOD, "cells")
+
+
+def test_document_sums_the_library(tmp_path):
+    table = load_table()
+    cost = {cell: {"tt": {"arc": 6.0, "constraint": 3.0 if entry.get("latch") else 0.0},
+                   "ss": {"arc": 6.0, "capacitance": 1.0}}
+            for cell, entry in table.items() if cell.startswith("bf_") and entry.get("arcs")}
+    text, library = datasheet.document(table, cost, "cells", "a test record")
+    assert "a test record" in text
+    assert "bf_cfgbit (planned)" not in text and "bf_mux4 (planned)" in text
+    # the built cells' model adds up to their arc and constraint seconds
+    built = datasheet.built_rows(table, cost, "cells")
+    point_cost, table_cost = datasheet.fit(built)
+    datasheet.model(built, point_cost, table_cost)
+    assert sum(row["model_s"] for row in built) == pytest.approx(12.0 * len(cost) + 3.0)
+    assert library > sum(row["model_s"] for row in built)
+
+
+# --- pin states ----------------------------------------------------------------
+
+def test_bit_line_state_names_the_word_line_low():
+    states = {(cell, pin): state for cell, pin, state in datasheet.capacitance_states(load_table())}
+    assert states[("bf_cfgbit", "BL")] == "WL low (WLB high), RWL low (RWLB high)"
+    assert states[("bf_cfgbit", "WLB")].endswith("WL switching as its complement")
+    assert "RWL low (RWLB high)" in states[("bf_cfgbit", "RBL")]
+    assert states[("bf_cfgbit", "RBL")].endswith("driver off")
+    assert states[("bf_inv_1", "A")] == "no other input"

@@ -29,6 +29,7 @@ The table below lists where each view of a cell lives.
 | Liberty | `lib/bf_slices_tt_1p20V_25C.lib`, `lib/bf_slices_ss_1p08V_125C.lib` | `char/characterise.py` and `char/liberty.py` from the extracted netlists |
 | Specify delays | the `specify` block of `cells/CELL.v` | `char/verilog.py` from the tt Liberty |
 | Kit comparison | `doc/kit_comparison.rst` | `char/compare.py` from both Liberty files and both LEFs |
+| Characterisation datasheet | `doc/characterisation.rst` | `char/datasheet.py` from the cell table and the cost record of the last characterisation |
 | Layout pictures | `doc/pictures/CELL.png`, `doc/layout_comparison.rst` | `layout/render.py` from the built GDS and the kit's GDS (`make pictures`) |
 
 After a deliberate change, `make views` copies the rebuilt LEF, Liberty and Verilog over the committed files and rewrites the kit comparison. Sign-off compares the committed views with the rebuilt ones on every run.
@@ -37,6 +38,8 @@ After a deliberate change, `make views` copies the rebuilt LEF, Liberty and Veri
 
 `char/cells.toml` names each cell's arcs and the table index. One ngspice process runs every point of one arc at one corner, single-threaded, and a pool of one worker a core runs the arcs, each in its own folder under `build/char`. Delays are taken at 50 % and slews from 20 % to 80 % of the supply, with a linear input ramp. Pin capacitance is the charge over swing under a ramp, and leakage is read for every input state.
 
-`char/midpoints.py` compares each delay and transition table with ngspice halfway between grid points (`make midpoints`). `char/calibration.py` compares the period of a five-stage bf_inv_1 ring in ngspice with the period that `char/ring.py` predicts from the Liberty tables (`make calibration`). `make kitcheck` holds the delay and input capacitance of every cell at the kit comparison's common point to its limit against the nearest sg13g2_stdcell cell (`char/compare.py --check`). After one cell changes, `python -m char.characterise CELL --update` characterises it alone into the existing results.
+`char/midpoints.py` compares each delay and transition table with ngspice halfway between grid points (`make midpoints`). `char/calibration.py` compares the period of a five-stage bf_inv_1 ring in ngspice with the period that `char/ring.py` predicts from the Liberty tables (`make calibration`). `make kitcheck` holds the delay and input capacitance of every cell at the kit comparison's common point to its limit against the nearest sg13g2_stdcell cell (`char/compare.py --check`). After one cell changes, `python -m char.characterise CELL --update` characterises it alone into the existing results. Each run also records the ngspice processor time of every cell in `build/char/cost.json`, from which the characterisation datasheet models the cost of the planned library against its budget.
+
+The benches in `benches/` are plain ngspice decks that sign-off runs at tt and ss on the extracted cells: the delay-line ratio (`dlyasym.sp`), and the retention, write, read-disturb and kick of the configuration bit (`cfgbit.sp`, `cfgwrite.sp`, `cfgread.sp`, `cfgkick.sp`). Their limits and reasons are in `signoff/slices.toml`. `python study/cfgbit/run.py` runs the bit benches on the two candidate circuits of the design review.
 
 The slice template and the design review are documented under `doc/`.
