@@ -91,18 +91,32 @@ def hold_inputs(lines, nodes, side, vdd):
         nodes[name] = f"side_{name}"
 
 
+def pairs(entry):
+    """Each input that the row drives as the complement of another, both ways round."""
+    found = {}
+    for pin, partner in entry.get("complements", {}).items():
+        found[pin], found[partner] = partner, pin
+    return found
+
+
 @functools.cache
 def complement_pairs(cell):
-    """Each input that the row drives as the complement of another, both ways round."""
-    pairs = {}
-    for pin, partner in load_table().get(cell, {}).get("complements", {}).items():
-        pairs[pin], pairs[partner] = partner, pin
-    return pairs
+    return pairs(load_table().get(cell, {}))
 
 
 def independent_inputs(entry):
     """Inputs less those that only ever carry the complement of another."""
     return [name for name in entry.get("inputs", []) if name not in entry.get("complements", {})]
+
+
+def capacitance_side(entry, pin):
+    """Levels of the other inputs while the capacitance of pin is taken. Every
+    independent input is low unless the cell table says otherwise, and the
+    complements are left unset, so that they follow their partners."""
+    partner = pairs(entry).get(pin)
+    side = {name: 0 for name in independent_inputs(entry) if name not in (pin, partner)}
+    side.update(entry.get("capacitance_when", {}).get(pin, {}))
+    return side
 
 
 def instance(cell, ports, nodes):
@@ -502,10 +516,7 @@ def job_disable(arguments):
 def job_capacitance(arguments):
     cell, entry, corner, pin, netlist, folder, setting = arguments
     ports = subckt_ports(netlist, cell)
-    partner = complement_pairs(cell).get(pin)
-    # complement inputs are left unset, so that they follow their partners
-    side = {name: 0 for name in independent_inputs(entry) if name not in (pin, partner)}
-    side.update(entry.get("capacitance_when", {}).get(pin, {}))
+    side = capacitance_side(entry, pin)
     loads = [name for name in entry["function"] if name != pin]
     deck = capacitance_deck(cell, netlist, corner, pin, side, loads, ports, setting)
     lines = run_deck(folder, deck)

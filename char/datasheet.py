@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from char.characterise import independent_inputs, load_table  # noqa: E402
+from char.characterise import capacitance_side, load_table, pairs  # noqa: E402
 from char.rst import heading, list_table, wrap  # noqa: E402
 
 BUDGET_CORE_MINUTES = 30      # characterisation at two corners, architecture section 14
@@ -112,10 +112,13 @@ def built_rows(table, cost, schematics):
         count = transistors(Path(schematics) / f"{cell}.spice")
         if not count:
             raise DatasheetError(f"the schematic of {cell} holds no transistor")
+        for corner, kinds in spent.items():
+            if not kinds.get("arc") or (tables(entry) and not kinds.get("constraint")):
+                raise DatasheetError(f"the cost record of {cell} at {corner} lacks its arcs or constraints")
         rows.append({"cell": cell, "transistors": count,
                      "points": CORNERS * table_points(entry, table["index"]),
                      "tables": CORNERS * tables(entry),
-                     "arc_s": sum(kinds.get("arc", 0.0) for kinds in spent.values()),
+                     "arc_s": sum(kinds["arc"] for kinds in spent.values()),
                      "constraint_s": sum(kinds.get("constraint", 0.0) for kinds in spent.values()),
                      "measured_s": total})
     if not rows:
@@ -151,12 +154,9 @@ def capacitance_states(table):
         if not cell.startswith("bf_") or not entry.get("inputs"):
             continue
         complements = entry.get("complements", {})
-        pairs = dict(complements, **{true: pin for pin, true in complements.items()})
         for pin in list(entry["inputs"]) + list(entry.get("three_state", {})):
-            partner = pairs.get(pin)
-            levels = {name: 0 for name in independent_inputs(entry) if name not in (pin, partner)}
-            levels.update(entry.get("capacitance_when", {}).get(pin, {}))
-            state = level_text(levels, complements)
+            partner = pairs(entry).get(pin)
+            state = level_text(capacitance_side(entry, pin), complements)
             if partner:
                 state += f", {partner} switching as its complement"
             if pin in entry.get("three_state", {}):

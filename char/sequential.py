@@ -83,10 +83,6 @@ def job_edge(arguments):
 NO_PASS = 1e9            # written where no offset in the window passes
 
 
-def seconds(name):
-    return f"{name}_s"
-
-
 def trial_lines(kind, value, data_slew, enable_slew, vdd, step_ns):
     """Control lines of one capture trial at the offset vector (ns); sets passed.
 
@@ -132,12 +128,9 @@ def trial_lines(kind, value, data_slew, enable_slew, vdd, step_ns):
     data.append(("end", data[-1][1]))
 
     def wave(points):
-        names = []
         for index, (time, _) in enumerate(points):
-            name = f"t{index}"
-            lines.append(f"let {seconds(name)} = ({time}) * 1e-9")
-            names.append(name)
-        return " ".join(f"$&{seconds(name)} {level:g}" for name, (_, level) in zip(names, points))
+            lines.append(f"let t{index}_s = ({time}) * 1e-9")
+        return " ".join(f"$&t{index}_s {level:g}" for index, (_, level) in enumerate(points))
 
     enable_wave = wave(enable)
     lines.append(f"alter @Venable[pwl] = [ {enable_wave} ]")
@@ -154,7 +147,7 @@ def trial_lines(kind, value, data_slew, enable_slew, vdd, step_ns):
     return lines
 
 
-def search_lines(trial, i, j, window, seed_name, steps):
+def search_lines(trial, i, j, window, seed_name):
     """Control lines that bisect one table point into the vector r_i_j.
 
     window is (floor, ceiling) of the full search. A seeded point first tries
@@ -170,7 +163,7 @@ def search_lines(trial, i, j, window, seed_name, steps):
                   f"let steps = {SEEDED_STEPS}", "let searched = 0"]
     else:
         lines += [f"let low = {floor:.6g}", f"let high = {ceiling:.6g}",
-                  f"let steps = {steps}", "let searched = 1"]
+                  f"let steps = {BISECTION_STEPS}", "let searched = 1"]
     lines += ["let done = 0", "while done eq 0",
               "  let offset = high", *("  " + line for line in trial), "  let high_passed = passed",
               "  let offset = low", *("  " + line for line in trial), "  let low_passed = passed",
@@ -230,7 +223,7 @@ def constraint_deck(cell, netlist, corner, latch, side, ports, kind, value, inde
             ramp = min(data_slew, enable_slew) / (SLEW_HIGH - SLEW_LOW)
             step = max(ramp / STEPS_PER_RAMP, MIN_STEP_NS)
             trial = trial_lines(kind, value, data_slew, enable_slew, vdd, step)
-            lines += search_lines(trial, i, j, (floor, ceiling), seed, BISECTION_STEPS)
+            lines += search_lines(trial, i, j, (floor, ceiling), seed)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -33,6 +33,14 @@ def sites(drawing, length):
     return round(math.ceil(length / site - 1e-9) * site, 6)
 
 
+def end_column(drawing, width=None):
+    """Centre of the contacted column nearest the left side, or the right side
+    of a cell of the given width, with its Activ at the side margin."""
+    t, rules = drawing.template, drawing.rules
+    inset = t.activ_side_margin + rules["Cnt.a"] / 2 + rules["Cnt.c"]
+    return inset if width is None else width - inset
+
+
 def track_x(drawing, index):
     """Centre of Metal2 track index, counted from the cell's left side."""
     site = drawing.template.site_width

@@ -7,7 +7,6 @@ import math
 import re
 import struct
 import sys
-import tomllib
 import zlib
 from pathlib import Path
 
@@ -20,6 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from char import compare as compare_tables  # noqa: E402
 from char.rst import heading, list_table, names, wrap  # noqa: E402
 from tech import layers as layer_table  # noqa: E402
 from tech import rules as rule_table  # noqa: E402
@@ -93,18 +93,12 @@ def find_cell(library, name, where):
 
 def read_cells(path):
     """Every bf cell of the table, with its kit cell or None to be drawn alone."""
-    path = Path(path)
-    if not path.is_file():
-        raise RenderError(f"cell table {path} not found")
     try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise RenderError(f"{path}: {error}") from None
+        table = compare_tables.read_cells(path)
+    except compare_tables.CompareError as error:
+        raise RenderError(str(error)) from None
     pairs = {}
     for name, entry in table.items():
-        if not (name.startswith("bf_") and isinstance(entry, dict)):
-            continue
         kit = entry.get("kit")
         if kit is not None and not (isinstance(kit, str) and kit):
             raise RenderError(f"{path}: kit of {name} is {kit!r}, not a cell name")

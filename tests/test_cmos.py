@@ -200,3 +200,11 @@ def test_break_beside_uncontacted_column_refused(drawing):
              Col("VSS", "VDD"), Gate("B", "B", 0.5, 0.75), Col("Z", "Z")]
     with pytest.raises(prim.LayoutError, match="a break needs a column contacted in both bands"):
         Strip(items, x0=0.255).draw(drawing)
+
+
+def test_end_columns_sit_a_contact_end_inside_the_side_margin(slice_template):
+    drawing = prim.Drawing("probe", slice_template)
+    rules = drawing.rules
+    inset = slice_template.activ_side_margin + rules["Cnt.a"] / 2 + rules["Cnt.c"]
+    assert cmos.end_column(drawing) == pytest.approx(inset)
+    assert cmos.end_column(drawing, 1.44) == pytest.approx(1.44 - inset)

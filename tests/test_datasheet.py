@@ -78,10 +78,20 @@ def test_cell_without_a_cost_record_fails():
         datasheet.built_rows(load_table(), GOOD, "cells")
 
 
+@pytest.mark.parametrize("dropped", ["arc", "constraint"])
+def test_cost_record_without_a_kind_fails(dropped):
+    table = load_table()
+    cost = {cell: {corner: {"arc": 6.0, "constraint": 3.0} for corner in ("tt", "ss")}
+            for cell, entry in table.items() if cell.startswith("bf_") and entry.get("arcs")}
+    del cost["bf_cfgbit"]["ss"][dropped]
+    with pytest.raises(DatasheetError, match="lacks"):
+        datasheet.built_rows(table, cost, "cells")
+
+
 def test_document_sums_the_library(tmp_path):
     table = load_table()
     cost = {cell: {"tt": {"arc": 6.0, "constraint": 3.0 if entry.get("latch") else 0.0},
-                   "ss": {"arc": 6.0, "capacitance": 1.0}}
+                   "ss": {"arc": 6.0, "capacitance": 1.0, "constraint": 1e-9}}
             for cell, entry in table.items() if cell.startswith("bf_") and entry.get("arcs")}
     text, library = datasheet.document(table, cost, "cells", "a test record")
     assert "a test record" in text

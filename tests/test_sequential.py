@@ -90,3 +90,27 @@ def test_pulse_is_never_narrower_than_its_edges(tmp_path):
     table = search(tmp_path, "pulse", 1)
     ramps = [slew / (sequential.SLEW_HIGH - sequential.SLEW_LOW) for slew in INDEX["enable_ns"]]
     assert table[0] == pytest.approx([1.01 * ramp for ramp in ramps], rel=1e-3)
+
+
+# --- judging at half the supply -----------------------------------------------
+# A stand-in whose Q sits at a fixed level passes every trial or none, so the
+# search ends at the low end of its window or finds no pass.
+
+def stuck(tmp_path, level):
+    netlist = tmp_path / "stuck.spice"
+    netlist.write_text(".subckt bf_cfgbit WL WLB BL RWL RWLB RBL Q QB VDD VSS\n"
+                       f"VQ Q 0 {level}\nRQB QB 0 1t\nRRBL RBL 0 1t\n.ends bf_cfgbit\n")
+    return netlist.resolve()
+
+
+@pytest.mark.parametrize("value, level, passes", [(1, 0.61, True), (1, 0.59, False),
+                                                  (0, 0.59, True), (0, 0.61, False)])
+def test_trial_judged_at_half_the_supply(tmp_path, value, level, passes):
+    entry = {"latch": LATCH, "constraint_index": {"data_ns": [0.0186], "enable_ns": [0.0186]}}
+    arguments = ("bf_cfgbit", entry, CORNER, "setup", value, stuck(tmp_path, level), tmp_path / "run")
+    if passes:
+        table = sequential.job_constraint(arguments)[4]
+        assert table == [[pytest.approx(sequential.SEARCH_NS[0])]]
+    else:
+        with pytest.raises(CharError, match="no pass"):
+            sequential.job_constraint(arguments)

@@ -28,7 +28,7 @@ def draw(template):
     rules = drawing.rules
     cmos.frame(drawing, SITES * t.site_width)
 
-    column = t.activ_side_margin + rules["Cnt.a"] / 2 + rules["Cnt.c"]
+    column = cmos.end_column(drawing)
     strap = (PIN_WIDTH, round(cmos.track_x(drawing, X_TRACK) - column, 6))
     strip = Strip([Col("X", "X", strap=strap), Gate("mid", "mid", *SECOND),
                    Col("VSS", "VDD", space=SUPPLY_SPACE), Gate("A", "A", *FIRST), Col("mid", "mid")], x0=column)

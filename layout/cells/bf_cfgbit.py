@@ -212,7 +212,7 @@ def draw(template):
     width = round(SITES * t.site_width, 6)
     cmos.frame(drawing, width)
 
-    x0 = round(t.activ_side_margin + rules["Cnt.a"] / 2 + rules["Cnt.c"], 6)
+    x0 = round(cmos.end_column(drawing), 6)
     xs, _ = Strip(items(), x0=x0).place(t, rules)
     if abs(xs[RBL_COL] + x0 - width) > 1e-6:
         raise prim.LayoutError(f"{NAME}: the RBL column at {xs[RBL_COL]} does not end the cell")

@@ -56,7 +56,7 @@ def draw(template):
     t = template
     drawing = Drawing(NAME, t)
     rules = drawing.rules
-    column = t.activ_side_margin + rules["Cnt.a"] / 2 + rules["Cnt.c"]
+    column = cmos.end_column(drawing)
 
     # the NMOS strap of Z moves onto the nearest Metal2 track, where its contacts allow
     items = list(ITEMS)

@@ -22,12 +22,11 @@ PIN_WIDTH = 0.21
 
 def draw(template):
     drawing = Drawing(NAME, template)
-    rules = drawing.rules
     width = SITES * template.site_width
     cmos.frame(drawing, width)
 
     y_x = cmos.track_x(drawing, Y_TRACK)
-    column = width - template.activ_side_margin - rules["Cnt.a"] / 2 - rules["Cnt.c"]
+    column = cmos.end_column(drawing, width)
     strap = (PIN_WIDTH, round(y_x - column, 6))
     strip = Strip([Col("VSS", "VDD"), Gate("A", "A", WN, WP), Col("Y", "Y", strap=strap)],
                   x0=round(column - template.contacted_pitch, 6))

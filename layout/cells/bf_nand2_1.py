@@ -31,7 +31,7 @@ def draw(template):
     rules = drawing.rules
     cmos.frame(drawing, SITES * t.site_width)
 
-    column = t.activ_side_margin + rules["Cnt.a"] / 2 + rules["Cnt.c"]
+    column = cmos.end_column(drawing)
     strap = (PIN_WIDTH, round(cmos.track_x(drawing, Y_TRACK) - column, 6))
     strip = Strip([Col("Y", "VDD", strap=strap), Gate("A", "A", WN, WP), Col(None, "Y", space=DRAIN_SPACE),
                    Gate("B", "B", WN, WP), Col("VSS", "VDD")], x0=column)

@@ -34,7 +34,7 @@ def draw(template):
     width = SITES * t.site_width
     cmos.frame(drawing, width)
 
-    column = t.activ_side_margin + rules["Cnt.a"] / 2 + rules["Cnt.c"]
+    column = cmos.end_column(drawing)
     wide = (PIN_WIDTH, 0.0)
     strip = Strip([Col("AN", "AN"), Gate("A", "A", *DATA), Col("VSS", "VDD", space=SUPPLY_SPACE),
                    Gate("AN", "AN", *OUTPUT), Col(space=NODE_SPACE), Gate("OE", "OEB", *OUTPUT),

@@ -28,13 +28,12 @@ def draw(template, name):
     t = template
     variant = VARIANTS[name]
     drawing = Drawing(name, t)
-    rules = drawing.rules
     width = SITES * t.site_width
     cmos.frame(drawing, width)
 
     high = variant["band"] == "n"
     nets = ("hold", variant["pin"]) if high else (variant["pin"], "hold")
-    column = width - t.activ_side_margin - rules["Cnt.a"] / 2 - rules["Cnt.c"]
+    column = cmos.end_column(drawing, width)
     strap = (PIN_WIDTH, round(cmos.track_x(drawing, PIN_TRACK) - column, 6))
     strip = Strip([Col("VSS", "VDD"), Gate("hold", "hold", variant["wn"], variant["wp"]),
                    Col(*nets, strap=strap)], x0=round(column - t.contacted_pitch, 6))
