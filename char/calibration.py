@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from char import ring
-from char.characterise import CharError, header, load_corners, number, run_deck, subckt_ports
+from char.decks import CharError, header, load_corners, number, run_deck, subckt_ports
 
 ROOT = Path(__file__).resolve().parents[1]
 

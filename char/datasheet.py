@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from char.characterise import capacitance_side, load_table, pairs  # noqa: E402
+from char.decks import capacitance_side, load_table, pairs  # noqa: E402
 from char.rst import heading, list_table, wrap  # noqa: E402
 
 BUDGET_CORE_MINUTES = 30      # characterisation at two corners, architecture section 14

@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from char.characterise import independent_inputs, load_corners, load_table
+from char.decks import independent_inputs, load_corners, load_table
 
 LIBRARY = "bf_slices"
 

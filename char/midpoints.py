@@ -9,8 +9,8 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from char import libparse
-from char.characterise import (CharError, arc_deck, disable_deck, enable_deck, load_corners,
+from char import libparse, sequential
+from char.decks import (CharError, arc_deck, disable_deck, enable_deck, load_corners,
                                load_table, number, pair_edges, point_values, run_deck, side_states,
                                subckt_ports)
 from char.liberty import library_name
@@ -139,7 +139,6 @@ def compare_arc(arguments):
         found = [point_values(line, corner, arc, load, folder)
                  for line, (_, _, _, load) in zip(lines, points)]
     elif kind == "rising_edge":
-        from char import sequential
         lines = pair_edges(run_deck(folder, sequential.edge_deck(cell, netlist, corner, arc, entry["latch"],
                                                                  side, ports, None, points)), folder)
         judged = dict(arc, sense="positive_unate")

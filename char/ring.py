@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from char import libparse
-from char.characterise import CharError, load_corners
+from char.decks import CharError, load_corners
 from char.libparse import LibertyError
 from char.liberty import library_name
 

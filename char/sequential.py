@@ -4,9 +4,8 @@
 
 import math
 
-from char.characterise import (SLEW_HIGH, SLEW_LOW, CharError, arc_window, edge_measures, grid,
-                               header, hold_inputs, instance, number, pair_edges, parse_points,
-                               run_deck, subckt_ports)
+from char.decks import (SLEW_HIGH, SLEW_LOW, CharError, arc_window, edge_measures, grid, header, hold_inputs,
+                        instance, number, pair_edges, parse_points, run_deck, subckt_ports)
 
 FAST_NS = 0.02          # edges that set a state up, not the one measured
 SET_UP_NS = 0.3         # time for a stored value to settle before the next event

@@ -2,14 +2,15 @@
 # test_characterise.py  characteriser parsing and set-up tests
 # ----------------------------------------------------------------------------
 
+import ast
 import json
 import shutil
 from pathlib import Path
 
 import pytest
 
-from char import characterise
-from char.characterise import CharError
+from char import characterise, decks
+from char.decks import CharError
 
 CASES = Path(__file__).with_name("cases")
 NETLIST = CASES / "char_cells.spice"
@@ -42,7 +43,7 @@ def windows(arc):
 
 
 def parse(lines, arc=NEGATIVE, index=SINGLE):
-    return characterise.parse_points(lines, CORNER, arc, index, "case")
+    return decks.parse_points(lines, CORNER, arc, index, "case")
 
 
 # --- arc points --------------------------------------------------------------
@@ -180,14 +181,14 @@ LEAKAGE = ["LEAK 00 -3e-11", "LEAK 01 -4e-11", "LEAK 10 -5e-11", "LEAK 11 -2.5e-
 @pytest.fixture
 def simulated(monkeypatch):
     """Replaces run_deck with one that returns the given lines and keeps the decks."""
-    decks = []
+    written = []
 
     def install(lines):
         def run(folder, deck):
-            decks.append(deck)
+            written.append(deck)
             return list(lines)
         monkeypatch.setattr(characterise, "run_deck", run)
-        return decks
+        return written
     return install
 
 
@@ -196,14 +197,14 @@ def leakage(entry=NAND2, cell="bf_nand2"):
 
 
 def test_leakage_states(simulated):
-    decks = simulated(LEAKAGE)
+    written = simulated(LEAKAGE)
     kind, cell, corner, key, states = leakage()
 
     # -i * 1.2 V in pW
     assert (kind, cell, corner, key) == ("leakage", "bf_nand2", "tt", None)
     assert states == {"00": pytest.approx(36.0), "01": pytest.approx(48.0),
                       "10": pytest.approx(60.0), "11": pytest.approx(30.0)}
-    assert decks[0].count("\nop\n") == 4
+    assert written[0].count("\nop\n") == 4
 
 
 def test_leakage_without_inputs(simulated):
@@ -286,34 +287,34 @@ CFGBIT_PORTS = ["WL", "WLB", "BL", "RWL", "RWLB", "RBL", "Q", "QB", "VDD", "VSS"
 
 def test_complement_follows_a_driven_partner():
     nodes = {"WL": "in", "RWL": "side_RWL", "VDD": "vdd", "VSS": "vss"}
-    text = characterise.instance("bf_cfgbit", CFGBIT_PORTS, nodes)
+    text = decks.instance("bf_cfgbit", CFGBIT_PORTS, nodes)
     assert "BWLB bar_WLB 0 V=v(vdd)-v(in)" in text.split("\n")
     assert "BRWLB bar_RWLB 0 V=v(vdd)-v(side_RWL)" in text.split("\n")
     assert text.split("\n")[-1] == "X1 in bar_WLB bl side_RWL bar_RWLB rbl q qb vdd vss bf_cfgbit"
 
 
 def test_partner_follows_a_driven_complement():
-    text = characterise.instance("bf_cfgbit", CFGBIT_PORTS, {"WLB": "in"})
+    text = decks.instance("bf_cfgbit", CFGBIT_PORTS, {"WLB": "in"})
     assert "BWL bar_WL 0 V=v(vdd)-v(in)" in text.split("\n")
 
 
 def test_complement_set_on_its_own_is_left_alone():
-    text = characterise.instance("bf_cfgbit", CFGBIT_PORTS, {"WL": "in", "WLB": "side_WLB"})
+    text = decks.instance("bf_cfgbit", CFGBIT_PORTS, {"WL": "in", "WLB": "side_WLB"})
     assert "BWLB" not in text
     assert "X1 in side_WLB " in text
 
 
 def test_cell_without_complements_has_no_sources():
-    text = characterise.instance("bf_inv_1", ["A", "Y", "VDD", "VSS"], {"A": "in"})
+    text = decks.instance("bf_inv_1", ["A", "Y", "VDD", "VSS"], {"A": "in"})
     assert text == "X1 in y vdd vss bf_inv_1"
 
 
 def test_bit_line_capacitance_taken_with_the_word_line_low(simulated):
-    decks = simulated(["CAP 1e-15 -1e-15"])
-    entry = characterise.load_table()["bf_cfgbit"]
+    written = simulated(["CAP 1e-15 -1e-15"])
+    entry = decks.load_table()["bf_cfgbit"]
     netlist = "cells/bf_cfgbit.spice"
     characterise.job_capacitance(("bf_cfgbit", entry, CORNER, "BL", netlist, "work", SETTING))
-    lines = decks[0].split("\n")
+    lines = written[0].split("\n")
     assert "VWL side_WL 0 0" in lines
     assert "BWLB bar_WLB 0 V=v(vdd)-v(side_WL)" in lines
     assert not any(line.startswith("VWLB") for line in lines)
@@ -321,58 +322,58 @@ def test_bit_line_capacitance_taken_with_the_word_line_low(simulated):
 
 def test_leakage_states_of_the_independent_inputs(simulated):
     states = [f"LEAK {a}{b}{c} -1e-11" for a in "01" for b in "01" for c in "01"]
-    decks = simulated(states)
-    entry = characterise.load_table()["bf_cfgbit"]
+    written = simulated(states)
+    entry = decks.load_table()["bf_cfgbit"]
     result = characterise.job_leakage(("bf_cfgbit", entry, CORNER, "cells/bf_cfgbit.spice", "work"))
     assert sorted(result[4]) == sorted(line.split()[1] for line in states)
-    assert "BWLB bar_WLB 0 V=v(vdd)-v(in_WL)" in decks[0].split("\n")
+    assert "BWLB bar_WLB 0 V=v(vdd)-v(in_WL)" in written[0].split("\n")
 
 
 # --- inputs ------------------------------------------------------------------
 
 def test_committed_corners():
-    corners = characterise.load_corners()
+    corners = decks.load_corners()
     assert sorted(corners) == ["ss", "tt"]
     assert corners["tt"]["vdd"] == 1.2
 
 
 def test_limits_without_corner_fail(tmp_path):
     with pytest.raises(CharError, match="names no corner"):
-        characterise.load_corners(CASES / "char_limits.toml")
+        decks.load_corners(CASES / "char_limits.toml")
 
     empty = tmp_path / "limits.toml"
     empty.write_text("corner = []\n")
     with pytest.raises(CharError, match="names no corner"):
-        characterise.load_corners(empty)
+        decks.load_corners(empty)
 
 
 def test_subckt_ports():
-    assert characterise.subckt_ports(NETLIST, "bf_nand2") == ["A", "B", "Y", "VDD", "VSS"]
+    assert decks.subckt_ports(NETLIST, "bf_nand2") == ["A", "B", "Y", "VDD", "VSS"]
 
 
 # the case holds bf_inv_10, which must not stand in for bf_inv_1
 def test_subckt_missing_fails():
     with pytest.raises(CharError, match="holds no subcircuit bf_inv_1"):
-        characterise.subckt_ports(NETLIST, "bf_inv_1")
+        decks.subckt_ports(NETLIST, "bf_inv_1")
 
 
 def test_spice_init_found(fake_pdk, tmp_path, monkeypatch):
     kit = fake_pdk("ihp-sg13g2", {"libs.tech/ngspice/.spiceinit": "* case\n"})
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    assert characterise.spice_init() == kit / "libs.tech" / "ngspice" / ".spiceinit"
+    assert decks.spice_init() == kit / "libs.tech" / "ngspice" / ".spiceinit"
 
 
 def test_spice_init_without_pdk_root_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(CharError, match="PDK_ROOT is not set"):
-        characterise.spice_init()
+        decks.spice_init()
 
 
 def test_spice_init_without_kit_fails(fake_pdk, tmp_path, monkeypatch):
     fake_pdk("nokit", {"libs.tech/ngspice/.spiceinit": "* case\n"})
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(CharError, match="not found"):
-        characterise.spice_init()
+        decks.spice_init()
 
 
 # --- runs --------------------------------------------------------------------
@@ -403,26 +404,26 @@ def test_run_deck_returns_points(empty_kit, tmp_path):
     folder.mkdir()
     (folder / "points.txt").write_text("STALE\n")
 
-    lines = characterise.run_deck(folder, RESISTOR.format(element=""))
+    lines = decks.run_deck(folder, RESISTOR.format(element=""))
     assert [line.split()[0] for line in lines] == ["POINT"]
     assert float(lines[0].split()[1]) == pytest.approx(-1e-3)
 
 
 def test_run_deck_error_fails(empty_kit, tmp_path):
     with pytest.raises(CharError, match="ngspice failed"):
-        characterise.run_deck(tmp_path / "run", RESISTOR.format(element="X1 a b no_such_cell"))
+        decks.run_deck(tmp_path / "run", RESISTOR.format(element="X1 a b no_such_cell"))
 
 
 def test_run_deck_without_points_fails(empty_kit, tmp_path):
     deck = RESISTOR.format(element="").replace(">> points.txt", "")
     with pytest.raises(CharError, match="wrote no points"):
-        characterise.run_deck(tmp_path / "run", deck)
+        decks.run_deck(tmp_path / "run", deck)
 
 
 # --- job list ----------------------------------------------------------------
 
 def test_jobs(tmp_path):
-    table = characterise.load_table()
+    table = decks.load_table()
     for cell in ("bf_inv_1", "bf_tap"):
         (tmp_path / f"{cell}.spice").write_text(f".subckt {cell} VDD VSS\n.ends\n")
 
@@ -434,7 +435,7 @@ def test_jobs(tmp_path):
 
 
 def test_jobs_without_netlist_fail(tmp_path):
-    table = characterise.load_table()
+    table = decks.load_table()
     with pytest.raises(CharError, match="not found"):
         list(characterise.jobs(table, {"tt": CORNER}, ["bf_inv_1"], tmp_path, tmp_path / "work"))
 
@@ -452,7 +453,7 @@ ONE = {"slew_ns": [0.05], "load_pf": [0.006]}
 def test_edges_joined_rise_then_fall():
     lines = ["EDGE 0 0 rise 1.5 3e-11 4e-11 -1e-14 -2e-07 1.2",
              "EDGE 0 0 fall 1.5 2.5e-11 3.5e-11 -4e-15 -5e-07 0.0"]
-    point = characterise.pair_edges(lines, "case")
+    point = decks.pair_edges(lines, "case")
     assert point == ["POINT 0 0 1.5 1.5 3e-11 2.5e-11 4e-11 3.5e-11 -1e-14 -4e-15 -2e-07 -5e-07 1.2 0.0"]
 
 
@@ -464,11 +465,11 @@ def test_edges_joined_rise_then_fall():
 ])
 def test_garbled_edge_lines_fail(lines):
     with pytest.raises(CharError):
-        characterise.pair_edges(lines, "case")
+        decks.pair_edges(lines, "case")
 
 
 def test_disable_tables_in_ns():
-    tables = characterise.parse_disable(["OFF 0 0 rise -5e-12 4e-10", "OFF 0 0 fall 3e-11 5e-10"], ONE, "case")
+    tables = decks.parse_disable(["OFF 0 0 rise -5e-12 4e-10", "OFF 0 0 fall 3e-11 5e-10"], ONE, "case")
     assert tables["cell_rise"] == [[pytest.approx(-0.005)]]
     assert tables["cell_fall"] == [[pytest.approx(0.03)]]
     assert tables["rise_transition"] == [[pytest.approx(0.4)]]
@@ -484,7 +485,7 @@ def test_disable_tables_in_ns():
 ])
 def test_garbled_disable_lines_fail(lines):
     with pytest.raises(CharError):
-        characterise.parse_disable(lines, ONE, "case")
+        decks.parse_disable(lines, ONE, "case")
 
 
 # --- updating earlier results ------------------------------------------------------
@@ -497,19 +498,36 @@ def test_update_replaces_only_named_cells(tmp_path):
 
 
 def test_update_without_earlier_results_fails(tmp_path):
-    with pytest.raises(characterise.CharError, match="no earlier results to update"):
+    with pytest.raises(decks.CharError, match="no earlier results to update"):
         characterise.updated(tmp_path / "missing.json", {"tt": {}, "ss": {}})
 
 
 def test_update_of_garbled_results_fails(tmp_path):
     path = tmp_path / "results.json"
     path.write_text("{ not json")
-    with pytest.raises(characterise.CharError, match="no earlier results to update"):
+    with pytest.raises(decks.CharError, match="no earlier results to update"):
         characterise.updated(path, {"tt": {}, "ss": {}})
 
 
 def test_update_with_other_corners_fails(tmp_path):
     path = tmp_path / "results.json"
     path.write_text(json.dumps({"tt": {}}))
-    with pytest.raises(characterise.CharError, match="not \\['ss', 'tt'\\]"):
+    with pytest.raises(decks.CharError, match="not \\['ss', 'tt'\\]"):
         characterise.updated(path, {"tt": {}, "ss": {}})
+
+
+def imports_of(module):
+    tree = ast.parse((Path(__file__).resolve().parents[1] / "char" / f"{module}.py").read_text())
+    found = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.ImportFrom) and node.module and node.module.startswith("char"):
+            found |= {node.module} if node.module != "char" else {f"char.{a.name}" for a in node.names}
+        elif isinstance(node, ast.Import):
+            found |= {a.name for a in node.names if a.name.startswith("char")}
+    return found
+
+
+def test_imports_run_one_way():
+    assert not imports_of("decks") & {"char.characterise", "char.sequential"}
+    assert "char.characterise" not in imports_of("sequential")
+    assert {"char.decks", "char.sequential"} <= imports_of("characterise")

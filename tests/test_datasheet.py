@@ -7,7 +7,7 @@ import json
 import pytest
 
 from char import datasheet
-from char.characterise import load_table
+from char.decks import load_table
 from char.datasheet import DatasheetError
 
 INDEX = {"slew_ns": [0.02, 0.1], "load_pf": [0.001, 0.01, 0.1]}

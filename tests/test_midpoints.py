@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from char import libparse, midpoints
-from char.characterise import CharError, load_corners, load_table
+from char.decks import CharError, load_corners, load_table
 
 CASES = Path(__file__).with_name("cases")
 

@@ -10,7 +10,7 @@ import numpy
 import pytest
 
 from char import calibration, ring
-from char.characterise import CharError, load_corners
+from char.decks import CharError, load_corners
 
 CASES = Path(__file__).with_name("cases")
 LINEAR = CASES / "ring_linear.lib"

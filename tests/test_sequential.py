@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from char import sequential
-from char.characterise import CharError
+from char.decks import CharError
 
 
 # --- result lines ------------------------------------------------------------

@@ -26,7 +26,7 @@ The table below lists where each view of a cell lives.
 | Verilog | `cells/CELL.v` | written apart from the layout |
 | LEF | `lef/CELL.lef`, `lef/bf_site.lef` | `layout/lef.py` from the drawn pins and metal |
 | Extracted netlist | `build/extracted/CELL.spice` (not committed) | `signoff extract` |
-| Liberty | `lib/bf_slices_tt_1p20V_25C.lib`, `lib/bf_slices_ss_1p08V_125C.lib` | `char/characterise.py` and `char/liberty.py` from the extracted netlists |
+| Liberty | `lib/bf_slices_tt_1p20V_25C.lib`, `lib/bf_slices_ss_1p08V_125C.lib` | `char/characterise.py` (jobs), `char/decks.py` and `char/sequential.py` (ngspice decks and their parsers) and `char/liberty.py`, from the extracted netlists |
 | Specify delays | the `specify` block of `cells/CELL.v` | `char/verilog.py` from the tt Liberty |
 | Kit comparison | `doc/kit_comparison.rst` | `char/compare.py` from both Liberty files and both LEFs |
 | Characterisation datasheet | `doc/characterisation.rst` | `char/datasheet.py` from the cell table and the cost record of the last characterisation |
