@@ -6,6 +6,8 @@ PYTHON_BASE ?= python3
 VENV        := .venv
 PYTHON      := $(VENV)/bin/python
 SIGNOFF     ?= signoff
+OPENROAD    ?= openroad
+PYTHON_EXE  ?= /opt/eda/bin/python
 CONFIG      := signoff/slices.toml
 
 export PDK_ROOT ?= /opt/pdk
@@ -13,8 +15,9 @@ export PDK      := ihp-sg13g2
 
 LAYOUT_SOURCES := $(filter-out layout/render.py,$(wildcard tech/*.py tech/*.toml layout/*.py layout/cells/*.py))
 CHAR_SOURCES   := $(wildcard char/*.py char/*.toml) signoff/slices.limits.toml
+BLOCK_SOURCES  := block/slice_demo.v block/pnr.tcl block/check.py block/merge.py
 
-.PHONY: all venv cells extract lib verilog midpoints calibration kitcheck signoff test unit views clean
+.PHONY: all venv cells extract lib verilog block midpoints calibration kitcheck paths signoff test unit views clean
 
 all: signoff
 
@@ -64,6 +67,20 @@ views: verilog
 	$(PYTHON) -m char.compare
 	$(PYTHON) -m char.datasheet
 
+# --- routed block ------------------------------------------------------------
+
+# every row cell placed and routed in OpenROAD, merged with the GDS of this build
+build/block/ready: $(wildcard lef/*.lef) build/gds/ready $(BLOCK_SOURCES) $(wildcard lib/*.lib) $(CONFIG)
+	mkdir -p build/block
+	$(PYTHON) -m block.check
+	$(OPENROAD) -exit -no_init block/pnr.tcl > build/block/pnr.log 2>&1 || { tail -n 30 build/block/pnr.log; exit 1; }
+	grep "routing wall time" build/block/pnr.log
+	$(PYTHON) -m block.check --def build/block/slice_demo.def
+	$(PYTHON_EXE) block/merge.py
+	touch $@
+
+block: build/block/ready
+
 # --- pictures ----------------------------------------------------------------
 
 .PHONY: pictures
@@ -84,15 +101,18 @@ kitcheck: lib
 	$(PYTHON) -m char.compare --check --tt-lib build/lib/bf_slices_tt_1p20V_25C.lib \
 		--ss-lib build/lib/bf_slices_ss_1p08V_125C.lib --lef build/lef
 
+paths: lib
+	$(PYTHON) -m char.paths --lib build/lib --extracted build/extracted --work build/paths
+
 # --- checks ------------------------------------------------------------------
 
-signoff: verilog
+signoff: verilog block
 	$(SIGNOFF) run $(CONFIG)
 
 unit: extract
 	$(PYTHON) -m pytest -q tests
 
-test: unit midpoints calibration kitcheck signoff
+test: unit midpoints calibration kitcheck paths signoff
 
 clean:
 	rm -rf build

@@ -8,7 +8,7 @@ module bf_buf_1 (A, X);
   input  A;
   output X;
 
-  assign X = A;
+  buf (X, A);
 
   // specify delays written by char/verilog.py from the tt Liberty
   specify

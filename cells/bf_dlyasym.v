@@ -8,7 +8,7 @@ module bf_dlyasym (A, Z);
   input  A;
   output Z;
 
-  assign Z = A;
+  buf (Z, A);
 
   // specify delays written by char/verilog.py from the tt Liberty
   specify

@@ -8,7 +8,7 @@ module bf_inv_1 (A, Y);
   input  A;
   output Y;
 
-  assign Y = ~A;
+  not (Y, A);
 
   // specify delays written by char/verilog.py from the tt Liberty
   specify

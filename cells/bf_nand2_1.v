@@ -9,7 +9,7 @@ module bf_nand2_1 (A, B, Y);
   input  B;
   output Y;
 
-  assign Y = ~(A & B);
+  nand (Y, A, B);
 
   // specify delays written by char/verilog.py from the tt Liberty
   specify

@@ -9,11 +9,11 @@ module bf_tbuf (A, OE, Z);
   input  OE;
   output Z;
 
-  assign Z = OE ? A : 1'bz;
+  bufif1 (Z, A, OE);
 
   // specify delays written by char/verilog.py from the tt Liberty
   specify
-    (A => Z) = (0.0875, 0.0735);
-    (OE => Z) = (0.0663, 0.0294, 0.0074, 0.0663, 0.0365, 0.0294);
+    (A => Z) = (0.0791, 0.0678);
+    (OE => Z) = (0.0581, 0.0246, 0.0017, 0.0581, 0.0266, 0.0246);
   endspecify
 endmodule

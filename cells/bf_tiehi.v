@@ -7,5 +7,5 @@
 module bf_tiehi (H);
   output H;
 
-  assign H = 1'b1;
+  buf (H, 1'b1);
 endmodule

@@ -7,5 +7,5 @@
 module bf_tielo (L);
   output L;
 
-  assign L = 1'b0;
+  buf (L, 1'b0);
 endmodule

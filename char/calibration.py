@@ -9,6 +9,7 @@ from pathlib import Path
 
 from char import ring
 from char.decks import CharError, header, load_corners, number, run_deck, subckt_ports
+from char.midpoints import PENDING, listed_misses
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -18,6 +19,10 @@ CYCLES   = 5        # periods averaged
 WINDOW   = 25       # predicted periods simulated
 STEP     = 0.001    # ns, largest time step
 WAVES    = "waves.txt"
+
+# The ramp bias, measured on this ring, holds 2.5 % of the 5 % ring-agreement budget.
+SHARE_PCT = 2.5
+ROW       = "project:calibration:"
 
 
 @dataclass
@@ -95,6 +100,16 @@ def calibrate(corner_name, extracted=ROOT / "build" / "extracted", work=ROOT / "
     return Calibration(corner_name, simulated, predicted, folder)
 
 
+# --- judgement ---------------------------------------------------------------
+
+def judge(results, listed):
+    """Corners past the share and not listed, and listed corners that no longer miss."""
+    missing = {result.corner for result in results if not abs(result.error_pct) <= SHARE_PCT}
+    unlisted = sorted(corner for corner in missing if corner not in listed)
+    stale = sorted(corner for corner in listed if corner not in missing)
+    return unlisted, stale
+
+
 # --- command line ------------------------------------------------------------
 
 def main(argv=None):
@@ -103,16 +118,29 @@ def main(argv=None):
     parser.add_argument("--extracted", default=str(ROOT / "build" / "extracted"))
     parser.add_argument("--work", default=str(ROOT / "build" / "ring"))
     parser.add_argument("--stages", type=int, default=STAGES)
+    parser.add_argument("--pending", default=str(PENDING))
     args = parser.parse_args(argv)
     names = args.corners or list(load_corners())
     try:
+        listed = listed_misses(args.pending, ROW)
         results = [calibrate(name, args.extracted, args.work, args.stages) for name in names]
     except (CharError, ring.RingError) as error:
         sys.exit(f"ring calibration failed: {error}")
-    print(f"{args.stages}-stage {ring.INVERTER[0]} ring, error = (Liberty - ngspice) / ngspice")
-    print(f"{'corner':8}{'ngspice_ns':>12}{'liberty_ns':>12}{'error_pct':>11}")
+    print(f"{args.stages}-stage {ring.INVERTER[0]} ring, error = (Liberty - ngspice) / ngspice, "
+          f"limit {SHARE_PCT:g} %")
+    print(f"{'corner':8}{'ngspice_ns':>12}{'liberty_ns':>12}{'error_pct':>11}  result")
     for result in results:
-        print(f"{result.corner:8}{result.simulated:12.5f}{result.predicted:12.5f}{result.error_pct:+11.2f}")
+        verdict = "pass" if abs(result.error_pct) <= SHARE_PCT else (
+            "listed" if result.corner in listed else "FAIL")
+        print(f"{result.corner:8}{result.simulated:12.5f}{result.predicted:12.5f}{result.error_pct:+11.2f}"
+              f"  {verdict}")
+    if args.corners:
+        listed = {corner: reason for corner, reason in listed.items() if corner in names}
+    unlisted, stale = judge(results, listed)
+    for corner in stale:
+        print(f"pending row {ROW}{corner} lists no miss: remove the row")
+    if unlisted or stale:
+        sys.exit(1)
 
 
 if __name__ == "__main__":

@@ -68,6 +68,53 @@ def read_cost(path):
     return cost
 
 
+METHOD_NAMES = {
+    "swing":   "charge over the whole swing",
+    "half":    "charge to the 50 % point",
+    "matched": "delay-matched to a bf_inv_1 driver",
+    "bounded": "delay-matched, no lower than charge over swing / 1.35",
+}
+CHOSEN = "swing"
+BIT_LINE_PATH = "cfgbit/"
+
+
+def read_study(path):
+    """The pin-capacitance study's summary: every method with its ratios, ring and path errors."""
+    try:
+        study = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise DatasheetError(f"pin capacitance study {path} not readable: {error}") from None
+    methods = study.get("methods") if isinstance(study, dict) else None
+    if not isinstance(methods, dict) or set(methods) != set(METHOD_NAMES):
+        raise DatasheetError(f"{path} holds methods {sorted(methods) if isinstance(methods, dict) else methods!r}, "
+                             f"not {sorted(METHOD_NAMES)}")
+    keys = None
+    for name, found in methods.items():
+        try:
+            low, high = found["ratio_to_swing"]
+            rings = {corner: float(value) for corner, value in found["ring_error_pct"].items()}
+            errors = {key: float(value) for key, value in found["path_error_pct"].items()}
+        except (KeyError, TypeError, ValueError):
+            raise DatasheetError(f"{path}: method {name} is garbled") from None
+        if not (0 < low <= high) or len(rings) != CORNERS or not errors:
+            raise DatasheetError(f"{path}: method {name} has ratios {low}, {high}, {len(rings)} rings "
+                                 f"and {len(errors)} paths")
+        if keys is not None and set(errors) != keys:
+            raise DatasheetError(f"{path}: method {name} times other paths than the rest")
+        keys = set(errors)
+    return study
+
+
+def worst_path(errors, corner, bit_line=False):
+    """The largest error at a corner, among the bit-line paths or among the others."""
+    found = {key: value for key, value in errors.items()
+             if key.split("/")[1] == corner and key.startswith(BIT_LINE_PATH) == bit_line}
+    if not found:
+        raise DatasheetError(f"no path timed at {corner}")
+    key = max(sorted(found), key=lambda item: abs(found[item]))
+    return key, found[key]
+
+
 # --- cost model --------------------------------------------------------------
 
 def table_points(entry, index):
@@ -171,7 +218,42 @@ def minutes(seconds):
     return "" if seconds is None else f"{seconds / 60:.1f}"
 
 
-def document(table, cost, schematics, run):
+def method_section(lines, study):
+    heading(lines, 2, "Pin capacitance method")
+    methods = study["methods"]
+    chosen = methods[CHOSEN]
+    lines += wrap("Four methods of taking pin capacitance were compared by timing the project's "
+                  "paths (make paths) in OpenSTA with each method's Liberty against ngspice on the "
+                  "extracted cells, and by predicting the five-stage bf_inv_1 ring of the "
+                  "calibration. The delay tables are the same in every case. The figures below "
+                  f"are from {study['generator']} with a {study['slew_ns'] * 1e3:g} ps input slew "
+                  f"and {study['load_pf'] * 1e3:g} fF on each output of the measured cell. An "
+                  "error is OpenSTA or Liberty less ngspice, over ngspice.")
+    lines.append("")
+    rows = []
+    for name, found in methods.items():
+        low, high = found["ratio_to_swing"]
+        corners = list(found["ring_error_pct"])
+        cells = [", ".join(f"{value:+.2f} % ({key.split('/', 1)[0]})" for key, value in
+                           (worst_path(found["path_error_pct"], corner, bit_line) for corner in corners))
+                 for bit_line in (False, True)]
+        rows.append([METHOD_NAMES[name], f"{low:.2f} to {high:.2f}",
+                     ", ".join(f"{value:+.2f} %" for value in found["ring_error_pct"].values())] + cells)
+    lines += list_table(["Method", "Ratio to charge over swing", "Ring error, tt and ss",
+                         "Worst other path, tt and ss", "Bit-line path, tt and ss"],
+                        rows, [28, 14, 16, 24, 18])
+    worst = max(abs(worst_path(chosen["path_error_pct"], corner)[1]) for corner in chosen["ring_error_pct"])
+    ratios = [value for name, found in methods.items() if name != CHOSEN for value in found["ratio_to_swing"]]
+    lines += wrap(f"The library keeps {METHOD_NAMES[CHOSEN]}, whose paths come within {worst:.2f} % "
+                  "of ngspice apart from the bit-line path, and whose ring is within "
+                  + " and ".join(f"{abs(value):.2f} %" for value in chosen["ring_error_pct"].values())
+                  + f". The other methods give {min(ratios):.2f} to {max(ratios):.2f} times its "
+                  "values. The bit-line path drives BL of an open bit, which loads its driver far "
+                  "more than the closed bit whose capacitance the Liberty states, so it stays on "
+                  "the pending list.")
+
+
+def document(table, cost, schematics, run, study):
     built = built_rows(table, cost, schematics)
     point_cost, table_cost = fit(built)
     planned = planned_rows(table["index"])
@@ -179,14 +261,15 @@ def document(table, cost, schematics, run):
     measured = sum(row["measured_s"] for row in built)
     library = sum(row["model_s"] for row in built + planned)
 
-    lines = [".. generated by char/datasheet.py from char/cells.toml, the schematics and",
-             f".. {run}; do not edit", "",
+    lines = [".. generated by char/datasheet.py from char/cells.toml, the schematics,",
+             f".. {run} and the pin capacitance study; do not edit", "",
              "=================", "Characterisation", "=================", ""]
     lines += wrap("Every cell is characterised at tt and ss from the netlist that signoff "
                   "extract writes, with the kit's thresholds (delay at 50 %, slew from 20 % to "
                   "80 % of the supply) and a linear input ramp. This sheet gives the state in "
-                  "which each pin capacitance is taken, the constraint search and the cost of "
-                  "the runs against the characterisation budget.")
+                  "which each pin capacitance is taken and the study that chose its method, the "
+                  "tables of three-state outputs, the constraint search and the cost of the runs "
+                  "against the characterisation budget.")
 
     heading(lines, 1, "Pin capacitance")
     lines += wrap("Pin capacitance is the charge drawn from the pin's source over a rising and "
@@ -196,8 +279,21 @@ def document(table, cost, schematics, run):
     lines.append("")
     lines += list_table(["Cell", "Pin", "Other inputs"],
                         [list(row) for row in capacitance_states(table)], [20, 10, 70])
+    method_section(lines, study)
 
-    heading(lines, 2, "Constraint search")
+    heading(lines, 3, "Three-state outputs")
+    lines += wrap("A timer adds the capacitance of a three-state output to the net that it "
+                  "drives, so every table of such an output is indexed by the total load: the "
+                  "external load of the simulation plus the pin's rise capacitance for rise "
+                  "tables and its fall capacitance for fall tables. A disable arc is timed on two "
+                  "copies of the cell whose outputs are held 50 mV above and below the rail that "
+                  "the driver holds. The difference of their currents is the driver's conductance, "
+                  "from which the currents of the cell's own capacitance cancel. The delay runs "
+                  "from the enable at 50 % to that conductance falling to a tenth of its held "
+                  "value, and the transition is its time from 80 % to 20 %. No load takes part, "
+                  "so the disable tables are flat in load.")
+
+    heading(lines, 4, "Constraint search")
     lines += wrap("Setup, hold and minimum pulse width are 3 by 3 tables over data and enable "
                   "slew, found for each stored value. One ngspice process searches a whole "
                   "table. Its control script bisects the offset of each point, 8 steps across "
@@ -207,7 +303,7 @@ def document(table, cost, schematics, run):
                   "that the operating point sets the value it starts from, and it is judged by "
                   "the output half a supply from the wanted level at the end of the trial.")
 
-    heading(lines, 3, "Cost")
+    heading(lines, 5, "Cost")
     lines += wrap(f"The measured cost is {point_cost * 1e3:.2f} ms a transistor-point over every arc"
                   + (f" and {table_cost:.2f} s a transistor-table over every constraint table."
                      if table_cost else ", and no cell has a constraint table.")
@@ -235,10 +331,12 @@ def main(argv=None):
     parser.add_argument("--cost", default="build/char/cost.json")
     parser.add_argument("--schematics", default="cells")
     parser.add_argument("--run", default="the cost record of make views")
+    parser.add_argument("--study", default=str(ROOT / "study" / "pincap" / "results.json"))
     parser.add_argument("--out", default="doc/characterisation.rst")
     args = parser.parse_args(argv)
     try:
-        text, library = document(load_table(), read_cost(args.cost), args.schematics, args.run)
+        text, library = document(load_table(), read_cost(args.cost), args.schematics, args.run,
+                                 read_study(args.study))
     except DatasheetError as error:
         sys.exit(f"datasheet tables not written: {error}")
     Path(args.out).write_text(text)

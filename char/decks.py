@@ -21,8 +21,8 @@ DELAY_AT = 0.5
 SETTLE = 0.02                       # output within 2 % of a rail at the end of a window
 INTRINSIC_NS = 0.15                 # settling allowance of a one-stage cell, before slew and load
 DRIVE_NS_PER_PF = 25.0              # settling allowance for the load of a drive-1 output
-DISABLE_PULL_KOHM = 10.0            # pull to the other rail on a disabled three-state output
-DISABLE_MOVE = 0.1                  # disable delay ends when the output has moved 10 % of the supply
+DISABLE_PROBE = 0.05                # a disabled output is held this far either side of its driven rail
+DISABLE_OFF = 0.1                   # a driver is off at a tenth of its held conductance
 
 
 class CharError(Exception):
@@ -243,46 +243,52 @@ def enable_deck(cell, netlist, corner, arc, side, ports, index, points=None):
 
 
 def disable_deck(cell, netlist, corner, arc, side, ports, index, points=None):
-    """Two transients a table point: the enable falls with the output high, then low.
+    """Two transients a table point: the enable falls with the driver holding the output high, then low.
 
-    A resistor of DISABLE_PULL_KOHM to the other rail moves the released output;
-    the delay runs from the enable at 50 % to the output moving DISABLE_MOVE of the
-    supply from where the driver held it against that resistor, and the transition
-    is the 20 % to 80 % time of the swing from there to the other rail.
+    Two copies of the cell share every input. One output is held DISABLE_PROBE above
+    the rail that the driver holds and the other as far below, so the difference of
+    their currents is the driver's conductance alone: currents through the cell's
+    own capacitance, from the enable edge among them, are the same in both and
+    cancel. No load takes part, so the tables hold the driver turning off and are
+    flat in load. The delay runs from the enable at 50 % to the conductance falling
+    to DISABLE_OFF of its held value, and the transition is the time that it takes
+    from 80 % to 20 % of that value.
     """
     vdd = corner["vdd"]
     pin, output, data = arc["pin"], arc["output"], arc["data"]
     lines = header(f"{cell} {pin} disabling {output} at {corner['name']}", cell, netlist, corner)
-    lines += [f"V{pin} in 0 PWL(0 0 1 0)", f"V{data} data 0 0", "Vpull pull 0 0",
-              f"Rpull out pull {DISABLE_PULL_KOHM}k"]
-    nodes = {pin: "in", output: "out", data: "data", "VDD": "vdd", "VSS": "vss"}
+    lines += [f"V{pin} in 0 PWL(0 0 1 0)", f"V{data} data 0 0", "Vabove above 0 0", "Vbelow below 0 0"]
+    nodes = {pin: "in", output: "above", data: "data", "VDD": "vdd", "VSS": "vss"}
     hold_inputs(lines, nodes, side, vdd)
-    lines += [instance(cell, ports, nodes), "CL out 0 1f", ".control", "set num_threads=1"]
+    first = instance(cell, ports, nodes)
+    twin = dict(nodes, **{output: "below"})
+    second = instance(cell, ports, twin).split("\n")[-1].replace("X1 ", "X2 ", 1)
+    lines += [first, second, ".control", "set num_threads=1"]
 
-    for i, j, slew, load in points or grid(index):
-        ramp, settle = arc_window(arc, slew, load)
-        settle += 3 * DISABLE_PULL_KOHM * 1e3 * load * 1e-12 * 1e9
+    for i, j, slew, _ in points or grid(index):
+        ramp, settle = arc_window(arc, slew, 0.0)
         start = 0.02 + settle
         stop = start + ramp + settle
         step = max(ramp / 20, 0.0005)
         edge = " ".join(f"{value * 1e-9:.6g} {level:g}" for value, level in
                         ((0, vdd), (start, vdd), (start + ramp, 0), (stop + 1, 0)))
-        # output high goes to z pulled low (cell_fall), output low goes to z pulled high (cell_rise)
-        for edge_name, level, pull in (("fall", vdd, 0), ("rise", 0, vdd)):
+        # a driver holding the output high turns off in cell_fall, one holding it low in cell_rise
+        for edge_name, level in (("fall", vdd), ("rise", 0)):
             lines += [
                 f"alter @V{pin}[pwl] = [ {edge} ]",
                 f"alter V{data} dc = {level:g}",
-                f"alter Vpull dc = {pull:g}",
-                f"alter CL = {load:.6g}p",
+                f"alter Vabove dc = {level + DISABLE_PROBE:.6g}",
+                f"alter Vbelow dc = {level - DISABLE_PROBE:.6g}",
                 f"tran {step / 10:.4g}n {stop + 0.01:.6g}n 0 {step:.4g}n",
-                f"meas tran v_before find v(out) at={start:.6g}n",
-                f"let target = v_before {'-' if edge_name == 'fall' else '+'} {vdd * DISABLE_MOVE:.6g}",
+                "let conductance = abs(i(Vabove) - i(Vbelow))",
+                f"meas tran g_held find conductance at={start:.6g}n",
+                f"let off_mark = {DISABLE_OFF} * g_held",
+                f"let high_mark = {SLEW_HIGH} * g_held",
+                f"let low_mark = {SLEW_LOW} * g_held",
                 f"meas tran d_{edge_name} trig v(in) val={vdd * DELAY_AT} fall=1 "
-                f"targ v(out) val=$&target {edge_name}=1",
-                f"let low_mark = v_before + {SLEW_LOW} * ({pull:g} - v_before)",
-                f"let high_mark = v_before + {SLEW_HIGH} * ({pull:g} - v_before)",
-                f"meas tran s_{edge_name} trig v(out) val=$&low_mark {edge_name}=1 "
-                f"targ v(out) val=$&high_mark {edge_name}=1",
+                "targ conductance val=$&off_mark fall=last",
+                f"meas tran s_{edge_name} trig conductance val=$&high_mark fall=last "
+                "targ conductance val=$&low_mark fall=last",
                 f'echo "OFF {i} {j} {edge_name} $&d_{edge_name} $&s_{edge_name}" >> points.txt',
                 "destroy all",
             ]

@@ -57,6 +57,21 @@ def table_lines(kind, template, index, rows, indent, axes=("slew_ns", "load_pf")
     return lines
 
 
+def total_load_index(index, capacitance, kind):
+    """The load axis of a three-state output's table as the total load on the pin.
+
+    A timer adds the pin's own capacitance to the net it drives, so each table is
+    indexed by the external load of its simulation plus the pin capacitance of
+    the output's edge (rise for cell_rise, rise_transition and rise_power).
+    """
+    edges = {"cell_rise": "rise", "rise_transition": "rise", "rise_power": "rise",
+             "cell_fall": "fall", "fall_transition": "fall", "fall_power": "fall"}
+    if kind not in edges:
+        raise WriteError(f"no output edge for a {kind} table")
+    edge = edges[kind]
+    return dict(index, load_pf=[load + capacitance[edge] for load in index["load_pf"]])
+
+
 def when_expression(inputs, code, complements=None):
     """Liberty condition of a leakage state; complement inputs take the other level."""
     levels = dict(zip(inputs, code))
@@ -143,6 +158,7 @@ def cell_lines(name, entry, data, area, constraint_index=None):
                   "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
                   "      max_capacitance : 0.3;"]
         enable = entry.get("three_state", {}).get(output)
+        capacitance = None
         if enable:
             capacitance = data["capacitance"].get(output)
             if capacitance is None:
@@ -170,14 +186,18 @@ def cell_lines(name, entry, data, area, constraint_index=None):
                 lines.append(f'        when : "{expression}";')
             for kind_name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 if kind_name in tables:
-                    lines += table_lines(kind_name, "bf_delay", arc["index"], tables[kind_name], 8)
+                    index = arc["index"] if capacitance is None else total_load_index(arc["index"], capacitance,
+                                                                                       kind_name)
+                    lines += table_lines(kind_name, "bf_delay", index, tables[kind_name], 8)
             lines.append("      }")
         for arc in sorted(arcs, key=lambda item: item["arc"]["pin"]):
             if "rise_power" not in arc["tables"]:
                 continue
             lines += ["      internal_power () {", f'        related_pin : "{arc["arc"]["pin"]}";']
             for kind_name in ("rise_power", "fall_power"):
-                lines += table_lines(kind_name, "bf_energy", arc["index"], arc["tables"][kind_name], 8)
+                index = arc["index"] if capacitance is None else total_load_index(arc["index"], capacitance,
+                                                                                   kind_name)
+                lines += table_lines(kind_name, "bf_energy", index, arc["tables"][kind_name], 8)
             lines.append("      }")
         lines.append("    }")
     lines.append("  }")

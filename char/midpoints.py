@@ -32,18 +32,18 @@ WINDOW_PS = 0.25
 OUTSIDE_PCT, OUTSIDE_PS = 5.0, 2.0
 
 
-def listed_misses(path=PENDING):
-    """CELL/ARC keys whose misses stand on the pending list, with their reasons."""
+def listed_misses(path=PENDING, prefix=ROW):
+    """Keys after prefix (CELL/ARC here) whose misses stand on the pending list, with their reasons."""
     path = Path(path)
     if not path.is_file():
         raise CharError(f"{path} not found")
     listed = {}
     for line in path.read_text().splitlines():
         fields = line.split(None, 1)
-        if fields and fields[0].startswith(ROW):
+        if fields and fields[0].startswith(prefix):
             if len(fields) < 2:
                 raise CharError(f"{path}: row {fields[0]} has no reason")
-            listed[fields[0][len(ROW):]] = fields[1]
+            listed[fields[0][len(prefix):]] = fields[1]
     return listed
 
 
@@ -119,13 +119,43 @@ def disable_values(lines, where):
     return found
 
 
-def compare_arc(arguments):
+def offstate_capacitance(library, cell, output):
+    """Rise and fall pin capacitance in pF that a three-state output's load axis includes, else zero."""
+    pin = library.one("cell", cell).one("pin", output)
+    if "three_state" not in pin.attributes:
+        return {"rise": 0.0, "fall": 0.0}
+    found = {}
+    for edge in ("rise", "fall"):
+        text = pin.attributes.get(f"{edge}_capacitance")
+        try:
+            found[edge] = float(text)
+        except (TypeError, ValueError):
+            raise CharError(f"{cell} three-state pin {output} {edge}_capacitance is {text!r}") from None
+        if not found[edge] >= 0:
+            raise CharError(f"{cell} three-state pin {output} {edge}_capacitance is {found[edge]}")
+    return found
+
+
+def edge_of(kind):
+    return "rise" if kind in ("cell_rise", "rise_transition") else "fall"
+
+
+def compare_arc(arguments, place=midpoints):
+    """Rows of (cell, corner, arc, table, slew, load, table ns, ngspice ns, allowed ns, ok) at the
+    points that place picks from the slew and external load axes."""
     cell, entry, corner, arc, netlist, folder, library_path = arguments
     library = libparse.read(library_path)
     kind_of_arc = arc.get("type", "combinational")
     tables = {kind: libparse.timing_table(library, cell, arc["output"], arc["pin"], kind, kind_of_arc)
               for kind in KINDS}
-    points = midpoints(tables["cell_rise"].index_1, tables["cell_rise"].index_2)
+
+    # A three-state table is indexed by total load, so it is simulated with the pin's own share taken off.
+    own = offstate_capacitance(library, cell, arc["output"])
+    loads = [load - own["rise"] for load in tables["cell_rise"].index_2]
+    if not loads[0] > 0:
+        raise CharError(f"{cell} {arc['output']}: first total load {tables['cell_rise'].index_2[0]} pF "
+                        f"is not above the pin's own {own['rise']} pF")
+    points = place(tables["cell_rise"].index_1, loads)
     ports = subckt_ports(netlist, cell)
     kind = kind_of_arc
     side = side_states(entry, arc)
@@ -158,7 +188,7 @@ def compare_arc(arguments):
         if (found_i, found_j) != (i, j):
             raise CharError(f"{folder}: point {found_i} {found_j} out of order")
         for kind in KINDS:
-            table_ns = tables[kind].lookup(slew, load)
+            table_ns = tables[kind].lookup(slew, load + own[edge_of(kind)])
             ok, allowed = judge(table_ns, values[kind], slew, load, kind, kind_of_arc == "combinational")
             rows.append((cell, corner["name"], label, kind, slew, load,
                          table_ns, values[kind], allowed, ok))

@@ -119,6 +119,17 @@ def pin_capacitance(library, cell, pin, edge):
     raise RingError(f"{cell} pin {pin} has no {edge}_capacitance and no capacitance")
 
 
+def own_capacitance(library, cell, output, edge):
+    """An output's own pin capacitance in pF, which a timer adds to its net, else zero.
+
+    Only three-state outputs carry one in this library.
+    """
+    attributes = pin_group(library, cell, output).attributes
+    if f"{edge}_capacitance" not in attributes and "capacitance" not in attributes:
+        return 0.0
+    return pin_capacitance(library, cell, output, edge)
+
+
 # --- prediction --------------------------------------------------------------
 
 def look_up(arc, kind, slew, load):
@@ -141,14 +152,15 @@ def predict(library, stages, wire_pf=0.0, passes=PASSES):
         raise RingError(f"a ring of {len(arcs)} stages with {inversions} inverting stages "
                         "holds an even count of inversions and has no period")
 
-    # loads from the next stage's input pin
+    # loads from the next stage's input pin, and a three-state output's own
     count = len(arcs)
     result = [Stage(arc.cell, arc.pin, arc.output, arc.inverting) for arc in arcs]
     for position, stage in enumerate(result):
         following = arcs[(position + 1) % count]
         for edge in ("rise", "fall"):
             capacitance = pin_capacitance(library, following.cell, following.pin, edge)
-            stage.load[edge] = capacitance + wire_pf
+            own = own_capacitance(library, stage.cell, stage.output, edge)
+            stage.load[edge] = capacitance + own + wire_pf
         stage.transition = {"rise": START_SLEW, "fall": START_SLEW}
 
     def update(position, slews=True):

@@ -15,9 +15,11 @@ while the first cells were drawn, S1 and S2 come from the second review of
 the plan, A1 to A5 come from the review of the changes made while the
 first cells were drawn, E1 to E4 were found by the characteriser, its
 checks and the ring calibration, and F1 to F5 by the three-state and latch
-cells. T1, T2, C1, C3, C5 and C8 come from the review of the revised plan, G1
-to G12 were found while the library was moved onto the 3.78 um template, and
-H1 to H8 while the lean configuration bit was chosen, drawn and benched.
+cells. T1 to T3, C1 to C3, C5, C6 and C8 come from the review of the revised plan, G1
+to G12 were found while the library was moved onto the 3.78 um template,
+H1 to H8 while the lean configuration bit was chosen, drawn and benched, and
+J1 to J7 while the Liberty was timed in OpenSTA and the slice block was
+routed.
 Section numbers refer to benchfabric architecture. Rows whose part is not
 built yet name the test or run that will cover them.
 
@@ -293,8 +295,10 @@ built yet name the test or run that will cover them.
        slews of about 16 ps, below the 18.6 ps end point of the index, so the
        prediction extrapolates. At ss this exceeds the 2.5 % ramp-bias share.
      - moderate
-     - None yet. The figure stands on the pending list, and the ring
-       structures will be judged by their own spec rows.
+     - None yet. The ring structures will be judged by their own spec rows.
+       The calibration now fails past the 2.5 % share unless its corner is
+       listed (J7); it read -1.99 % at tt and -2.22 % at ss in the last
+       sign-off run of the bit.
      - ``make calibration`` at tt and ss.
    * - F1
      - A slow enable edge moves a three-state output before the enable
@@ -602,7 +606,125 @@ built yet name the test or run that will cover them.
        The keeper and the Q stage ride through them, and the bit holds at
        both corners.
      - Spec row cfgbit_kick.
-
+   * - T3
+     - An OpenSTA run of seven mixed cells, made in the review of the revised
+       plan, read up to 14 % above ngspice at tt although every table agreed
+       within 1 %. The three-state
+       tables ignored the capacitance of Z that OpenSTA adds to its net, and
+       the disable transitions held the RC of the characteriser's 10 kohm
+       test resistor, which OpenSTA carried onto Z with OE tied high.
+     - serious
+     - Three-state tables are indexed by total load, the pin's own rise or
+       fall capacitance included. Disable tables describe the driver
+       turning off (J1). ``make paths`` measured the seven-cell path at
+       +8.93 % (rise) and +13.49 % (fall) at tt with the Liberty of the
+       previous commit, and at +1.35 % and +0.40 % with this one.
+     - ``make paths`` at tt and ss; tests/test_tristate.py.
+   * - C2
+     - With three-state tables indexed by total load, sign-off's arcs check
+       places the index value on the pin as an external capacitor, so at
+       light loads it expects the delay of a load heavier by the pin's own
+       capacitance.
+     - serious
+     - The index follows the kit's total-load convention. An arcs item that
+       fails for this reason stands as a 'tool:' row with its figures, and
+       the project's three-state index test stands in.
+     - tests/test_tristate.py (table points at total load C against
+       ngspice with C less the pin capacitance outside); the midpoint check
+       of three-state arcs, which simulates the same way. The 33 arcs items
+       that fail for this reason, four of them setup and pulse width of
+       bf_cfgbit written with RWL high, stand as 'tool:' rows.
+       tests/test_sequential.py finds those constraints unchanged with the
+       read gate open and RBL loaded.
+   * - C6
+     - The 1.5 % pin-capacitance term of the 5 % ring budget assumed that
+       charge over swing was within 2 % of the in-circuit charge.
+     - moderate
+     - The pin-capacitance study (J2) kept charge over swing. Its measured
+       residual is the path check's error and the ring calibration's, which
+       the characterisation datasheet gives.
+     - ``make paths``; ``make calibration``.
+   * - J1
+     - A disable arc timed by the driver's current into an output held near
+       its rail read the enable's kick through the gate-drain capacitance
+       and the charge of the inner stack node: the current of bf_tbuf
+       reversed its sign during a 19 ps enable edge. Timed by the output
+       moving 10 % of the supply through 10 kohm with no load, it read
+       -1.3 ns at a 2.5 ns enable edge, when the driver had only doubled its
+       resistance.
+     - moderate
+     - Two copies of the cell share their inputs, and their outputs are held
+       50 mV above and below the driven rail. The difference of the two
+       currents is the driver's conductance alone. A disable ends when it
+       falls to a tenth of its held value, and the transition is its 80 %
+       to 20 % time. In the Liberty of this change bf_tbuf reads 26.6 ps
+       (fall) and 1.7 ps (rise) at the fastest enable edge at tt, with
+       transitions of 8.5 ps and 10.1 ps.
+     - tests/test_tristate.py: a stand-in whose conductance follows OE
+       linearly and as its square, with an OE kick, against the figures on
+       paper.
+   * - J2
+     - Input capacitance taken as charge over the whole swing was thought to
+       put gate-driving stages 8 to 21 % high. Once the three-state faults
+       were mended, the pin-capacitance study found that charge over swing
+       timed every path within 2.44 % of ngspice apart from the bit-line
+       path, while charge to the 50 % point and a delay-matched capacitance
+       (0.67 to 0.84 times it on the logic cells' pins, about equal on
+       bf_cfgbit's) put the paths up to 11.5 % and the bf_inv_1 ring 17 % to
+       19 % fast.
+     - moderate
+     - Charge over swing stays the library's method. The figures of all
+       four methods are in the characterisation datasheet.
+     - ``python study/pincap/run.py``; ``make paths``.
+   * - J3
+     - OpenSTA 3.1.0 keeps the slews of arcs whose input is tied, by tie
+       cells and by case analysis alike, on the latest arrival: the disable
+       transition of bf_tbuf landed on Z with OE tied high, and the tied
+       B input of bf_nand2_1 raised the slew on Y from 19.30 ps to 21.75 ps.
+     - moderate
+     - The disable transitions are the driver's (J1). The other tied arcs
+       are left as they are, and the path check includes their effect.
+     - ``make paths``.
+   * - J4
+     - BL of an open bit loads its driver far more than the closed bit whose
+       capacitance the Liberty states (1.54 fF at tt, sign-off's arcs check
+       read 1.54 fF to 5.76 fF over the states), so a path that writes
+       through an open bit times 8.7 % (tt) and 9.4 % (ss) fast on a rising
+       edge.
+     - moderate
+     - None. A column presents closed bits but one, so the Liberty keeps the
+       closed-bit load. The two rows stand on the pending list.
+     - ``make paths`` (path cfgbit).
+   * - J5
+     - Power straps over the core would short bf_cfgbit's Metal2 BL and RBL,
+       which stop 0.105 um inside the row edges, where a rail via's Metal2
+       landing reaches 0.145 um (from the drawn dimensions; no strap over a
+       bit was routed).
+     - serious
+     - The routed block keeps its TopMetal1 straps in the side margins. A
+       block wider than a strap pitch needs BL and RBL to stop 0.355 um
+       inside the row edges, or strap columns kept clear of bits.
+     - The switch-box array and the die, whose routed DRC and LVS will judge
+       it.
+   * - J6
+     - OpenROAD's initialize_floorplan snaps the core origin to whole rows: a
+       5.46 um margin became 7.56 um and the block lost a row without a
+       warning. pdngen sized a Metal5 ring with the width of TopMetal1,
+       placed no TopVia1 at its corners and removed its Metal5 sides, so the
+       block's grid has Metal1 rails and TopMetal1 straps only.
+     - minor
+     - Margins of whole rows. The block has no Metal5 ring.
+     - The routed check of sign-off.
+   * - J7
+     - The Verilog models passed a floating input through (bf_dlyasym was
+       ``assign Z = A``), where the transistors give an unknown, and the ring
+       calibration exited 0 whatever its error.
+     - moderate
+     - The models are written with gate primitives and a latch primitive.
+       The calibration fails past the 2.5 % ramp-bias share of the ring
+       budget unless its corner stands on the pending list.
+     - tests/test_verilog.py (an Icarus run of every model with each input
+       floating); tests/test_ring.py.
 
 Configuration bit candidates
 ============================

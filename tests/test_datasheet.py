@@ -93,7 +93,7 @@ def test_document_sums_the_library(tmp_path):
     cost = {cell: {"tt": {"arc": 6.0, "constraint": 3.0 if entry.get("latch") else 0.0},
                    "ss": {"arc": 6.0, "capacitance": 1.0, "constraint": 1e-9}}
             for cell, entry in table.items() if cell.startswith("bf_") and entry.get("arcs")}
-    text, library = datasheet.document(table, cost, "cells", "a test record")
+    text, library = datasheet.document(table, cost, "cells", "a test record", study_case())
     assert "a test record" in text
     assert "bf_cfgbit (planned)" not in text and "bf_mux4 (planned)" in text
     # the built cells' model adds up to their arc and constraint seconds
@@ -102,6 +102,75 @@ def test_document_sums_the_library(tmp_path):
     datasheet.model(built, point_cost, table_cost)
     assert sum(row["model_s"] for row in built) == pytest.approx(12.0 * len(cost) + 3.0)
     assert library > sum(row["model_s"] for row in built)
+
+
+# --- pin capacitance study ------------------------------------------------------
+
+def study_case():
+    errors = {"mixed7/tt/rise": 1.2, "mixed7/tt/fall": -2.5, "mixed7/ss/rise": 0.5, "mixed7/ss/fall": 0.7,
+              "cfgbit/tt/rise": -8.0, "cfgbit/ss/rise": -9.0}
+    methods = {name: {"ratio_to_swing": [1.0, 1.0] if name == "swing" else [0.7, 0.8],
+                      "ring_error_pct": {"tt": -2.0, "ss": -2.2},
+                      "path_error_pct": dict(errors)} for name in datasheet.METHOD_NAMES}
+    return {"generator": "a study case", "slew_ns": 0.05, "load_pf": 0.006, "methods": methods}
+
+
+def write_study(tmp_path, study):
+    path = tmp_path / "results.json"
+    path.write_text(json.dumps(study))
+    return path
+
+
+def test_study_reads_back(tmp_path):
+    assert datasheet.read_study(write_study(tmp_path, study_case()))["generator"] == "a study case"
+
+
+@pytest.mark.parametrize("order", [(-2.5, 1.2), (1.2, -2.5)])
+def test_worst_path_by_size_in_both_orders(order):
+    errors = {"a/tt/rise": order[0], "b/tt/fall": order[1], "c/ss/rise": 9.0, "cfgbit/tt/rise": -8.0}
+    key, value = datasheet.worst_path(errors, "tt")
+    assert value == -2.5 and key == ("a/tt/rise" if order[0] == -2.5 else "b/tt/fall")
+    assert datasheet.worst_path(errors, "tt", bit_line=True) == ("cfgbit/tt/rise", -8.0)
+
+
+def test_worst_path_of_an_untimed_corner_fails():
+    with pytest.raises(DatasheetError, match="no path timed at ff"):
+        datasheet.worst_path({"a/tt/rise": 1.0}, "ff")
+
+
+def garbled(change):
+    study = study_case()
+    change(study)
+    return study
+
+
+@pytest.mark.parametrize("study, message", [
+    (garbled(lambda study: study["methods"].pop("half")), "holds methods"),
+    (garbled(lambda study: study["methods"]["matched"].pop("ring_error_pct")), "garbled"),
+    (garbled(lambda study: study["methods"]["matched"].update(ratio_to_swing=[0.9, 0.8])), "ratios"),
+    (garbled(lambda study: study["methods"]["half"]["path_error_pct"].pop("cfgbit/ss/rise")), "other paths"),
+    (garbled(lambda study: study["methods"]["swing"]["path_error_pct"].update({"x/tt/rise": "much"})),
+     "garbled"),
+    ([], "holds methods"),
+])
+def test_garbled_study_fails(tmp_path, study, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_study(write_study(tmp_path, study))
+
+
+def test_missing_study_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="not readable"):
+        datasheet.read_study(tmp_path / "missing.json")
+
+
+def test_method_section_names_the_chosen_method_and_its_figures():
+    lines = []
+    datasheet.method_section(lines, study_case())
+    text = " ".join(lines)
+    assert "keeps charge over the whole swing" in text
+    assert "within 2.50 % of ngspice apart from the bit-line path" in text
+    assert "-2.50 % (mixed7), +0.70 % (mixed7)" in text
+    assert "-8.00 % (cfgbit), -9.00 % (cfgbit)" in text
 
 
 # --- pin states ----------------------------------------------------------------

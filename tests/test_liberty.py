@@ -175,3 +175,49 @@ def test_pulse_width_takes_the_wider_write(order):
 def test_missing_pulse_table_fails():
     with pytest.raises(liberty.WriteError):
         liberty.pulse_lines("bf_cfgbit", "WL", {"constraints": {"pulse_1": [[0.1, 0.1]]}}, CONSTRAINT_INDEX)
+
+
+# --- three-state load axis ---------------------------------------------------
+# A timer adds Z's own capacitance to the net, so every table of Z is indexed by
+# the external load of its simulation plus the capacitance of its output edge.
+
+TBUF = {"inputs": ["A", "OE"], "function": {"Z": "A"}, "three_state": {"Z": "!OE"},
+        "arcs": [{"pin": "A", "output": "Z", "sense": "positive_unate", "when": {"OE": 1}}]}
+
+
+def tbuf_results(rise, fall):
+    return {"bf_tbuf": {
+        "arcs": [{"arc": dict(TBUF["arcs"][0]), "tables": copy.deepcopy(TABLES)}],
+        "capacitance": {"A": {"rise": 0.002, "fall": 0.002}, "OE": {"rise": 0.003, "fall": 0.003},
+                        "Z": {"rise": rise, "fall": fall}},
+        "leakage": {"00": 1.0, "01": 2.0, "10": 3.0, "11": 4.0},
+    }}
+
+
+@pytest.mark.parametrize("rise, fall", [(0.0019, 0.0025), (0.0025, 0.0019)])
+def test_three_state_tables_indexed_by_total_load(rise, fall):
+    table = dict(TABLE, bf_tbuf=TBUF)
+    library = libparse.parse(liberty.library_text(CORNER, table, tbuf_results(rise, fall), LEF, "test"))
+    own = {"cell_rise": rise, "rise_transition": rise, "cell_fall": fall, "fall_transition": fall}
+    for kind, extra in own.items():
+        found = libparse.timing_table(library, "bf_tbuf", "Z", "A", kind)
+        assert found.index_2 == pytest.approx([load + extra for load in INDEX["load_pf"]])
+        assert found.values == TABLES[kind]
+    other = {"cell_rise": fall, "cell_fall": rise}
+    for kind, extra in other.items():
+        found = libparse.timing_table(library, "bf_tbuf", "Z", "A", kind)
+        assert found.index_2 != pytest.approx([load + extra for load in INDEX["load_pf"]])
+    power = library.one("cell", "bf_tbuf").one("pin", "Z").one("internal_power")
+    assert libparse.Table(power.one("rise_power")).index_2 == pytest.approx([0.006 + rise, 0.012 + rise])
+    assert libparse.Table(power.one("fall_power")).index_2 == pytest.approx([0.006 + fall, 0.012 + fall])
+
+
+def test_ordinary_output_keeps_the_external_load_axis(results):
+    library = libparse.parse(write(results))
+    for kind in ("cell_rise", "cell_fall"):
+        assert libparse.timing_table(library, "bf_inv_1", "Y", "A", kind).index_2 == INDEX["load_pf"]
+
+
+def test_unknown_table_kind_has_no_edge():
+    with pytest.raises(WriteError, match="no output edge"):
+        liberty.total_load_index(INDEX, {"rise": 0.001, "fall": 0.002}, "cell_skew")

@@ -169,3 +169,35 @@ def test_three_state_arc_takes_outside_bar_in_window():
     # 100 ps at a window point: 1.5 % passes the 5 % bar of a three-state arc, not the 1 % of a ring arc
     assert midpoints.judge(0.1015, 0.1, 0.05, 0.005, "cell_rise", ring=False)[0]
     assert not midpoints.judge(0.1015, 0.1, 0.05, 0.005, "cell_rise", ring=True)[0]
+
+
+# --- three-state load axis ---------------------------------------------------
+
+def tbuf_library(z_lines):
+    text = ("library (case) {\n  cell (bf_tbuf) {\n    pin (Z) {\n      direction : output;\n"
+            + z_lines + "    }\n    pin (Y) {\n      direction : output;\n    }\n  }\n}\n")
+    return libparse.parse(text)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.0019, 0.0025), (0.0025, 0.0019)])
+def test_offstate_capacitance_by_edge(rise, fall):
+    library = tbuf_library(f'      three_state : "!OE";\n      rise_capacitance : {rise};\n'
+                           f"      fall_capacitance : {fall};\n")
+    own = midpoints.offstate_capacitance(library, "bf_tbuf", "Z")
+    assert own == {"rise": rise, "fall": fall}
+    assert midpoints.edge_of("cell_rise") == midpoints.edge_of("rise_transition") == "rise"
+    assert midpoints.edge_of("cell_fall") == midpoints.edge_of("fall_transition") == "fall"
+
+
+def test_ordinary_output_has_no_offstate_capacitance():
+    assert midpoints.offstate_capacitance(tbuf_library(""), "bf_tbuf", "Y") == {"rise": 0.0, "fall": 0.0}
+
+
+@pytest.mark.parametrize("z_lines", [
+    '      three_state : "!OE";\n      rise_capacitance : 0.002;\n',
+    '      three_state : "!OE";\n      rise_capacitance : 0.002;\n      fall_capacitance : much;\n',
+    '      three_state : "!OE";\n      rise_capacitance : -0.002;\n      fall_capacitance : 0.002;\n',
+])
+def test_missing_or_garbled_offstate_capacitance_fails(z_lines):
+    with pytest.raises(CharError, match="capacitance"):
+        midpoints.offstate_capacitance(tbuf_library(z_lines), "bf_tbuf", "Z")

@@ -105,6 +105,20 @@ def test_plain_capacitance_without_edge_values(tmp_path):
     assert abs(prediction.period - 1.6 / 7) < PERIOD_TOLERANCE
 
 
+# An output pin with a capacitance of its own (a three-state output) adds it to
+# its net as a timer does: 0.001 pF rising and 0.002 pF falling on top of the
+# 0.005 and 0.003 pF above. The other edge's figure in its place must fail.
+
+@pytest.mark.parametrize("rise, fall", [(0.001, 0.002), (0.002, 0.001)])
+def test_output_pin_capacitance_joins_its_own_load(tmp_path, rise, fall):
+    text = edited(("    pin (Y) {\n      direction : output;\n",
+                   f"    pin (Y) {{\n      direction : output;\n      three_state : \"0\";\n"
+                   f"      rise_capacitance : {rise};\n      fall_capacitance : {fall};\n"))
+    stages = ring.predict(library(text, tmp_path), [INV] * 5, wire_pf=0.001).stages
+    assert stages[0].load == pytest.approx({"rise": 0.005 + rise, "fall": 0.003 + fall}, abs=1e-12)
+    assert stages[0].load != pytest.approx({"rise": 0.005 + fall, "fall": 0.003 + rise}, abs=1e-12)
+
+
 # --- sense and inversion count -----------------------------------------------
 
 def test_buffer_keeps_the_edge_and_inverter_turns_it():
@@ -287,3 +301,43 @@ def test_ngspice_period_matches_the_waveform(tmp_path):
 
     expected = ring.predict(ring.read(ring.corner_library("tt")), ring.inverter_ring(5)).period
     assert result.predicted == expected
+
+
+# --- calibration judgement ---------------------------------------------------
+# The error is (Liberty - ngspice) / ngspice; 2.5 % of 1.0 ns is 0.025 ns.
+
+def calibrated(corner, predicted):
+    return calibration.Calibration(corner, 1.0, predicted, Path("work"))
+
+
+@pytest.mark.parametrize("predicted, misses", [
+    (1.0249, False), (1.0251, True), (0.9751, False), (0.9749, True)])
+def test_calibration_share_just_past_fails_both_signs(predicted, misses):
+    unlisted, stale = calibration.judge([calibrated("tt", predicted)], {})
+    assert unlisted == (["tt"] if misses else [])
+    assert stale == []
+
+
+@pytest.mark.parametrize("order", [("tt", "ss"), ("ss", "tt")])
+def test_listed_miss_passes_and_other_corner_still_fails(order):
+    results = [calibrated(order[0], 1.03), calibrated(order[1], 0.96)]
+    unlisted, stale = calibration.judge(results, {order[0]: "ramp bias"})
+    assert unlisted == [order[1]] and stale == []
+
+
+def test_listed_corner_that_no_longer_misses_is_stale():
+    unlisted, stale = calibration.judge([calibrated("tt", 1.01)], {"tt": "ramp bias"})
+    assert unlisted == [] and stale == ["tt"]
+
+
+def test_listed_corner_that_was_not_run_is_stale():
+    unlisted, stale = calibration.judge([calibrated("tt", 1.01)], {"ff": "not run"})
+    assert stale == ["ff"]
+
+
+def test_calibration_with_an_unreadable_pending_list_fails(tmp_path):
+    (tmp_path / "pending").write_text("project:calibration:tt\n")
+    with pytest.raises(SystemExit, match="has no reason"):
+        calibration.main(["tt", "--pending", str(tmp_path / "pending"), "--work", str(tmp_path / "w")])
+    with pytest.raises(SystemExit, match="not found"):
+        calibration.main(["tt", "--pending", str(tmp_path / "missing"), "--work", str(tmp_path / "w")])

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from char import sequential
+from char import decks, sequential
 from char.decks import CharError
 
 
@@ -114,3 +114,35 @@ def test_trial_judged_at_half_the_supply(tmp_path, value, level, passes):
     else:
         with pytest.raises(CharError, match="no pass"):
             sequential.job_constraint(arguments)
+
+
+# --- read line during a write --------------------------------------------------
+# Sign-off's arcs check also writes bf_cfgbit with RWL high, where the read gate
+# hangs RBL on Q, and loads RBL with the first point of its total-load axis.
+# The search finds the same setup and pulse width with the read gate open and
+# RBL loaded as with it closed, which stands in for those items.
+
+EXTRACTED = Path(__file__).resolve().parents[1] / "build" / "extracted" / "bf_cfgbit.spice"
+
+
+def searched(tmp_path, corner, kind, index, side, rbl_ff=None):
+    entry = decks.load_table()["bf_cfgbit"]
+    netlist = EXTRACTED.resolve()
+    deck = sequential.constraint_deck("bf_cfgbit", netlist, decks.load_corners()[corner], entry["latch"], side,
+                                      decks.subckt_ports(netlist, "bf_cfgbit"), kind, 1, index)
+    if rbl_ff is not None:
+        deck = deck.replace("\n.control", f"\nCRBL rbl 0 {rbl_ff}f\n.control", 1)
+    folder = tmp_path / f"{corner}_{kind}_{side['RWL']}_{rbl_ff}"
+    table, _ = sequential.parse_constraints(decks.run_deck(folder, deck), (1, 1), folder)
+    return table[0][0]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("kind, index", [
+    ("pulse", {"data_ns": [sequential.FAST_NS], "enable_ns": [0.0186]}),
+    ("setup", {"data_ns": [0.08], "enable_ns": [0.0186]}),
+])
+def test_open_read_gate_leaves_the_constraint(tmp_path, corner, kind, index):
+    closed = searched(tmp_path, corner, kind, index, {"RWL": 0})
+    for rbl_ff in (1.0, 4.1):
+        assert searched(tmp_path, corner, kind, index, {"RWL": 1}, rbl_ff) == pytest.approx(closed, abs=1e-6)

@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -100,11 +102,13 @@ def test_committed_delays_match_liberty():
                     continue
                 rise = libparse.timing_table(library, cell.args[0], pin.args[0], related, "cell_rise", kind)
                 fall = libparse.timing_table(library, cell.args[0], pin.args[0], related, "cell_fall", kind)
-                i = min(range(len(rise.index_1)), key=lambda k: abs(rise.index_1[k] - 0.02))
-                j = min(range(len(rise.index_2)), key=lambda k: abs(rise.index_2[k] - 0.005))
-                assert (fall.index_1, fall.index_2) == (rise.index_1, rise.index_2)
-                expected[cell.args[0]].setdefault((related, pin.args[0]), {})[kind] = (
-                    rise.values[i][j], fall.values[i][j])
+                # a three-state output's rise and fall tables have load axes of their own
+                picked = []
+                for table in (rise, fall):
+                    i = min(range(len(table.index_1)), key=lambda k: abs(table.index_1[k] - 0.02))
+                    j = min(range(len(table.index_2)), key=lambda k: abs(table.index_2[k] - 0.005))
+                    picked.append(table.values[i][j])
+                expected[cell.args[0]].setdefault((related, pin.args[0]), {})[kind] = tuple(picked)
 
     assert expected["bf_inv_1"] and expected["bf_dlyasym"]
     for cell, arcs in expected.items():
@@ -174,3 +178,200 @@ def test_latch_checks_written_as_setuphold_and_width():
     block = verilog.specify_block([], [("setuphold", "D", "G", 0.08, -0.01), ("width", "G", 0.09)])
     assert "$setuphold(negedge G, D, 0.0800, -0.0100);" in block
     assert "$width(posedge G, 0.0900);" in block
+
+
+# --- floating inputs ---------------------------------------------------------
+# Each model runs its own bench from the float benches, which prints a STEP
+# line for every vector: the inputs, the outputs seen and the outputs wanted.
+
+CASES = ROOT / "tests" / "cases"
+FLOAT_BENCHES = CASES / "verilog_float.v"
+PARTS = {"bf_cfgbit2": ["bf_cfgbit"]}
+STEP = re.compile(r"STEP(.*?) : (.*?) : (.*)")
+LEVEL = re.compile(r"(\w+)=([01xz])")
+
+
+class BenchError(Exception):
+    pass
+
+
+def model_files(cell):
+    return [MODELS / f"{name}.v" for name in (cell, *PARTS.get(cell, ()))]
+
+
+def model_ports(path, cell):
+    """(inputs, outputs) of the module cell in path, in declaration order."""
+    module = re.search(rf"^module {cell}\b.*?^endmodule\b", path.read_text(), re.S | re.M)
+    if module is None:
+        raise BenchError(f"{path} holds no module {cell}")
+    declared = re.findall(r"^\s*(input|output)\s+(\w+)\s*;", module[0], re.M)
+    return ([name for kind, name in declared if kind == "input"],
+            [name for kind, name in declared if kind == "output"])
+
+
+def float_run(cell, models, folder):
+    """What vvp prints for the float bench of cell, run on the given model files."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} not found on PATH")
+    image = folder / f"float_{cell}.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", "-s", f"float_{cell}", "-o", str(image),
+                               str(FLOAT_BENCHES), *map(str, models)], capture_output=True, text=True)
+    if compiled.returncode:
+        raise BenchError(f"iverilog failed on float_{cell}: {compiled.stderr.strip()}")
+    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=60)
+    if ran.returncode:
+        raise BenchError(f"vvp failed on float_{cell}: {ran.stderr.strip()}")
+    return ran.stdout
+
+
+def levels(text):
+    found = {}
+    for word in text.split():
+        match = LEVEL.fullmatch(word)
+        if match is None or match[1] in found:
+            raise BenchError(f"unreadable level {word!r}")
+        found[match[1]] = match[2]
+    return found
+
+
+def float_misses(printed, inputs, outputs):
+    """Steps whose outputs differ from the bench's wanted levels, and inputs or outputs the bench leaves out."""
+    lines = printed.splitlines()
+    if "DONE" not in lines:
+        raise BenchError("the bench did not finish")
+    steps = []
+    for line in lines:
+        if not line.startswith("STEP"):
+            continue
+        match = STEP.fullmatch(line)
+        if match is None:
+            raise BenchError(f"unreadable step {line!r}")
+        applied, seen, wanted = map(levels, match.groups())
+        if list(applied) != inputs or set(seen) != set(outputs) or set(wanted) != set(outputs):
+            raise BenchError(f"step {line!r} does not name the ports {inputs} and {outputs}")
+        steps.append((applied, seen, wanted))
+
+    def known(applied, *but):
+        return all(level in "01" for pin, level in applied.items() if pin not in but)
+
+    misses = []
+    for applied, seen, wanted in steps:
+        vector = " ".join(f"{pin}={level}" for pin, level in applied.items())
+        misses += [f"{vector}: {pin} is {seen[pin]}, wanted {wanted[pin]}" for pin in outputs if seen[pin] != wanted[pin]]
+
+    # coverage of the bench itself
+    for pin in inputs:
+        floated = [wanted for applied, _, wanted in steps if applied[pin] == "z" and known(applied, pin)]
+        if not any("x" in wanted.values() for wanted in floated):
+            misses.append(f"no step floats {pin} alone and wants x on an output")
+    for pin in outputs:
+        if not any(wanted[pin] in "01" for applied, _, wanted in steps if known(applied)):
+            misses.append(f"no step with every input known wants a level on {pin}")
+    return misses
+
+
+@pytest.mark.parametrize("cell", sorted(path.stem for path in MODELS.glob("*.v")))
+def test_floating_input_gives_x(cell, tmp_path):
+    files = model_files(cell)
+    inputs, outputs = model_ports(files[0], cell)
+    assert float_misses(float_run(cell, files, tmp_path), inputs, outputs) == []
+
+
+# Models of the old form, which pass a floating input on as z or ignore it.
+@pytest.mark.parametrize("cell, case, miss", [
+    ("bf_dlyasym", "dlyasym_assign.v", "A=z: Z is z, wanted x"),
+    ("bf_tbuf",    "tbuf_assign.v",    "A=z OE=1: Z is z, wanted x"),
+    ("bf_cfgbit",  "cfgbit_always.v",  "WL=1 WLB=0 BL=z RWL=1 RWLB=0: Q is z, wanted x"),
+    ("bf_cfgbit",  "cfgbit_always.v",  "WL=z WLB=1 BL=0 RWL=1 RWLB=0: Q is 1, wanted x"),
+    ("bf_cfgbit",  "cfgbit_always.v",  "WL=0 WLB=z BL=0 RWL=1 RWLB=0: QB is 0, wanted x"),
+    ("bf_cfgbit",  "cfgbit_always.v",  "WL=0 WLB=1 BL=1 RWL=0 RWLB=z: RBL is z, wanted x"),
+])
+def test_passing_model_rejected(cell, case, miss, tmp_path):
+    inputs, outputs = model_ports(CASES / case, cell)
+    assert miss in float_misses(float_run(cell, [CASES / case], tmp_path), inputs, outputs)
+
+
+def test_model_without_bench_fails(tmp_path):
+    model = tmp_path / "bf_nokit.v"
+    model.write_text("module bf_nokit (A, Y);\n  input  A;\n  output Y;\n  not (Y, A);\nendmodule\n")
+    with pytest.raises(BenchError, match="iverilog failed on float_bf_nokit"):
+        float_run("bf_nokit", [model], tmp_path)
+
+
+@pytest.mark.parametrize("present, absent", [([], "iverilog"), (["iverilog"], "vvp")])
+def test_missing_simulator_fails(present, absent, tmp_path, monkeypatch):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    for tool in present:
+        (tools / tool).symlink_to(shutil.which(tool))
+    monkeypatch.setenv("PATH", str(tools))
+    with pytest.raises(BenchError, match=f"{absent} not found"):
+        float_run("bf_inv_1", model_files("bf_inv_1"), tmp_path)
+
+
+def test_ports_of_latch_model_leave_out_its_primitive():
+    assert model_ports(MODELS / "bf_cfgbit.v", "bf_cfgbit") == (["WL", "WLB", "BL", "RWL", "RWLB"], ["RBL", "Q", "QB"])
+
+
+def test_ports_of_missing_module_fail():
+    with pytest.raises(BenchError, match="no module bf_nokit"):
+        model_ports(MODELS / "bf_inv_1.v", "bf_nokit")
+
+
+# --- judging a printout ------------------------------------------------------
+
+NAND_PRINTOUT = """STEP A=1 B=1 : Y=0 : Y=0
+STEP A=0 B=1 : Y=1 : Y=1
+STEP A=z B=1 : Y=x : Y=x
+STEP A=1 B=z : Y=x : Y=x
+DONE
+"""
+
+
+def nand_misses(printed):
+    return float_misses(printed, ["A", "B"], ["Y"])
+
+
+def test_good_printout_has_no_miss():
+    assert nand_misses(NAND_PRINTOUT) == []
+
+
+@pytest.mark.parametrize("seen, wanted", [("z", "x"), ("x", "z"), ("1", "x"), ("x", "1"), ("0", "1"), ("1", "0")])
+def test_other_level_is_a_miss(seen, wanted):
+    printed = NAND_PRINTOUT.replace("STEP A=0 B=1 : Y=1 : Y=1", f"STEP A=0 B=1 : Y={seen} : Y={wanted}")
+    assert nand_misses(printed) == [f"A=0 B=1: Y is {seen}, wanted {wanted}"]
+
+
+def test_input_floated_with_another_is_not_covered():
+    printed = NAND_PRINTOUT.replace("STEP A=1 B=z : Y=x : Y=x", "STEP A=z B=z : Y=x : Y=x")
+    assert nand_misses(printed) == ["no step floats B alone and wants x on an output"]
+
+
+def test_floating_input_wanting_a_level_is_not_covered():
+    printed = NAND_PRINTOUT.replace("STEP A=1 B=z : Y=x : Y=x", "STEP A=0 B=z : Y=1 : Y=1")
+    assert nand_misses(printed) == ["no step floats B alone and wants x on an output"]
+
+
+def test_output_never_known_is_a_miss():
+    printed = "STEP A=z B=1 : Y=x : Y=x\nSTEP A=1 B=z : Y=x : Y=x\nDONE\n"
+    assert nand_misses(printed) == ["no step with every input known wants a level on Y"]
+
+
+def test_model_with_no_ports_needs_only_done():
+    assert float_misses("DONE\n", [], []) == []
+
+
+@pytest.mark.parametrize("printed", [
+    NAND_PRINTOUT.replace("DONE\n", ""),
+    "",
+    NAND_PRINTOUT.replace("Y=x : Y=x", "Y=x Y=x", 1),
+    NAND_PRINTOUT.replace("A=z B=1 : Y=x", "A=z B=1 : Y=X"),
+    NAND_PRINTOUT.replace("A=0 B=1", "A=0 C=1"),
+    NAND_PRINTOUT.replace("A=0 B=1", "B=1 A=0"),
+    NAND_PRINTOUT.replace("A=0 B=1", "A=0 B=1 B=1"),
+    NAND_PRINTOUT.replace(": Y=1 : Y=1", ": Y=1 : "),
+], ids=["no DONE", "empty", "two fields", "capital X", "unknown pin", "pins reordered", "pin twice", "nothing wanted"])
+def test_garbled_printout_fails(printed):
+    with pytest.raises(BenchError):
+        nand_misses(printed)
