@@ -2,9 +2,10 @@
 // slice_demo.v  one 4-bit digit slice of the row cells
 // ----------------------------------------------------------------------------
 
-module slice_demo (a, y, bl, rbl, wl, rwl, req, en, done, VDD, VSS);
+module slice_demo (a, y, sel, bl, rbl, wl, rwl, req, en, done, VDD, VSS);
   input  [3:0] a;
   output [3:0] y;
+  output       sel;
   input        bl;
   output       rbl;
   input  [3:0] wl;
@@ -64,6 +65,10 @@ module slice_demo (a, y, bl, rbl, wl, rwl, req, en, done, VDD, VSS);
   bf_tbuf    pass3    (.A(a[3]), .OE(take[3]), .Z(line[3]));
   bf_tbuf    hold3    (.A(one),  .OE(fill[3]), .Z(line[3]));
   bf_buf_1   out3     (.A(line[3]), .X(y[3]));
+
+  // one of the four lines, picked by the first two bits
+  bf_mux4    pick     (.I0(line[0]), .I1(line[1]), .I2(line[2]), .I3(line[3]),
+                       .S0(take[0]), .S1(take[1]), .Z(sel));
 
   // bundled-data request, delayed to match the digit and gated by en
   bf_dlyasym delay    (.A(req), .Z(req_late));

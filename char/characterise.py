@@ -12,9 +12,9 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from char import sequential
-from char.decks import (CharError, arc_deck, capacitance_deck, capacitance_side, disable_deck, enable_deck,
-                        independent_inputs, leakage_deck, load_corners, load_table, number, pair_edges,
-                        parse_disable, parse_points, run_deck, side_states, subckt_ports)
+from char.decks import (CharError, arc_deck, arc_name, capacitance_deck, capacitance_side, disable_deck,
+                        enable_deck, independent_inputs, leakage_deck, load_corners, load_table, number,
+                        pair_edges, parse_disable, parse_points, run_deck, side_states, subckt_ports)
 
 
 def job_arc(arguments):
@@ -41,10 +41,9 @@ def job_disable(arguments):
     return ("arc", cell, corner["name"], arc, parse_disable(lines, index, folder))
 
 
-def job_capacitance(arguments):
-    cell, entry, corner, pin, netlist, folder, setting = arguments
+def measured_capacitance(cell, entry, corner, pin, netlist, folder, setting, side):
+    """Rise and fall charge over swing of pin in pF, with the other inputs at side."""
     ports = subckt_ports(netlist, cell)
-    side = capacitance_side(entry, pin)
     loads = [name for name in entry["function"] if name != pin]
     deck = capacitance_deck(cell, netlist, corner, pin, side, loads, ports, setting)
     lines = run_deck(folder, deck)
@@ -53,8 +52,22 @@ def job_capacitance(arguments):
         raise CharError(f"{folder}: unparsed capacitance output")
     q_rise, q_fall = (number(field, folder) for field in fields[1:])
     vdd = corner["vdd"]
+    return {"rise": abs(q_rise) / vdd * 1e12, "fall": abs(q_fall) / vdd * 1e12}
+
+
+def job_capacitance(arguments):
+    cell, entry, corner, pin, netlist, folder, setting = arguments
+    side = capacitance_side(entry, pin)
     return ("capacitance", cell, corner["name"], pin,
-            {"rise": abs(q_rise) / vdd * 1e12, "fall": abs(q_fall) / vdd * 1e12})
+            measured_capacitance(cell, entry, corner, pin, netlist, folder, setting, side))
+
+
+def job_capacitance_off(arguments):
+    """The capacitance of an input in the state that the cell table names as its path off."""
+    cell, entry, corner, pin, netlist, folder, setting = arguments
+    side = dict(capacitance_side(entry, pin), **entry["capacitance_off"][pin])
+    return ("capacitance_off", cell, corner["name"], pin,
+            measured_capacitance(cell, entry, corner, pin, netlist, folder, setting, side))
 
 
 def job_leakage(arguments):
@@ -88,7 +101,7 @@ def jobs(table, corners, cells, extracted, work):
             if entry.get("kind") in ("tap", "fill"):
                 continue
             for arc in entry["arcs"]:
-                name = f"{arc['pin']}_{arc['output']}"
+                name = arc_name(entry, arc)
                 kind = arc.get("type", "combinational")
                 if kind == "combinational":
                     yield job_arc, (cell, entry, corner, arc, netlist, base / name, index)
@@ -109,6 +122,9 @@ def jobs(table, corners, cells, extracted, work):
             for pin in list(entry["inputs"]) + list(entry.get("three_state", {})):
                 yield job_capacitance, (cell, entry, corner, pin, netlist, base / f"cap_{pin}",
                                         table["capacitance"])
+            for pin in entry.get("capacitance_off", {}):
+                yield job_capacitance_off, (cell, entry, corner, pin, netlist, base / f"cap_off_{pin}",
+                                            table["capacitance"])
 
 
 def timed(function, arguments):
@@ -143,6 +159,8 @@ def characterise(cells, extracted="build/extracted", work="build/char", workers=
                 target["arcs"].append({"arc": key, "tables": data})
             elif kind == "capacitance":
                 target["capacitance"][key] = data
+            elif kind == "capacitance_off":
+                target.setdefault("capacitance_off", {})[key] = data
             elif kind == "constraint":
                 target["constraints"][f"{key[0]}_{key[1]}"] = data
             else:

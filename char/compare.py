@@ -5,6 +5,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -61,6 +62,7 @@ PINS = {
     "bf_tbuf":    {"A": "A", "Z": "Z", "OE": None},
     "bf_cfgbit":  {"BL": "D", "WL": "GATE", "WLB": None, "Q": "Q", "QB": None, "RWL": None,
                    "RWLB": None, "RBL": None},
+    "bf_mux4":    {"I0": "A0", "I1": "A1", "I2": "A2", "I3": "A3", "S0": "S0", "S1": "S1", "Z": "X"},
 }
 
 # arcs left out of delay and energy
@@ -284,17 +286,33 @@ def one(group, kind, liberty, where):
     return found[0]
 
 
-def related(groups, pin):
-    return [group for group in groups if group.attributes.get("related_pin") == pin]
+def literals(text):
+    """A Liberty when as a set of (pin, level), in either library's notation."""
+    found = set()
+    for word in re.split(r"[&*]", text.replace("(", "").replace(")", "")):
+        word = word.strip()
+        if not re.fullmatch(r"!?\w+", word):
+            raise CompareError(f"unparsed when {text!r}")
+        found.add((word.lstrip("!"), 0 if word.startswith("!") else 1))
+    return frozenset(found)
 
 
-def arc(liberty, cell, pin, output):
+def related(groups, pin, when=None):
+    """The groups of a related pin; where a pin has several, those whose when is the given set."""
+    found = [group for group in groups if group.attributes.get("related_pin") == pin]
+    if len(found) > 1 and when is not None:
+        found = [group for group in found
+                 if "when" in group.attributes and literals(group.attributes["when"]) == when]
+    return found
+
+
+def arc(liberty, cell, pin, output, when=None):
     """Rise and fall delay (ns), switching energy (pJ), sense and grid placements."""
-    where = f"{cell} {pin} to {output}"
+    where = f"{cell} {pin} to {output}" + (f" when {sorted(when)}" if when else "")
     output_group = liberty.pin(cell, output)
     liberty.pin(cell, pin)
 
-    timings = related(output_group.find("timing"), pin)
+    timings = related(output_group.find("timing"), pin, when)
     if len(timings) != 1:
         raise CompareError(f"{liberty.path}: {where} has {len(timings)} timing groups, not one")
     timing = timings[0]
@@ -304,7 +322,7 @@ def arc(liberty, cell, pin, output):
         delay[edge], place = lookup(liberty, one(timing, kind, liberty, where), where)
         places.add(place)
 
-    powers = related(output_group.find("internal_power"), pin)
+    powers = related(output_group.find("internal_power"), pin, when)
     if len(powers) != 1:
         raise CompareError(f"{liberty.path}: {where} has {len(powers)} internal_power groups, "
                            "not one")
@@ -396,17 +414,29 @@ def compare(paths, pins=PINS):
             if unmapped:
                 raise CompareError(f"{cell}: pin {unmapped[0]} is left out without a reason")
             kit_pin, kit_output = mapping[pin], mapping[output]
+
+            # arcs of one pin told apart by their when match the kit's arc of the same condition
+            twins = [other for other in entry["arcs"] if (other["pin"], other["output"]) == (pin, output)]
+            condition = item.get("when") if len(twins) > 1 else None
+            own_when = kit_when = None
+            if condition:
+                if any(mapping.get(name) is None for name in condition):
+                    raise CompareError(f"{cell}: the when of {pin} to {output} names an unmapped pin")
+                own_when = frozenset(condition.items())
+                kit_when = frozenset((mapping[name], level) for name, level in condition.items())
+            label = "&".join(name if level else f"!{name}" for name, level in condition.items()) \
+                if condition else None
             for corner, (own, kit) in libraries.items():
-                mine = arc(own, cell, pin, output)
-                theirs = arc(kit, kit_cell, kit_pin, kit_output)
-                where = f"{corner} {cell} {pin} to {output}"
+                mine = arc(own, cell, pin, output, own_when)
+                theirs = arc(kit, kit_cell, kit_pin, kit_output, kit_when)
+                where = f"{corner} {cell} {pin} to {output}" + (f" when {label}" if label else "")
                 if mine["sense"] != theirs["sense"]:
                     raise CompareError(f"{where} is {mine['sense']} but {kit_cell} {kit_pin} to "
                                        f"{kit_output} is {theirs['sense']}")
                 places["bf"] |= mine["places"]
                 places["kit"] |= theirs["places"]
                 arcs.append({"corner": corner, "cell": cell, "kit": kit_cell,
-                             "arc": (pin, output), "kit_arc": (kit_pin, kit_output),
+                             "arc": (pin, output), "kit_arc": (kit_pin, kit_output), "when": label,
                              "sense": mine["sense"], "bf": mine, "kit_values": theirs,
                              "rise_ratio": ratio(mine["rise"], theirs["rise"], where),
                              "fall_ratio": ratio(mine["fall"], theirs["fall"], where),
@@ -450,6 +480,11 @@ def compare(paths, pins=PINS):
 
 # --- judgement -------------------------------------------------------------------
 
+def arc_label(item, joint=" to ", condition=" when "):
+    text = joint.join(item["arc"])
+    return text + condition + item["when"] if item.get("when") else text
+
+
 def judge(result):
     """Every judged figure with its ratio, limit and verdict, tt before ss."""
     limits = result["limits"]
@@ -471,7 +506,7 @@ def judge(result):
 
     for item in result["arcs"]:
         for edge in ("rise", "fall"):
-            add(item, "-".join(item["arc"]), f"cell_{edge}", item["bf"][edge],
+            add(item, arc_label(item, "-", "@"), f"cell_{edge}", item["bf"][edge],
                 item["kit_values"][edge], "ps", 1e3, DELAY_LIMIT)
     for item in result["capacitances"]:
         add(item, item["pin"], "capacitance", item["bf"], item["kit_value"], "fF", 1e3,
@@ -701,11 +736,11 @@ def render(result, paths):
     lines += [""]
     rows, seen = [], set()
     for item in arcs:
-        key = (item["cell"], item["arc"])
+        key = (item["cell"], item["arc"], item.get("when"))
         if key in seen:
             continue
         seen.add(key)
-        rows.append([item["cell"], " to ".join(item["arc"]), item["kit"],
+        rows.append([item["cell"], arc_label(item), item["kit"],
                      " to ".join(item["kit_arc"]), item["sense"]])
     lines += list_table(["Cell", "Arc", "Kit cell", "Kit arc", "Timing sense"], rows,
                         [16, 12, 24, 12, 20])
@@ -720,7 +755,7 @@ def render(result, paths):
     rows = []
     for item in arcs:
         for edge in ("rise", "fall"):
-            rows.append([item["corner"], item["cell"], " to ".join(item["arc"]), edge,
+            rows.append([item["corner"], item["cell"], arc_label(item), edge,
                          number(item["bf"][edge] * 1e3, 1), item["kit"],
                          number(item["kit_values"][edge] * 1e3, 1),
                          number(item[f"{edge}_ratio"], 2)])
@@ -735,7 +770,7 @@ def render(result, paths):
                   "how each library was characterised. The table below gives the energy of "
                   "every arc at both corners.")
     lines += [""]
-    rows = [[item["corner"], item["cell"], " to ".join(item["arc"]),
+    rows = [[item["corner"], item["cell"], arc_label(item),
              number(item["bf"]["energy"] * 1e3, 2), item["kit"],
              number(item["kit_values"]["energy"] * 1e3, 2), number(item["energy_ratio"], 2)]
             for item in arcs]

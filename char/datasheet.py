@@ -24,7 +24,6 @@ DEVICE = re.compile(r"^\s*X\S*\s.*\bsg13_lv_[np]mos\b", re.I)
 # Cells still to come, with the transistors, arcs and constraint tables that
 # the plan gives them. These are estimates until each cell is drawn.
 PLANNED = {
-    "bf_mux4":            {"transistors": 32, "combinational": 8, "two_edge": 0, "tables": 0},
     "bf_cfgff":           {"transistors": 30, "combinational": 0, "two_edge": 1, "tables": 12},
     "bf_swpass":          {"transistors": 4,  "combinational": 2, "two_edge": 4, "tables": 0},
     "bf_latpp":           {"transistors": 14, "combinational": 1, "two_edge": 2, "tables": 12},
@@ -212,6 +211,69 @@ def capacitance_states(table):
     return rows
 
 
+MISMATCH_KEYS = ("generator", "netlist", "corner", "seeds", "samples", "nominal_pct", "mean", "sigma",
+                 "largest", "largest_seed", "over_limit")
+
+
+def read_mismatch(path):
+    """The mux spread over mismatch samples, as study/mux4/mismatch.py wrote it."""
+    try:
+        record = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise DatasheetError(f"mismatch record {path} not readable: {error}") from None
+    if not isinstance(record, dict) or set(record) != set(MISMATCH_KEYS):
+        raise DatasheetError(f"{path} does not hold the keys {', '.join(MISMATCH_KEYS)}")
+    numbers = [record[key] for key in ("nominal_pct", "mean", "sigma", "largest")]
+    if not all(isinstance(value, (int, float)) and value >= 0 for value in numbers) \
+            or not isinstance(record["samples"], int) or record["samples"] < 1:
+        raise DatasheetError(f"{path} holds garbled figures")
+    return record
+
+
+def mismatch_section(lines, number, record):
+    heading(lines, number, "Routing mux spread over mismatch")
+    lines += wrap(f"The spread of bf_mux4 is the largest minus the smallest I to Z delay of its four "
+                  f"paths over their mean, the larger of the rising and falling spreads, at 20 ps "
+                  f"and 5 fF (the mux4 bench). On the {record['netlist']} netlist at {record['corner']} "
+                  f"it is {record['nominal_pct']:.2f} %. Over {record['samples']} samples of the kit's "
+                  f"mismatch models (mos_{record['corner']}_mismatch, seeds {record['seeds'][0]} to "
+                  f"{record['seeds'][1]}) it averages {record['mean']:.2f} % with a standard deviation "
+                  f"of {record['sigma']:.2f} %, and reaches {record['largest']:.2f} % at seed "
+                  f"{record['largest_seed']}; {record['over_limit']} samples exceed 5 %. These figures "
+                  f"are from {record['generator']} and are not a gate.")
+
+
+def read_results(path):
+    try:
+        results = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise DatasheetError(f"characterisation results {path} not readable: {error}") from None
+    if not isinstance(results, dict) or not results:
+        raise DatasheetError(f"{path} holds no corners")
+    return results
+
+
+def off_state_rows(table, results):
+    """(cell, pin, corner, selected fF, off fF) of every input whose load follows a select state."""
+    rows = []
+    for cell, entry in table.items():
+        if not isinstance(entry, dict):
+            continue
+        for pin in entry.get("capacitance_off", {}):
+            for corner, cells in results.items():
+                found = cells.get(cell, {})
+                try:
+                    selected = found["capacitance"][pin]
+                    off = found["capacitance_off"][pin]
+                    values = [max(selected["rise"], selected["fall"]), max(off["rise"], off["fall"])]
+                except (KeyError, TypeError):
+                    raise DatasheetError(f"no selected and off capacitance of {cell} {pin} at {corner}") from None
+                if not all(isinstance(value, (int, float)) and value > 0 for value in values):
+                    raise DatasheetError(f"{cell} {pin} at {corner}: capacitances {values}")
+                rows.append((cell, pin, corner, values[0] * 1e3, values[1] * 1e3))
+    return rows
+
+
 # --- document ----------------------------------------------------------------
 
 def minutes(seconds):
@@ -253,7 +315,7 @@ def method_section(lines, study):
                   "the pending list.")
 
 
-def document(table, cost, schematics, run, study):
+def document(table, cost, schematics, run, study, results, mismatch):
     built = built_rows(table, cost, schematics)
     point_cost, table_cost = fit(built)
     planned = planned_rows(table["index"])
@@ -279,9 +341,21 @@ def document(table, cost, schematics, run, study):
     lines.append("")
     lines += list_table(["Cell", "Pin", "Other inputs"],
                         [list(row) for row in capacitance_states(table)], [20, 10, 70])
+    off_rows = off_state_rows(table, results)
+    if off_rows:
+        lines += wrap("An input of bf_mux4 loads its driver through the selected path, so its "
+                      "capacitance is taken with that path selected, the largest of its select "
+                      "states. The table below gives it beside the value with the path off, the "
+                      "larger of the two edges in each case.")
+        lines.append("")
+        lines += list_table(["Cell", "Pin", "Corner", "Selected (fF)", "Path off (fF)"],
+                            [[cell, pin, corner, f"{on:.2f}", f"{off:.2f}"]
+                             for cell, pin, corner, on, off in off_rows], [20, 10, 14, 28, 28])
     method_section(lines, study)
 
-    heading(lines, 3, "Three-state outputs")
+    mismatch_section(lines, 3, mismatch)
+
+    heading(lines, 4, "Three-state outputs")
     lines += wrap("A timer adds the capacitance of a three-state output to the net that it "
                   "drives, so every table of such an output is indexed by the total load: the "
                   "external load of the simulation plus the pin's rise capacitance for rise "
@@ -293,7 +367,7 @@ def document(table, cost, schematics, run, study):
                   "value, and the transition is its time from 80 % to 20 %. No load takes part, "
                   "so the disable tables are flat in load.")
 
-    heading(lines, 4, "Constraint search")
+    heading(lines, 5, "Constraint search")
     lines += wrap("Setup, hold and minimum pulse width are 3 by 3 tables over data and enable "
                   "slew, found for each stored value. One ngspice process searches a whole "
                   "table. Its control script bisects the offset of each point, 8 steps across "
@@ -303,7 +377,7 @@ def document(table, cost, schematics, run, study):
                   "that the operating point sets the value it starts from, and it is judged by "
                   "the output half a supply from the wanted level at the end of the trial.")
 
-    heading(lines, 5, "Cost")
+    heading(lines, 6, "Cost")
     lines += wrap(f"The measured cost is {point_cost * 1e3:.2f} ms a transistor-point over every arc"
                   + (f" and {table_cost:.2f} s a transistor-table over every constraint table."
                      if table_cost else ", and no cell has a constraint table.")
@@ -332,11 +406,14 @@ def main(argv=None):
     parser.add_argument("--schematics", default="cells")
     parser.add_argument("--run", default="the cost record of make views")
     parser.add_argument("--study", default=str(ROOT / "study" / "pincap" / "results.json"))
+    parser.add_argument("--results", default="build/char/results.json")
+    parser.add_argument("--mismatch", default=str(ROOT / "study" / "mux4" / "mismatch.json"))
     parser.add_argument("--out", default="doc/characterisation.rst")
     args = parser.parse_args(argv)
     try:
         text, library = document(load_table(), read_cost(args.cost), args.schematics, args.run,
-                                 read_study(args.study))
+                                 read_study(args.study), read_results(args.results),
+                                 read_mismatch(args.mismatch))
     except DatasheetError as error:
         sys.exit(f"datasheet tables not written: {error}")
     Path(args.out).write_text(text)

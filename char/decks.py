@@ -461,6 +461,14 @@ def parse_points(lines, corner, arc, index, where):
     return tables
 
 
+def arc_name(entry, arc):
+    """PIN_OUTPUT, with the sense added where the cell has another arc of that pin, output and type."""
+    name = f"{arc['pin']}_{arc['output']}"
+    twins = [other for other in entry.get("arcs", [])
+             if (other["pin"], other["output"], other.get("type")) == (arc["pin"], arc["output"], arc.get("type"))]
+    return name + f"_{arc['sense'].split('_')[0]}" if len(twins) > 1 else name
+
+
 def side_states(cell_table, arc):
     """Levels of the other inputs: the arc's simulation side, else its Liberty when."""
     return dict(arc.get("side", arc.get("when", {})))

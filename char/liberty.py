@@ -72,6 +72,12 @@ def total_load_index(index, capacitance, kind):
     return dict(index, load_pf=[load + capacitance[edge] for load in index["load_pf"]])
 
 
+def arc_when(arc):
+    """The Liberty when of an arc from the cell table, or None."""
+    when = arc.get("when")
+    return "&".join(key if level else f"!{key}" for key, level in when.items()) if when else None
+
+
 def when_expression(inputs, code, complements=None):
     """Liberty condition of a leakage state; complement inputs take the other level."""
     levels = dict(zip(inputs, code))
@@ -180,10 +186,9 @@ def cell_lines(name, entry, data, area, constraint_index=None):
             lines += ["      timing () {", f'        related_pin : "{arc["arc"]["pin"]}";',
                       f"        timing_sense : {arc['arc']['sense']};",
                       f"        timing_type : {arc['arc'].get('type', 'combinational')};"]
-            when = arc["arc"].get("when")
+            when = arc_when(arc["arc"])
             if when:
-                expression = "&".join(key if level else f"!{key}" for key, level in when.items())
-                lines.append(f'        when : "{expression}";')
+                lines.append(f'        when : "{when}";')
             for kind_name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 if kind_name in tables:
                     index = arc["index"] if capacitance is None else total_load_index(arc["index"], capacitance,
@@ -194,6 +199,9 @@ def cell_lines(name, entry, data, area, constraint_index=None):
             if "rise_power" not in arc["tables"]:
                 continue
             lines += ["      internal_power () {", f'        related_pin : "{arc["arc"]["pin"]}";']
+            when = arc_when(arc["arc"])
+            if when:
+                lines.append(f'        when : "{when}";')
             for kind_name in ("rise_power", "fall_power"):
                 index = arc["index"] if capacitance is None else total_load_index(arc["index"], capacitance,
                                                                                    kind_name)

@@ -175,8 +175,8 @@ def templates(library):
     return found
 
 
-def timing_table(library, cell, pin, related, kind, timing_type=None):
-    """The one table of a kind from related to pin, of the given timing_type if named."""
+def timing_table(library, cell, pin, related, kind, timing_type=None, when=None):
+    """The one table of a kind from related to pin, of the given timing_type and when if named."""
     tables = templates(library)
     cell_group = library.one("cell", cell)
     pin_group = cell_group.one("pin", pin)
@@ -186,8 +186,11 @@ def timing_table(library, cell, pin, related, kind, timing_type=None):
             continue
         if timing_type is not None and timing.attributes.get("timing_type", "combinational") != timing_type:
             continue
+        if when is not None and timing.attributes.get("when") != when:
+            continue
         found += timing.find(kind)
     if len(found) != 1:
         raise LibertyError(f"{cell} has {len(found)} {kind} tables from {related} to {pin}"
-                           + (f" of type {timing_type}" if timing_type else ""))
+                           + (f" of type {timing_type}" if timing_type else "")
+                           + (f" when {when}" if when else ""))
     return Table(found[0], tables)

@@ -10,10 +10,9 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from char import libparse, sequential
-from char.decks import (CharError, arc_deck, disable_deck, enable_deck, load_corners,
-                               load_table, number, pair_edges, point_values, run_deck, side_states,
-                               subckt_ports)
-from char.liberty import library_name
+from char.decks import (CharError, arc_deck, arc_name, disable_deck, enable_deck, load_corners, load_table,
+                        number, pair_edges, point_values, run_deck, side_states, subckt_ports)
+from char.liberty import arc_when, library_name
 
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 PENDING = Path(__file__).resolve().parents[1] / "signoff" / "pending"
@@ -146,7 +145,8 @@ def compare_arc(arguments, place=midpoints):
     cell, entry, corner, arc, netlist, folder, library_path = arguments
     library = libparse.read(library_path)
     kind_of_arc = arc.get("type", "combinational")
-    tables = {kind: libparse.timing_table(library, cell, arc["output"], arc["pin"], kind, kind_of_arc)
+    tables = {kind: libparse.timing_table(library, cell, arc["output"], arc["pin"], kind, kind_of_arc,
+                                          arc_when(arc))
               for kind in KINDS}
 
     # A three-state table is indexed by total load, so it is simulated with the pin's own share taken off.
@@ -181,8 +181,8 @@ def compare_arc(arguments, place=midpoints):
         raise CharError(f"{cell}: no midpoint check for {kind} arcs")
     if len(found) != len(points):
         raise CharError(f"{folder}: {len(found)} points for {len(points)} midpoints")
-    label = f"{arc['pin']}-{arc['output']}" + {"three_state_enable": "+en", "three_state_disable": "+dis",
-                                                "rising_edge": "+edge"}.get(kind, "")
+    suffixes = {"three_state_enable": "+en", "three_state_disable": "+dis", "rising_edge": "+edge"}
+    label = arc_name(entry, arc).replace("_", "-", 1) + suffixes.get(kind, "")
     rows = []
     for (found_i, found_j, values), (i, j, slew, load) in zip(found, points):
         if (found_i, found_j) != (i, j):
@@ -220,7 +220,7 @@ def main(argv=None):
             for arc in entry["arcs"]:
                 kind = arc.get("type", "combinational")
                 suffix = "" if kind == "combinational" else "_" + kind.rsplit("_", 1)[1]
-                folder = Path(args.work) / corner["name"] / cell / f"{arc['pin']}_{arc['output']}{suffix}"
+                folder = Path(args.work) / corner["name"] / cell / f"{arc_name(entry, arc)}{suffix}"
                 work.append((cell, entry, corner, arc, netlist, folder, library_path))
 
     rows = []

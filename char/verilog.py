@@ -49,13 +49,24 @@ def delays(library, cell):
                 i = nearest(table.index_1, SLEW_NS)
                 j = nearest(table.index_2, LOAD_PF)
                 values[table_kind] = table.values[i][j]
-            path = arcs.setdefault((related, pin.args[0]), {})
-            if kind in path:
-                raise SpecifyError(f"{cell} {related} to {pin.args[0]}: two {kind} arcs")
-            path[kind] = (values["cell_rise"], values["cell_fall"])
+            arcs.setdefault((related, pin.args[0]), {}).setdefault(kind, []).append(
+                (timing.attributes.get("when"), (values["cell_rise"], values["cell_fall"])))
 
+    # arcs of one pin told apart by their when become conditional paths
     found = []
-    for (related, output), kinds in arcs.items():
+    for (related, output), all_kinds in arcs.items():
+        kinds = {}
+        for kind, items in all_kinds.items():
+            if len(items) == 1:
+                kinds[kind] = items[0][1]
+                continue
+            conditions = [when for when, _ in items]
+            if kind != "combinational" or None in conditions or len(set(conditions)) != len(conditions):
+                raise SpecifyError(f"{cell} {related} to {output}: {len(items)} {kind} arcs not told apart "
+                                   "by their when")
+            found += [(related, output, values, when) for when, values in items]
+        if not kinds:
+            continue
         if set(kinds) == {"combinational"}:
             found.append((related, output, kinds["combinational"]))
         elif set(kinds) == {"rising_edge"}:
@@ -108,10 +119,22 @@ def checks(library, cell):
     return result
 
 
+def condition(when):
+    """A Liberty when of plain and negated pins as a Verilog condition."""
+    terms = []
+    for word in when.split("&"):
+        word = word.strip()
+        if not re.fullmatch(r"!?\w+", word):
+            raise SpecifyError(f"when {when!r} is not a product of pins")
+        terms.append(f"{word.lstrip('!')} == 1'b{0 if word.startswith('!') else 1}")
+    return " && ".join(terms)
+
+
 def specify_block(arcs, timing_checks=()):
     lines = [f"  {MARK}", "  specify"]
-    for related, output, values in arcs:
-        lines.append(f"    ({related} => {output}) = ({', '.join(f'{value:.4f}' for value in values)});")
+    for related, output, values, *when in arcs:
+        path = f"({related} => {output}) = ({', '.join(f'{value:.4f}' for value in values)});"
+        lines.append(f"    if ({condition(when[0])}) {path}" if when else f"    {path}")
     for check in timing_checks:
         if check[0] == "setuphold":
             _, data, enable, setup, hold = check

@@ -19,7 +19,7 @@ cells. T1 to T3, C1 to C3, C5, C6 and C8 come from the review of the revised pla
 to G12 were found while the library was moved onto the 3.78 um template,
 H1 to H8 while the lean configuration bit was chosen, drawn and benched, and
 J1 to J7 while the Liberty was timed in OpenSTA and the slice block was
-routed.
+routed, and K1 to K5 while the routing mux was chosen, drawn and benched.
 Section numbers refer to benchfabric architecture. Rows whose part is not
 built yet name the test or run that will cover them.
 
@@ -725,6 +725,64 @@ built yet name the test or run that will cover them.
        budget unless its corner stands on the pending list.
      - tests/test_verilog.py (an Icarus run of every model with each input
        floating); tests/test_ring.py.
+   * - K1
+     - The first two-level tree of bf_mux4 took the true gate of each
+       transmission gate from the S pin and the complement from an inverter
+       in the cell. Each input edge couples into the gates of its own path,
+       and the stiff pin line and the soft inverter line answer differently,
+       so the four paths spread 6.43 % (tt) and 6.70 % (ss) on the schematic
+       at 20 ps and 5 fF, over the 5 % limit, and 1.74 % to 12.0 % as the
+       select source went from 3 kohm to 10 kohm.
+     - serious
+     - Both gate lines of every transmission gate come from inverters in the
+       cell (S to SB to ST). The schematic then spreads 0.09 % (tt) and
+       0.16 % (ss) whatever drives S. Four more devices.
+     - Spec row mux_spread (mux4 bench); ``python study/mux4/run.py``.
+   * - K2
+     - The drawn bf_mux4 mirrors its I0/I1 and I2/I3 halves about the S1
+       chain, but the select lines and C reach the halves by different
+       routes: I0 couples 0.028 fF into S0B against 0.367 fF from I1, and
+       only I2 and I3 couple into C and CB. The extracted cell spreads
+       1.64 % (tt) and 1.68 % (ss), inside the 5 % limit and over the 1 %
+       goal.
+     - moderate
+     - None yet. The goal stands on the pending list.
+     - Spec rows mux_spread and mux_spread_goal.
+   * - K3
+     - An input of a transmission-gate mux charges its whole selected path:
+       I0 to I3 of bf_mux4 read 12.8 fF to 13.1 fF with the path selected,
+       against 1.6 fF to 2.0 fF with it off and about 2.8 fF for the inputs of
+       sg13g2_mux4_1. The selects pass two inverters before the gates, so S
+       to Z is 1.5 to 2.3 times the kit cell's. The path resistance shields
+       most of that charge from a driver's 50 % point: in the mux path of
+       ``make paths`` OpenSTA times the bf_inv_1 that drives I0 80 % above
+       ngspice and the mux stages behind bf_mux4 8 % to 11 % below, and the
+       path comes within 3.03 % at tt and 2.45 % at ss.
+     - moderate
+     - None. The plan's mux is a pass-gate tree with a restoring output. The
+       Liberty states the selected value, the datasheet prints both, and the
+       kit rows stand on the pending list. The selects are configuration
+       bits, static while the fabric runs.
+     - ``make kitcheck``.
+   * - K4
+     - ngspice 45 draws agauss from a generator that ``set rndseed`` in
+       .spiceinit leaves alone, so one seed gave a different mismatch sample
+       on each run (seed 1: 7.96 % then 7.55 %). The mismatch samples of the
+       configuration bit study were drawn that way.
+     - moderate
+     - Seeds are set with ``.option seed`` in the deck, which repeats, in
+       both studies. The bit study's 40-sample write figures were not drawn
+       again.
+     - tests/test_mux4_bench.py (one seed gives one figure twice).
+   * - K5
+     - bf_mux4 is 24 sites (43.55 um2) against 21 for sg13g2_mux4_1. Its 24
+       devices on seven diffusion islands need 21 sites, and the select
+       risers between pin straps and the moves that put every pin on a
+       Metal2 track take three more. I1, I3 and S1 can be left on Metal2
+       only between the cell's own Metal2 lines.
+     - minor
+     - None. The area goal stands on the pending list.
+     - Stretch row mux4_area_goal; the routed block.
 
 Configuration bit candidates
 ============================
@@ -771,7 +829,8 @@ switch of the benches.
 
 The weak keeper saves two devices and would meet the 15.42 um2 goal, but its
 write margin is too thin for the fabric's most repeated cell. Its write
-failed in 6 of 40 mismatch samples at the skewed corner, and at tt once the
+failed in 6 of 40 mismatch samples at the skewed corner (drawn with seeds
+that did not repeat, row K4), and at tt once the
 keeper was widened from 0.15 um to 0.25 um. The clocked keeper never fights
 its write, so it was chosen at the cost of one site.
 
@@ -779,3 +838,54 @@ On the extracted layout the chosen bit writes in 32 ps and 43 ps, reads in
 0.76 ns and 1.25 ns with a disturb of 4.1 mV and 4.5 mV, holds 29 mV and
 37 mV of kick and droops 0.12 mV at most over the hold, at tt and ss in the
 sign-off run of this change.
+
+Routing mux candidates
+======================
+
+Both forms of section 6.2 were simulated on their schematics with
+``python study/mux4/run.py``, at 20 ps input slew and 5 fF on Z, with the
+1.2 V sg13_lv devices. The first tree took the true gates from the S pins
+(row K1). The area estimate fits cell width to device columns over five drawn
+cells and reads low for transmission gates, whose split gates cost room: the
+buffered tree was estimated at 30.8 um2 and drawn at 43.55 um2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - Tree, gates from the pins
+     - Tree, gates from inverters (chosen)
+     - One transmission gate a path, one-hot decode
+   * - Devices
+     - 20
+     - 24
+     - 40
+   * - Area estimate
+     - 27.2 um2
+     - 30.8 um2
+     - 49.0 um2
+   * - I to Z, tt (rise / fall)
+     - 128.6 to 134.9 / 118.8 to 126.7 ps
+     - 132.3 to 132.4 / 125.0 to 125.1 ps
+     - 97.2 / 95.7 to 95.8 ps
+   * - Spread, tt and ss
+     - 6.43 % and 6.70 %
+     - 0.09 % and 0.16 %
+     - 0.05 % and 0.07 %
+   * - S to Z, tt and ss
+     - 161.5 and 257.7 ps
+     - 191.6 and 304.5 ps
+     - 219.7 and 349.9 ps
+   * - Spread over 50 mismatch samples at tt (mean / sigma)
+     - 6.89 % / 1.37 %
+     - 2.51 % / 0.92 %
+     - 2.47 % / 0.88 %
+
+The tree with its gates from inverters was chosen. It matches the one-hot
+form in spread, on the schematic and over mismatch, with 24 devices against 40
+and a faster select. The one-hot form is about 27 % faster from I to Z, which
+the matched-delay report does not need and which would move the mux ring
+closer to the toggle limit of bf_cfgff. The mismatch rows were run on the
+schematics with seeds 1 to 50; the extracted cell's figure is in the
+characterisation datasheet.

@@ -346,17 +346,23 @@ writes.
      - 16.3296
      - 0.53
      - sg13g2_dlhq_1
+   * - bf_mux4
+     - 4:1 routing mux
+     - 11.52
+     - 43.5456
+     - 1.14
+     - sg13g2_mux4_1
 
 Two blocks are drawn from these cells. bf_cfgbit2 holds two bits and a tap
 (9.60 wide) and shows that the word and bit lines of two bits side by side
-stay apart. bf_tapstack (44.64 by 22.68) holds every row cell between taps in
+stay apart. bf_tapstack (53.76 by 22.68) holds every row cell between taps in
 an MX row and in an R0 row, with rows of bf_tap above and below both, as
 tapcell places taps in alternate rows. Sign-off judges both as cells.
 
 The stretch rows of the specification measure a cell's bounding box, which
 includes the NWell and pSD past the sides, so they read larger than the
-boundary areas above (bf_tbuf 16.63, bf_dlyasym 39.49 and bf_cfgbit 20.78
-um2 in the sign-off run of this datasheet).
+boundary areas above (bf_tbuf 16.63, bf_dlyasym 39.49, bf_cfgbit 20.78 and
+bf_mux4 51.96 um2 in the sign-off run of this datasheet).
 
 Pictures of every cell beside its kit neighbour at one scale, with the Activ
 share and pin access of both, are in Layout beside sg13g2_stdcell, and delay,
@@ -377,9 +383,15 @@ margins, 0.04 um more than eight sites hold. Its devices are 0.30 um to
 output and clock devices are 0.74 um to 1.12 um wide. bf_tiehi and bf_tielo
 have less Activ than their kit cells (17 % and 13 % of the cell against 38 %
 and 34 %), because each holds two small devices that only hold a rail, and
-they are a quarter narrower.
+they are a quarter narrower. bf_mux4 is a two-level transmission-gate tree
+with a restoring output and 24 devices on seven diffusion islands, which take
+21 sites. Three select risers between pin straps and the moves that put every
+pin on a Metal2 track take three more, so it is 1.14 times sg13g2_mux4_1,
+whose inputs drive clocked inverters. Its devices are 0.40 um to 1.12 um wide,
+so Activ covers 24 % of it against 39 % of the kit cell. Its I0/I1 and I2/I3
+halves are mirror images about the S1 chain.
 
 The Z pin of bf_tbuf lies off the Metal2 tracks of the row, because the
 output column sits where the split gate and the enable inverter leave it, so
-a router must land off a track or add a Metal1 jog. The routed block, not
-built yet, will show which.
+a router must land off a track or add a Metal1 jog. The routed block lands
+on it without a violation in the kit's deck.

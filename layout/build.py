@@ -26,6 +26,7 @@ CELLS = {
     "bf_tiehi":   ("bf_tie", "bf_tiehi"),
     "bf_tielo":   ("bf_tie", "bf_tielo"),
     "bf_cfgbit":  ("bf_cfgbit", None),
+    "bf_mux4":    ("bf_mux4", None),
     "bf_cfgbit2": ("bf_cfgbit2", None),
     "bf_tapstack": ("bf_tapstack", None),
 }

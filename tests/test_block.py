@@ -86,10 +86,10 @@ def test_fill_left_to_nobody_fails():
 
 
 def test_unknown_master_fails():
-    text = check.NETLIST.read_text().replace("bf_buf_1   out3", "bf_mux4    out3")
+    text = check.NETLIST.read_text().replace("bf_buf_1   out3", "bf_nocell  out3")
     masters = check.netlist_instances(text)
     problems = check.missing_from_netlist(check.row_cells(), masters, check.script_cells(check.SCRIPT.read_text()))
-    assert problems == ["bf_mux4 is no row cell of the library"]
+    assert problems == ["bf_nocell is no row cell of the library"]
 
 
 @pytest.mark.parametrize("text", [(CASES / "block_cut_off.v").read_text(),
@@ -152,12 +152,12 @@ def test_placed_case_holds_every_row_cell():
 
 
 def test_placed_block_without_taps_fails(tmp_path):
-    path = variant(tmp_path, PLACED, "COMPONENTS 12 ;\n    - tap0 bf_tap + PLACED ( 0 3780 ) N ;\n", "COMPONENTS 11 ;\n")
+    path = variant(tmp_path, PLACED, "COMPONENTS 13 ;\n    - tap0 bf_tap + PLACED ( 0 3780 ) N ;\n", "COMPONENTS 12 ;\n")
     components = check.def_components(path.read_text())
     assert check.missing_from_block(check.row_cells(), components) == ["bf_tap is not placed in the block"]
 
 
-@pytest.mark.parametrize("old, new", [("END DESIGN", ""), ("COMPONENTS 12 ;", "COMPONENTS 13 ;"),
+@pytest.mark.parametrize("old, new", [("END DESIGN", ""), ("COMPONENTS 13 ;", "COMPONENTS 14 ;"),
                                       ("END COMPONENTS", ""), ("- tap0 bf_tap", "tap0 bf_tap")])
 def test_garbled_def_fails(tmp_path, old, new):
     path = variant(tmp_path, PLACED, old, new)
@@ -180,7 +180,7 @@ def merge(tmp_path, routed=None, lef=ROOT / "lef", gds=ROOT / "build" / "gds"):
 def test_merge_of_every_row_cell(tmp_path):
     run, out = merge(tmp_path)
     assert run.returncode == 0, run.stderr
-    assert out.is_file() and "12 cells" in run.stdout and "2 pins labelled" in run.stdout
+    assert out.is_file() and "13 cells" in run.stdout and "2 pins labelled" in run.stdout
 
 
 def test_merge_without_a_cell_layout_fails(tmp_path):

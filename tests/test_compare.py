@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from char import compare
+from char import compare, libparse
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).with_name("cases")
@@ -251,3 +251,24 @@ def test_equal_row_heights_state_width_ratios(tmp_path):
     assert "rows as high as the kit's (3.78 um), so an area ratio is a\nwidth ratio." in document
     assert "bf_inv_1 and bf_fill_1 are as wide as their kit cells.\n" in document
     assert "row height" not in document
+
+
+# --- arcs told apart by their when -------------------------------------------------
+
+def test_when_literals_in_either_notation():
+    assert compare.literals("!S1&!I0&I1") == compare.literals("(I1 * !I0 * !S1)")
+    assert compare.literals("(!A0 * A1 * !S1)") == frozenset({("A0", 0), ("A1", 1), ("S1", 0)})
+    with pytest.raises(compare.CompareError, match="unparsed when"):
+        compare.literals("S1 | A0")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_related_picks_the_group_of_its_when(order):
+    text = "library (case) { cell (c) { pin (X) { " + " ".join(
+        f'timing () {{ related_pin : "S0"; when : "{"!" if level else ""}A0&{"" if level else "!"}A1"; }}'
+        for level in order) + " } } }"
+    groups = libparse.parse(text).one("cell", "c").one("pin", "X").find("timing")
+    wanted = frozenset({("A0", 0), ("A1", 1)})
+    picked = compare.related(groups, "S0", wanted)
+    assert len(picked) == 1 and compare.literals(picked[0].attributes["when"]) == wanted
+    assert len(compare.related(groups, "S0")) == 2

@@ -93,15 +93,82 @@ def test_document_sums_the_library(tmp_path):
     cost = {cell: {"tt": {"arc": 6.0, "constraint": 3.0 if entry.get("latch") else 0.0},
                    "ss": {"arc": 6.0, "capacitance": 1.0, "constraint": 1e-9}}
             for cell, entry in table.items() if cell.startswith("bf_") and entry.get("arcs")}
-    text, library = datasheet.document(table, cost, "cells", "a test record", study_case())
+    results = {corner: {"bf_mux4": {"capacitance": {pin: {"rise": 0.003, "fall": 0.0031} for pin in PINS},
+                                    "capacitance_off": {pin: {"rise": 0.001, "fall": 0.0009} for pin in PINS}}}
+               for corner in ("tt", "ss")}
+    text, library = datasheet.document(table, cost, "cells", "a test record", study_case(), results,
+                                       MISMATCH)
+    assert "reaches 6.90 % at seed 18; 2 samples exceed 5 %" in " ".join(text.split())
+    assert "| 3.10" in text.replace("     - ", "| ") and "| 1.00" in text.replace("     - ", "| ")
     assert "a test record" in text
-    assert "bf_cfgbit (planned)" not in text and "bf_mux4 (planned)" in text
+    assert "bf_cfgbit (planned)" not in text and "bf_mux4 (planned)" not in text
+    assert "bf_cfgff (planned)" in text
     # the built cells' model adds up to their arc and constraint seconds
     built = datasheet.built_rows(table, cost, "cells")
     point_cost, table_cost = datasheet.fit(built)
     datasheet.model(built, point_cost, table_cost)
     assert sum(row["model_s"] for row in built) == pytest.approx(12.0 * len(cost) + 3.0)
     assert library > sum(row["model_s"] for row in built)
+
+
+# --- inputs that follow a select state ------------------------------------------
+
+PINS = ("I0", "I1", "I2", "I3")
+
+
+def mux_results(selected=0.003, off=0.001):
+    return {corner: {"bf_mux4": {"capacitance": {pin: {"rise": selected, "fall": selected} for pin in PINS},
+                                 "capacitance_off": {pin: {"rise": off, "fall": off} for pin in PINS}}}
+            for corner in ("tt", "ss")}
+
+
+def test_off_state_rows_give_both_values():
+    rows = datasheet.off_state_rows(load_table(), mux_results())
+    assert len(rows) == 8
+    assert rows[0] == ("bf_mux4", "I0", "tt", pytest.approx(3.0), pytest.approx(1.0))
+
+
+@pytest.mark.parametrize("results", [
+    {"tt": {"bf_mux4": {"capacitance": {}}}},
+    {"tt": {}},
+    mux_results(off=-0.001),
+])
+def test_missing_or_garbled_off_state_fails(results):
+    with pytest.raises(DatasheetError):
+        datasheet.off_state_rows(load_table(), results)
+
+
+# --- mux spread over mismatch ---------------------------------------------------
+
+MISMATCH = {"generator": "a mismatch case", "netlist": "bf_mux4.spice", "corner": "tt", "seeds": [1, 50],
+            "samples": 50, "nominal_pct": 1.6354, "mean": 3.5239, "sigma": 1.1494, "largest": 6.9016,
+            "largest_seed": 18, "over_limit": 2}
+
+
+def test_mismatch_record_reads_back(tmp_path):
+    path = tmp_path / "mismatch.json"
+    path.write_text(json.dumps(MISMATCH))
+    assert datasheet.read_mismatch(path) == MISMATCH
+
+
+@pytest.mark.parametrize("change", [
+    lambda record: record.pop("sigma"),
+    lambda record: record.update(mean="much"),
+    lambda record: record.update(samples=0),
+    lambda record: record.update(extra=1),
+])
+def test_garbled_mismatch_record_fails(tmp_path, change):
+    record = dict(MISMATCH)
+    change(record)
+    path = tmp_path / "mismatch.json"
+    path.write_text(json.dumps(record))
+    with pytest.raises(DatasheetError):
+        datasheet.read_mismatch(path)
+
+
+def test_missing_mismatch_record_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="not readable"):
+        datasheet.read_mismatch(tmp_path / "missing.json")
 
 
 # --- pin capacitance study ------------------------------------------------------

@@ -14,6 +14,8 @@ from pathlib import Path
 import numpy
 import pytest
 
+from waves import crossing
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "dlyasym.sp"
 CASES = Path(__file__).with_name("cases")
@@ -113,15 +115,6 @@ def assert_clean(run):
 
 
 # --- independent crossings ---------------------------------------------------
-
-def crossing(time, wave, level, rising, after):
-    above = wave > level
-    steps = numpy.flatnonzero((above[1:] != above[:-1]) & (above[1:] == rising) & (time[1:] >= after))
-    assert steps.size, f"no {'rising' if rising else 'falling'} crossing of {level} V after {after:.4g} s"
-    index = steps[0]
-    t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
 
 def waveform_delays(run):
     data = numpy.loadtxt(run.folder / "waves.txt", ndmin=2)

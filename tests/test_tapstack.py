@@ -32,3 +32,8 @@ def test_tap_rows_hold_only_taps_and_fill(slice_template):
         if kind == "taps":
             assert set(cells) <= {"bf_tap", "bf_fill_1"}
             assert cells.count("bf_tap") >= len(cells) - 1
+
+
+def test_every_row_cell_of_the_library_is_in_the_stack():
+    from block.check import row_cells
+    assert set(row_cells()) <= set(bf_tapstack.CELL_ROW)

@@ -16,7 +16,8 @@ ROOT = Path(__file__).resolve().parents[1]
 MODELS = ROOT / "cells"
 LIBERTY = ROOT / "lib" / "bf_slices_tt_1p20V_25C.lib"
 INVERTER = (MODELS / "bf_inv_1.v").read_text()
-PATH_DELAY = re.compile(r"^\s*\((?:posedge )?(\w+) => \(?(\w+)(?: : \w+\))?\) = \(([-\d., ]+)\);", re.M)
+PATH_DELAY = re.compile(r"^\s*(?:if \((.*?)\) )?\((?:posedge )?(\w+) => \(?(\w+)(?: : \w+\))?\) = \(([-\d., ]+)\);",
+                        re.M)
 
 
 def block_of(text):
@@ -100,23 +101,28 @@ def test_committed_delays_match_liberty():
                 kind = timing.attributes.get("timing_type", "combinational")
                 if kind in verilog.CHECKS:
                     continue
-                rise = libparse.timing_table(library, cell.args[0], pin.args[0], related, "cell_rise", kind)
-                fall = libparse.timing_table(library, cell.args[0], pin.args[0], related, "cell_fall", kind)
+                when = timing.attributes.get("when")
+                twins = [other for other in pin.find("timing") if other.attributes.get("related_pin") == related
+                         and other.attributes.get("timing_type", "combinational") == kind]
+                when = when if len(twins) > 1 else None
+                rise = libparse.timing_table(library, cell.args[0], pin.args[0], related, "cell_rise", kind, when)
+                fall = libparse.timing_table(library, cell.args[0], pin.args[0], related, "cell_fall", kind, when)
                 # a three-state output's rise and fall tables have load axes of their own
                 picked = []
                 for table in (rise, fall):
                     i = min(range(len(table.index_1)), key=lambda k: abs(table.index_1[k] - 0.02))
                     j = min(range(len(table.index_2)), key=lambda k: abs(table.index_2[k] - 0.005))
                     picked.append(table.values[i][j])
-                expected[cell.args[0]].setdefault((related, pin.args[0]), {})[kind] = tuple(picked)
+                key = (related, pin.args[0], verilog.condition(when) if when else "")
+                expected[cell.args[0]].setdefault(key, {})[kind] = tuple(picked)
 
     assert expected["bf_inv_1"] and expected["bf_dlyasym"]
     for cell, arcs in expected.items():
         model = MODELS / f"{cell}.v"
         assert model.is_file(), f"{model} not found"
         found = {}
-        for related, output, values in PATH_DELAY.findall(model.read_text()):
-            found[(related, output)] = tuple(float(value) for value in values.split(","))
+        for when, related, output, values in PATH_DELAY.findall(model.read_text()):
+            found[(related, output, when)] = tuple(float(value) for value in values.split(","))
         assert found.keys() == arcs.keys(), cell
         for arc, kinds in arcs.items():
             if "combinational" in kinds:
@@ -128,6 +134,43 @@ def test_committed_delays_match_liberty():
                 (disable_rise, disable_fall) = kinds["three_state_disable"]
                 wanted = (enable_rise, enable_fall, disable_rise, enable_rise, disable_fall, enable_fall)
             assert found[arc] == tuple(pytest.approx(value, abs=5e-5) for value in wanted), f"{cell} {arc}"
+
+# --- conditional paths --------------------------------------------------------
+
+TWIN_LIB = """library (twin) {
+  lu_table_template (d) { variable_1 : input_net_transition; variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1"); index_2 ("0.005, 0.01"); }
+  cell (m) {
+    pin (Z) {
+      timing () { related_pin : "S"; timing_sense : positive_unate; when : "!A&B";
+        cell_rise (d) { values ("0.11, 0.12", "0.13, 0.14"); }
+        cell_fall (d) { values ("0.21, 0.22", "0.23, 0.24"); } }
+      timing () { related_pin : "S"; timing_sense : negative_unate; when : "A&!B";
+        cell_rise (d) { values ("0.31, 0.32", "0.33, 0.34"); }
+        cell_fall (d) { values ("0.41, 0.42", "0.43, 0.44"); } }
+    }
+  }
+}"""
+
+
+def test_arcs_told_apart_by_when_become_conditional_paths():
+    found = verilog.delays(libparse.parse(TWIN_LIB), "m")
+    assert found == [("S", "Z", (0.11, 0.21), "!A&B"), ("S", "Z", (0.31, 0.41), "A&!B")]
+    block = verilog.specify_block(found)
+    assert "    if (A == 1'b0 && B == 1'b1) (S => Z) = (0.1100, 0.2100);" in block
+    assert "    if (A == 1'b1 && B == 1'b0) (S => Z) = (0.3100, 0.4100);" in block
+
+
+@pytest.mark.parametrize("change", [('when : "A&!B";', 'when : "!A&B";'), ('when : "A&!B";', "")])
+def test_twin_arcs_without_their_own_when_fail(change):
+    with pytest.raises(verilog.SpecifyError, match="not told apart"):
+        verilog.delays(libparse.parse(TWIN_LIB.replace(*change)), "m")
+
+
+def test_garbled_condition_fails():
+    with pytest.raises(verilog.SpecifyError, match="not a product"):
+        verilog.condition("A|B")
+
 
 # --- three-state paths -------------------------------------------------------
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import gdstk
 
-from layout.cells import (bf_buf_1, bf_cfgbit, bf_dlyasym, bf_fill, bf_inv_1, bf_nand2_1,
+from layout.cells import (bf_buf_1, bf_cfgbit, bf_dlyasym, bf_fill, bf_inv_1, bf_mux4, bf_nand2_1,
                           bf_tap, bf_tbuf, bf_tie)
 from layout.primitives import Drawing, LayoutError
 from tech import template as template_table
@@ -24,7 +24,7 @@ SCHEMATIC = ROOT / "cells" / f"{NAME}.spice"
 # a one-site fill takes an odd site at its right end.
 
 CELL_ROW = ("bf_inv_1", "bf_buf_1", "bf_nand2_1", "bf_tbuf", "bf_dlyasym", "bf_tiehi",
-            "bf_tielo", "bf_cfgbit", "bf_fill_1", "bf_fill_2", "bf_fill_4", "bf_tap")
+            "bf_tielo", "bf_cfgbit", "bf_mux4", "bf_fill_1", "bf_fill_2", "bf_fill_4", "bf_tap")
 
 ROWS = (
     ("taps",  "R0"),
@@ -44,6 +44,7 @@ DRAW = {
     "bf_tiehi":   lambda t: bf_tie.draw(t, "bf_tiehi"),
     "bf_tielo":   lambda t: bf_tie.draw(t, "bf_tielo"),
     "bf_cfgbit":  bf_cfgbit.draw,
+    "bf_mux4":    bf_mux4.draw,
     "bf_fill_1":  lambda t: bf_fill.draw(t, "bf_fill_1"),
     "bf_fill_2":  lambda t: bf_fill.draw(t, "bf_fill_2"),
     "bf_fill_4":  lambda t: bf_fill.draw(t, "bf_fill_4"),

@@ -31,9 +31,10 @@ def simulate(folder, netlists, deck, corner, params=(), seed=None):
         params = [*params, ".param mm_ok=1"]
     spiceinit = PDK_ROOT / KIT / "libs.tech" / "ngspice" / ".spiceinit"
     folder.mkdir(parents=True, exist_ok=True)
-    seeding = f"set rndseed={seed}\n" if seed is not None else ""
-    (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n" + seeding)
-    lines = [f"* {deck.stem} at {corner}", f".lib cornerMOSlv.lib {section}", f".temp {temp}",
+    (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
+    # rndseed in .spiceinit leaves the generator of agauss alone, so a sample did not repeat
+    seeding = [f".option seed={seed}"] if seed is not None else []
+    lines = [f"* {deck.stem} at {corner}", f".lib cornerMOSlv.lib {section}", *seeding, f".temp {temp}",
              *(f'.include "{netlist}"' for netlist in netlists),
              f'.include "{deck}"', f".param vdd={vdd}", *params, ".end", ""]
     (folder / "run.sp").write_text("\n".join(lines))

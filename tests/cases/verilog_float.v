@@ -94,6 +94,41 @@ module float_bf_tbuf;
   end
 endmodule
 
+module float_bf_mux4;
+  reg  I0, I1, I2, I3, S0, S1;
+  wire Z;
+
+  bf_mux4 dut (.I0(I0), .I1(I1), .I2(I2), .I3(I3), .S0(S0), .S1(S1), .Z(Z));
+
+  task step(input string want);
+    #1 $display("STEP I0=%b I1=%b I2=%b I3=%b S0=%b S1=%b : Z=%b : %s", I0, I1, I2, I3, S0, S1, Z, want);
+  endtask
+
+  initial begin
+    // each select state passes its own input
+    {I0, I1, I2, I3, S0, S1} = 6'b100000; step("Z=1");
+    {I0, I1, I2, I3, S0, S1} = 6'b011100; step("Z=0");
+    {I0, I1, I2, I3, S0, S1} = 6'b010010; step("Z=1");
+    {I0, I1, I2, I3, S0, S1} = 6'b101110; step("Z=0");
+    {I0, I1, I2, I3, S0, S1} = 6'b001001; step("Z=1");
+    {I0, I1, I2, I3, S0, S1} = 6'b110101; step("Z=0");
+    {I0, I1, I2, I3, S0, S1} = 6'b000111; step("Z=1");
+    {I0, I1, I2, I3, S0, S1} = 6'b111011; step("Z=0");
+
+    // a floating selected input, or a floating select between unequal inputs
+    {I0, I1, I2, I3, S0, S1} = 6'bz00000; step("Z=x");
+    {I0, I1, I2, I3, S0, S1} = 6'b0z0010; step("Z=x");
+    {I0, I1, I2, I3, S0, S1} = 6'b00z001; step("Z=x");
+    {I0, I1, I2, I3, S0, S1} = 6'b000z11; step("Z=x");
+    {I0, I1, I2, I3, S0, S1} = 6'b1000z0; step("Z=x");
+    {I0, I1, I2, I3, S0, S1} = 6'b10000z; step("Z=x");
+
+    // a floating unselected input leaves Z alone
+    {I0, I1, I2, I3, S0, S1} = 6'b1zzz00; step("Z=1");
+    $display("DONE");
+  end
+endmodule
+
 module float_bf_dlyasym;
   reg  A;
   wire Z;

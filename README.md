@@ -41,7 +41,7 @@ After a deliberate change, `make views` copies the rebuilt LEF, Liberty and Veri
 
 `char/midpoints.py` compares each delay and transition table with ngspice halfway between grid points (`make midpoints`). `char/calibration.py` compares the period of a five-stage bf_inv_1 ring in ngspice with the period that `char/ring.py` predicts from the Liberty tables (`make calibration`), and fails past its 2.5 % share of the ring budget unless the corner stands on the pending list. `char/paths.py` times the mixed paths of `char/paths.toml`, which cover every cell with arcs, in OpenSTA with the Liberty and in ngspice on the extracted cells, and holds each path delay within 5 % at tt and ss (`make paths`). `make kitcheck` holds the delay and input capacitance of every cell at the kit comparison's common point to its limit against the nearest sg13g2_stdcell cell (`char/compare.py --check`). After one cell changes, `python -m char.characterise CELL --update` characterises it alone into the existing results. Each run also records the ngspice processor time of every cell in `build/char/cost.json`, from which the characterisation datasheet models the cost of the planned library against its budget.
 
-The benches in `benches/` are plain ngspice decks that sign-off runs at tt and ss on the extracted cells: the delay-line ratio (`dlyasym.sp`), and the retention, write, read-disturb and kick of the configuration bit (`cfgbit.sp`, `cfgwrite.sp`, `cfgread.sp`, `cfgkick.sp`). Their limits and reasons are in `signoff/slices.toml`. `python study/cfgbit/run.py` runs the bit benches on the two candidate circuits of the design review.
+The benches in `benches/` are plain ngspice decks that sign-off runs at tt and ss on the extracted cells: the delay-line ratio (`dlyasym.sp`), the retention, write, read-disturb and kick of the configuration bit (`cfgbit.sp`, `cfgwrite.sp`, `cfgread.sp`, `cfgkick.sp`), and the delay spread of the routing mux's four paths (`mux4.sp`). Their limits and reasons are in `signoff/slices.toml`. `python study/cfgbit/run.py` runs the bit benches on the two candidate circuits of the design review, `python study/mux4/run.py` simulates the mux forms, and `python study/mux4/mismatch.py --out study/mux4/mismatch.json` writes the spread over mismatch samples that the characterisation datasheet prints.
 
 ## 4. Routed block
 
