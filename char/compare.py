@@ -17,6 +17,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from char import libparse  # noqa: E402
+from char.liberty import arc_when  # noqa: E402
 from char.rst import heading, list_table, names, wrap  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
@@ -424,8 +425,7 @@ def compare(paths, pins=PINS):
                     raise CompareError(f"{cell}: the when of {pin} to {output} names an unmapped pin")
                 own_when = frozenset(condition.items())
                 kit_when = frozenset((mapping[name], level) for name, level in condition.items())
-            label = "&".join(name if level else f"!{name}" for name, level in condition.items()) \
-                if condition else None
+            label = arc_when({"when": condition})
             for corner, (own, kit) in libraries.items():
                 mine = arc(own, cell, pin, output, own_when)
                 theirs = arc(kit, kit_cell, kit_pin, kit_output, kit_when)

@@ -57,18 +57,28 @@ def table_lines(kind, template, index, rows, indent, axes=("slew_ns", "load_pf")
     return lines
 
 
-def total_load_index(index, capacitance, kind):
-    """The load axis of a three-state output's table as the total load on the pin.
+EDGES = {"cell_rise": "rise", "rise_transition": "rise", "rise_power": "rise",
+         "cell_fall": "fall", "fall_transition": "fall", "fall_power": "fall"}
 
-    A timer adds the pin's own capacitance to the net it drives, so each table is
-    indexed by the external load of its simulation plus the pin capacitance of
-    the output's edge (rise for cell_rise, rise_transition and rise_power).
-    """
-    edges = {"cell_rise": "rise", "rise_transition": "rise", "rise_power": "rise",
-             "cell_fall": "fall", "fall_transition": "fall", "fall_power": "fall"}
-    if kind not in edges:
+
+def output_edge(kind):
+    """The output edge, rise or fall, of a delay, transition or power table."""
+    if kind not in EDGES:
         raise WriteError(f"no output edge for a {kind} table")
-    edge = edges[kind]
+    return EDGES[kind]
+
+
+def total_load_index(index, capacitance, kind):
+    """The load axis of a table as the total load on its output pin.
+
+    A timer adds a three-state output's own capacitance to the net it drives, so
+    such a table is indexed by the external load of its simulation plus the pin
+    capacitance of the output's edge. An output without one (capacitance None)
+    keeps the external load.
+    """
+    if capacitance is None:
+        return index
+    edge = output_edge(kind)
     return dict(index, load_pf=[load + capacitance[edge] for load in index["load_pf"]])
 
 
@@ -191,8 +201,7 @@ def cell_lines(name, entry, data, area, constraint_index=None):
                 lines.append(f'        when : "{when}";')
             for kind_name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 if kind_name in tables:
-                    index = arc["index"] if capacitance is None else total_load_index(arc["index"], capacitance,
-                                                                                       kind_name)
+                    index = total_load_index(arc["index"], capacitance, kind_name)
                     lines += table_lines(kind_name, "bf_delay", index, tables[kind_name], 8)
             lines.append("      }")
         for arc in sorted(arcs, key=lambda item: item["arc"]["pin"]):
@@ -203,8 +212,7 @@ def cell_lines(name, entry, data, area, constraint_index=None):
             if when:
                 lines.append(f'        when : "{when}";')
             for kind_name in ("rise_power", "fall_power"):
-                index = arc["index"] if capacitance is None else total_load_index(arc["index"], capacitance,
-                                                                                   kind_name)
+                index = total_load_index(arc["index"], capacitance, kind_name)
                 lines += table_lines(kind_name, "bf_energy", index, arc["tables"][kind_name], 8)
             lines.append("      }")
         lines.append("    }")

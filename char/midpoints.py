@@ -9,10 +9,10 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from char import libparse, sequential
+from char import libparse, ring, sequential
 from char.decks import (CharError, arc_deck, arc_name, disable_deck, enable_deck, load_corners, load_table,
                         number, pair_edges, point_values, run_deck, side_states, subckt_ports)
-from char.liberty import arc_when, library_name
+from char.liberty import arc_when, library_name, output_edge
 
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 PENDING = Path(__file__).resolve().parents[1] / "signoff" / "pending"
@@ -119,24 +119,11 @@ def disable_values(lines, where):
 
 
 def offstate_capacitance(library, cell, output):
-    """Rise and fall pin capacitance in pF that a three-state output's load axis includes, else zero."""
-    pin = library.one("cell", cell).one("pin", output)
-    if "three_state" not in pin.attributes:
-        return {"rise": 0.0, "fall": 0.0}
-    found = {}
-    for edge in ("rise", "fall"):
-        text = pin.attributes.get(f"{edge}_capacitance")
-        try:
-            found[edge] = float(text)
-        except (TypeError, ValueError):
-            raise CharError(f"{cell} three-state pin {output} {edge}_capacitance is {text!r}") from None
-        if not found[edge] >= 0:
-            raise CharError(f"{cell} three-state pin {output} {edge}_capacitance is {found[edge]}")
-    return found
-
-
-def edge_of(kind):
-    return "rise" if kind in ("cell_rise", "rise_transition") else "fall"
+    """Rise and fall capacitance in pF of an output pin, which its load axis includes, as a timer adds it."""
+    try:
+        return {edge: ring.own_capacitance(library, cell, output, edge) for edge in ("rise", "fall")}
+    except ring.RingError as error:
+        raise CharError(str(error)) from None
 
 
 def compare_arc(arguments, place=midpoints):
@@ -188,7 +175,7 @@ def compare_arc(arguments, place=midpoints):
         if (found_i, found_j) != (i, j):
             raise CharError(f"{folder}: point {found_i} {found_j} out of order")
         for kind in KINDS:
-            table_ns = tables[kind].lookup(slew, load + own[edge_of(kind)])
+            table_ns = tables[kind].lookup(slew, load + own[output_edge(kind)])
             ok, allowed = judge(table_ns, values[kind], slew, load, kind, kind_of_arc == "combinational")
             rows.append((cell, corner["name"], label, kind, slew, load,
                          table_ns, values[kind], allowed, ok))

@@ -125,7 +125,7 @@ def own_capacitance(library, cell, output, edge):
     Only three-state outputs carry one in this library.
     """
     attributes = pin_group(library, cell, output).attributes
-    if f"{edge}_capacitance" not in attributes and "capacitance" not in attributes:
+    if not {"rise_capacitance", "fall_capacitance", "capacitance"} & set(attributes):
         return 0.0
     return pin_capacitance(library, cell, output, edge)
 

@@ -531,3 +531,32 @@ def test_imports_run_one_way():
     assert not imports_of("decks") & {"char.characterise", "char.sequential"}
     assert "char.characterise" not in imports_of("sequential")
     assert {"char.decks", "char.sequential"} <= imports_of("characterise")
+
+
+# --- capacitance with a path off ------------------------------------------------
+
+def test_capacitance_off_takes_the_state_the_table_names(simulated):
+    written = simulated(["CAP 1.2e-15 -2.4e-15"])
+    entry = decks.load_table()["bf_mux4"]
+    result = characterise.job_capacitance_off(("bf_mux4", entry, CORNER, "I0", "cells/bf_mux4.spice", "work",
+                                               SETTING))
+    assert result[0] == "capacitance_off" and result[3] == "I0"
+    assert result[4] == pytest.approx({"rise": 0.001, "fall": 0.002})
+    lines = written[0].split("\n")
+    assert "VS1 side_S1 0 1.2" in lines and "VS0 side_S0 0 1.2" in lines
+
+
+def test_capacitance_off_of_a_pin_without_an_off_state_fails(simulated):
+    simulated(["CAP 1e-15 -1e-15"])
+    entry = decks.load_table()["bf_mux4"]
+    with pytest.raises(KeyError):
+        characterise.job_capacitance_off(("bf_mux4", entry, CORNER, "S0", "cells/bf_mux4.spice", "work", SETTING))
+
+
+def test_jobs_measure_each_off_state(tmp_path):
+    table = decks.load_table()
+    (tmp_path / "bf_mux4.spice").write_text("* stand-in\n")
+    found = [arguments[3] for function, arguments in characterise.jobs(table, {"tt": CORNER}, ["bf_mux4"], tmp_path,
+                                                                        tmp_path / "work")
+             if function is characterise.job_capacitance_off]
+    assert found == ["I0", "I1", "I2", "I3"]

@@ -272,3 +272,10 @@ def test_related_picks_the_group_of_its_when(order):
     picked = compare.related(groups, "S0", wanted)
     assert len(picked) == 1 and compare.literals(picked[0].attributes["when"]) == wanted
     assert len(compare.related(groups, "S0")) == 2
+
+
+def test_related_with_an_unmatched_when_finds_nothing():
+    text = ('library (case) { cell (c) { pin (X) { timing () { related_pin : "S0"; when : "A0&!A1"; } '
+            'timing () { related_pin : "S0"; } } } }')
+    groups = libparse.parse(text).one("cell", "c").one("pin", "X").find("timing")
+    assert compare.related(groups, "S0", frozenset({("A0", 0), ("A1", 1)})) == []

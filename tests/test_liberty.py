@@ -221,3 +221,7 @@ def test_ordinary_output_keeps_the_external_load_axis(results):
 def test_unknown_table_kind_has_no_edge():
     with pytest.raises(WriteError, match="no output edge"):
         liberty.total_load_index(INDEX, {"rise": 0.001, "fall": 0.002}, "cell_skew")
+
+
+def test_output_without_own_capacitance_keeps_its_axis():
+    assert liberty.total_load_index(INDEX, None, "cell_rise") is INDEX

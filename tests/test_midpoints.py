@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from char import libparse, midpoints
+from char import liberty, libparse, midpoints
 from char.decks import CharError, load_corners, load_table
 
 CASES = Path(__file__).with_name("cases")
@@ -185,8 +185,8 @@ def test_offstate_capacitance_by_edge(rise, fall):
                            f"      fall_capacitance : {fall};\n")
     own = midpoints.offstate_capacitance(library, "bf_tbuf", "Z")
     assert own == {"rise": rise, "fall": fall}
-    assert midpoints.edge_of("cell_rise") == midpoints.edge_of("rise_transition") == "rise"
-    assert midpoints.edge_of("cell_fall") == midpoints.edge_of("fall_transition") == "fall"
+    assert liberty.output_edge("cell_rise") == liberty.output_edge("rise_transition") == "rise"
+    assert liberty.output_edge("cell_fall") == liberty.output_edge("fall_transition") == "fall"
 
 
 def test_ordinary_output_has_no_offstate_capacitance():

@@ -108,3 +108,14 @@ def test_capacitance_lines_replaced():
 def test_missing_pin_capacitance_fails():
     with pytest.raises(CharError, match="not found"):
         run.replaced_capacitance(LIBERTY, {"bf_inv_1": {"B": {"rise": 0.002, "fall": 0.002}}})
+
+
+# --- bounded method ------------------------------------------------------------------
+# 1.35 fF of charge over swing bounds the delay-matched value at 1.0 fF.
+
+@pytest.mark.parametrize("matched, swing, expected", [
+    ({"rise": 0.0009, "fall": 0.0011}, {"rise": 0.00135, "fall": 0.00135}, {"rise": 0.001, "fall": 0.0011}),
+    ({"rise": 0.0011, "fall": 0.0009}, {"rise": 0.00135, "fall": 0.00135}, {"rise": 0.0011, "fall": 0.001}),
+])
+def test_bounded_takes_the_larger_of_each_edge(matched, swing, expected):
+    assert run.bounded(matched, swing) == pytest.approx(expected)

@@ -341,3 +341,11 @@ def test_calibration_with_an_unreadable_pending_list_fails(tmp_path):
         calibration.main(["tt", "--pending", str(tmp_path / "pending"), "--work", str(tmp_path / "w")])
     with pytest.raises(SystemExit, match="not found"):
         calibration.main(["tt", "--pending", str(tmp_path / "missing"), "--work", str(tmp_path / "w")])
+
+
+def test_output_with_one_edge_capacitance_alone_fails(tmp_path):
+    text = edited(("    pin (Y) {\n      direction : output;\n",
+                   "    pin (Y) {\n      direction : output;\n      three_state : \"0\";\n"
+                   "      rise_capacitance : 0.001;\n"))
+    with pytest.raises(ring.RingError, match="no fall_capacitance and no capacitance"):
+        ring.predict(library(text, tmp_path), [INV] * 5, wire_pf=0.001)

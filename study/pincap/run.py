@@ -121,6 +121,11 @@ def parse_matched(lines, where):
     return found
 
 
+def bounded(matched, swing):
+    """The delay-matched value of each edge, no lower than charge over swing over sign-off's factor."""
+    return {edge: max(matched[edge], swing[edge] / SIGNOFF_FACTOR) for edge in ("rise", "fall")}
+
+
 # --- jobs ------------------------------------------------------------------------
 
 def measure(arguments):
@@ -136,8 +141,7 @@ def measure(arguments):
                                                                  ports)), corner["vdd"], folder)
     found["matched"] = parse_matched(run_deck(folder / "matched", matched_deck(
         cell, netlist, driver_netlist, corner, pin, side, outputs, ports, driver_ports)), folder)
-    found["bounded"] = {edge: max(found["matched"][edge], found["swing"][edge] / SIGNOFF_FACTOR)
-                        for edge in ("rise", "fall")}
+    found["bounded"] = bounded(found["matched"], found["swing"])
     return corner["name"], cell, pin, found
 
 
