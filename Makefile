@@ -17,7 +17,7 @@ LAYOUT_SOURCES := $(filter-out layout/render.py,$(wildcard tech/*.py tech/*.toml
 CHAR_SOURCES   := $(wildcard char/*.py char/*.toml) signoff/slices.limits.toml
 BLOCK_SOURCES  := block/slice_demo.v block/pnr.tcl block/check.py block/merge.py
 
-.PHONY: all venv cells extract lib verilog block midpoints calibration kitcheck paths signoff test unit views clean
+.PHONY: all venv cells extract lib verilog block midpoints calibration kitcheck paths bithold signoff test unit views clean
 
 all: signoff
 
@@ -104,6 +104,9 @@ kitcheck: lib
 paths: lib
 	$(PYTHON) -m char.paths --lib build/lib --extracted build/extracted --work build/paths
 
+bithold: lib
+	$(PYTHON) -m char.bithold --lib build/lib --extracted build/extracted --work build/bithold
+
 # --- checks ------------------------------------------------------------------
 
 signoff: verilog block
@@ -112,7 +115,7 @@ signoff: verilog block
 unit: extract
 	$(PYTHON) -m pytest -q tests
 
-test: unit midpoints calibration kitcheck paths signoff
+test: unit midpoints calibration kitcheck paths bithold signoff
 
 clean:
 	rm -rf build

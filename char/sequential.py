@@ -146,12 +146,13 @@ def trial_lines(kind, value, data_slew, enable_slew, vdd, step_ns):
     return lines
 
 
-def search_lines(trial, i, j, window, seed_name):
+def search_lines(trial, i, j, window, seed_name, steps=BISECTION_STEPS):
     """Control lines that bisect one table point into the vector r_i_j.
 
     window is (floor, ceiling) of the full search. A seeded point first tries
     SEED_SPAN_NS either side of its neighbour's result and falls back to the
-    full window when that misses; the first point searches the full window.
+    full window when that misses; the first point searches the full window in
+    steps halvings.
     """
     floor, ceiling = window
     lines = [f"* point {i} {j}"]
@@ -162,7 +163,7 @@ def search_lines(trial, i, j, window, seed_name):
                   f"let steps = {SEEDED_STEPS}", "let searched = 0"]
     else:
         lines += [f"let low = {floor:.6g}", f"let high = {ceiling:.6g}",
-                  f"let steps = {BISECTION_STEPS}", "let searched = 1"]
+                  f"let steps = {steps}", "let searched = 1"]
     lines += ["let done = 0", "while done eq 0",
               "  let offset = high", *("  " + line for line in trial), "  let high_passed = passed",
               "  let offset = low", *("  " + line for line in trial), "  let low_passed = passed",
@@ -191,7 +192,7 @@ def search_lines(trial, i, j, window, seed_name):
               "    else",
               f"      let low = {floor:.6g}",
               f"      let high = {ceiling:.6g}",
-              f"      let steps = {BISECTION_STEPS}",
+              f"      let steps = {steps}",
               "      let searched = 1",
               "    end",
               "  end",
