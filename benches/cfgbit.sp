@@ -22,12 +22,10 @@ VSS  vss 0 0
 VRWL rwl 0 0
 VWL  wl  0 PWL(0 0 {w1_on} 0 {w1_on + t_edge} {vdd} {w1_off} {vdd} {w1_off + t_edge} 0
 +              {w0_on} 0 {w0_on + t_edge} {vdd} {w0_off} {vdd} {w0_off + t_edge} 0)
-VWLB wlb 0 PWL(0 {vdd} {w1_on} {vdd} {w1_on + t_edge} 0 {w1_off} 0 {w1_off + t_edge} {vdd}
-+              {w0_on} {vdd} {w0_on + t_edge} 0 {w0_off} 0 {w0_off + t_edge} {vdd})
 VBL  bl  0 PWL(0 {vdd} {w1_off + 0.5n} {vdd} {w1_off + 0.5n + t_edge} 0
 +              {w0_off + 0.5n} 0 {w0_off + 0.5n + t_edge} {vdd})
 
-XDUT wl wlb bl rwl vdd rbl q qb vdd vss bf_cfgbit
+XDUT wl bl rwl vdd rbl q qb vdd vss bf_cfgbit
 CQ   q   0 5f
 CQB  qb  0 5f
 CRBL rbl 0 5f

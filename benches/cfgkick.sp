@@ -32,12 +32,10 @@ VDD  vdd 0 {vdd}
 VSS  vss 0 0
 VWL  wl  0 PWL(0 0 {w1_on} 0 {w1_on + t_edge} {vdd} {w1_off} {vdd} {w1_off + t_edge} 0
 +              {w0_on} 0 {w0_on + t_edge} {vdd} {w0_off} {vdd} {w0_off + t_edge} 0)
-VWLB wlb 0 PWL(0 {vdd} {w1_on} {vdd} {w1_on + t_edge} 0 {w1_off} 0 {w1_off + t_edge} {vdd}
-+              {w0_on} {vdd} {w0_on + t_edge} 0 {w0_off} 0 {w0_off + t_edge} {vdd})
 VBL  bl  0 PWL(0 {vdd} {k1_end} {vdd} {k1_end + t_edge} 0)
 VA   a   0 PULSE(0 {vdd} {k1} {t_ramp} {t_ramp} {period / 2 - t_ramp} {period})
 
-XDUT wl wlb bl vss vdd rbl q qb vdd vss bf_cfgbit
+XDUT wl bl vss vdd rbl q qb vdd vss bf_cfgbit
 XSN  b q  a vss sg13_lv_nmos w=1.68u l=0.13u ng=2 m=1
 XSP  b qb a vdd sg13_lv_pmos w=2.40u l=0.13u ng=2 m=1
 CB   b   0 {c_route}

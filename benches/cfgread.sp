@@ -13,29 +13,29 @@
 .param c_wire  = {wire_um * 0.169f}
 
 .subckt others bl rbl vdd vss
-X1  vss vdd bl vss vdd rbl q1  qb1  vdd vss bf_cfgbit
-X2  vss vdd bl vss vdd rbl q2  qb2  vdd vss bf_cfgbit
-X3  vss vdd bl vss vdd rbl q3  qb3  vdd vss bf_cfgbit
-X4  vss vdd bl vss vdd rbl q4  qb4  vdd vss bf_cfgbit
-X5  vss vdd bl vss vdd rbl q5  qb5  vdd vss bf_cfgbit
-X6  vss vdd bl vss vdd rbl q6  qb6  vdd vss bf_cfgbit
-X7  vss vdd bl vss vdd rbl q7  qb7  vdd vss bf_cfgbit
-X8  vss vdd bl vss vdd rbl q8  qb8  vdd vss bf_cfgbit
-X9  vss vdd bl vss vdd rbl q9  qb9  vdd vss bf_cfgbit
-X10 vss vdd bl vss vdd rbl q10 qb10 vdd vss bf_cfgbit
-X11 vss vdd bl vss vdd rbl q11 qb11 vdd vss bf_cfgbit
-X12 vss vdd bl vss vdd rbl q12 qb12 vdd vss bf_cfgbit
-X13 vss vdd bl vss vdd rbl q13 qb13 vdd vss bf_cfgbit
-X14 vss vdd bl vss vdd rbl q14 qb14 vdd vss bf_cfgbit
-X15 vss vdd bl vss vdd rbl q15 qb15 vdd vss bf_cfgbit
-X16 vss vdd bl vss vdd rbl q16 qb16 vdd vss bf_cfgbit
-X17 vss vdd bl vss vdd rbl q17 qb17 vdd vss bf_cfgbit
-X18 vss vdd bl vss vdd rbl q18 qb18 vdd vss bf_cfgbit
-X19 vss vdd bl vss vdd rbl q19 qb19 vdd vss bf_cfgbit
-X20 vss vdd bl vss vdd rbl q20 qb20 vdd vss bf_cfgbit
-X21 vss vdd bl vss vdd rbl q21 qb21 vdd vss bf_cfgbit
-X22 vss vdd bl vss vdd rbl q22 qb22 vdd vss bf_cfgbit
-X23 vss vdd bl vss vdd rbl q23 qb23 vdd vss bf_cfgbit
+X1  vss bl vss vdd rbl q1  qb1  vdd vss bf_cfgbit
+X2  vss bl vss vdd rbl q2  qb2  vdd vss bf_cfgbit
+X3  vss bl vss vdd rbl q3  qb3  vdd vss bf_cfgbit
+X4  vss bl vss vdd rbl q4  qb4  vdd vss bf_cfgbit
+X5  vss bl vss vdd rbl q5  qb5  vdd vss bf_cfgbit
+X6  vss bl vss vdd rbl q6  qb6  vdd vss bf_cfgbit
+X7  vss bl vss vdd rbl q7  qb7  vdd vss bf_cfgbit
+X8  vss bl vss vdd rbl q8  qb8  vdd vss bf_cfgbit
+X9  vss bl vss vdd rbl q9  qb9  vdd vss bf_cfgbit
+X10 vss bl vss vdd rbl q10 qb10 vdd vss bf_cfgbit
+X11 vss bl vss vdd rbl q11 qb11 vdd vss bf_cfgbit
+X12 vss bl vss vdd rbl q12 qb12 vdd vss bf_cfgbit
+X13 vss bl vss vdd rbl q13 qb13 vdd vss bf_cfgbit
+X14 vss bl vss vdd rbl q14 qb14 vdd vss bf_cfgbit
+X15 vss bl vss vdd rbl q15 qb15 vdd vss bf_cfgbit
+X16 vss bl vss vdd rbl q16 qb16 vdd vss bf_cfgbit
+X17 vss bl vss vdd rbl q17 qb17 vdd vss bf_cfgbit
+X18 vss bl vss vdd rbl q18 qb18 vdd vss bf_cfgbit
+X19 vss bl vss vdd rbl q19 qb19 vdd vss bf_cfgbit
+X20 vss bl vss vdd rbl q20 qb20 vdd vss bf_cfgbit
+X21 vss bl vss vdd rbl q21 qb21 vdd vss bf_cfgbit
+X22 vss bl vss vdd rbl q22 qb22 vdd vss bf_cfgbit
+X23 vss bl vss vdd rbl q23 qb23 vdd vss bf_cfgbit
 .ends others
 
 * --- stimulus -----------------------------------------------------------------------
@@ -61,8 +61,6 @@ VDD  vdd 0 {vdd}
 VSS  vss 0 0
 VWL  wl  0 PWL(0 0 {w1_on} 0 {w1_on + t_edge} {vdd} {w1_off} {vdd} {w1_off + t_edge} 0
 +              {w0_on} 0 {w0_on + t_edge} {vdd} {w0_off} {vdd} {w0_off + t_edge} 0)
-VWLB wlb 0 PWL(0 {vdd} {w1_on} {vdd} {w1_on + t_edge} 0 {w1_off} 0 {w1_off + t_edge} {vdd}
-+              {w0_on} {vdd} {w0_on + t_edge} 0 {w0_off} 0 {w0_off + t_edge} {vdd})
 VBL  bl  0 PWL(0 {vdd} {rd1_off} {vdd} {rd1_off + t_edge} 0)
 VRWL rwl 0 PWL(0 0 {rd1} 0 {rd1 + t_edge} {vdd} {rd1_off} {vdd} {rd1_off + t_edge} 0
 +              {rd0} 0 {rd0 + t_edge} {vdd} {rd0_off} {vdd} {rd0_off + t_edge} 0)
@@ -80,7 +78,7 @@ SPRE pre rbl held 0 precharge
 CW   rbl 0 {c_wire}
 XCOL bl rbl vdd vss others
 
-XDUT wl wlb bl rwl rwlb rbl q qb vdd vss bf_cfgbit
+XDUT wl bl rwl rwlb rbl q qb vdd vss bf_cfgbit
 CQB  qb  0 5f
 
 .csparam rd1     = {rd1}

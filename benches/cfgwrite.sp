@@ -14,29 +14,29 @@
 .param r_wire  = {wire_um * 2.54}
 
 .subckt others bl rbl vdd vss
-X1  vss vdd bl vss vdd rbl q1  qb1  vdd vss bf_cfgbit
-X2  vss vdd bl vss vdd rbl q2  qb2  vdd vss bf_cfgbit
-X3  vss vdd bl vss vdd rbl q3  qb3  vdd vss bf_cfgbit
-X4  vss vdd bl vss vdd rbl q4  qb4  vdd vss bf_cfgbit
-X5  vss vdd bl vss vdd rbl q5  qb5  vdd vss bf_cfgbit
-X6  vss vdd bl vss vdd rbl q6  qb6  vdd vss bf_cfgbit
-X7  vss vdd bl vss vdd rbl q7  qb7  vdd vss bf_cfgbit
-X8  vss vdd bl vss vdd rbl q8  qb8  vdd vss bf_cfgbit
-X9  vss vdd bl vss vdd rbl q9  qb9  vdd vss bf_cfgbit
-X10 vss vdd bl vss vdd rbl q10 qb10 vdd vss bf_cfgbit
-X11 vss vdd bl vss vdd rbl q11 qb11 vdd vss bf_cfgbit
-X12 vss vdd bl vss vdd rbl q12 qb12 vdd vss bf_cfgbit
-X13 vss vdd bl vss vdd rbl q13 qb13 vdd vss bf_cfgbit
-X14 vss vdd bl vss vdd rbl q14 qb14 vdd vss bf_cfgbit
-X15 vss vdd bl vss vdd rbl q15 qb15 vdd vss bf_cfgbit
-X16 vss vdd bl vss vdd rbl q16 qb16 vdd vss bf_cfgbit
-X17 vss vdd bl vss vdd rbl q17 qb17 vdd vss bf_cfgbit
-X18 vss vdd bl vss vdd rbl q18 qb18 vdd vss bf_cfgbit
-X19 vss vdd bl vss vdd rbl q19 qb19 vdd vss bf_cfgbit
-X20 vss vdd bl vss vdd rbl q20 qb20 vdd vss bf_cfgbit
-X21 vss vdd bl vss vdd rbl q21 qb21 vdd vss bf_cfgbit
-X22 vss vdd bl vss vdd rbl q22 qb22 vdd vss bf_cfgbit
-X23 vss vdd bl vss vdd rbl q23 qb23 vdd vss bf_cfgbit
+X1  vss bl vss vdd rbl q1  qb1  vdd vss bf_cfgbit
+X2  vss bl vss vdd rbl q2  qb2  vdd vss bf_cfgbit
+X3  vss bl vss vdd rbl q3  qb3  vdd vss bf_cfgbit
+X4  vss bl vss vdd rbl q4  qb4  vdd vss bf_cfgbit
+X5  vss bl vss vdd rbl q5  qb5  vdd vss bf_cfgbit
+X6  vss bl vss vdd rbl q6  qb6  vdd vss bf_cfgbit
+X7  vss bl vss vdd rbl q7  qb7  vdd vss bf_cfgbit
+X8  vss bl vss vdd rbl q8  qb8  vdd vss bf_cfgbit
+X9  vss bl vss vdd rbl q9  qb9  vdd vss bf_cfgbit
+X10 vss bl vss vdd rbl q10 qb10 vdd vss bf_cfgbit
+X11 vss bl vss vdd rbl q11 qb11 vdd vss bf_cfgbit
+X12 vss bl vss vdd rbl q12 qb12 vdd vss bf_cfgbit
+X13 vss bl vss vdd rbl q13 qb13 vdd vss bf_cfgbit
+X14 vss bl vss vdd rbl q14 qb14 vdd vss bf_cfgbit
+X15 vss bl vss vdd rbl q15 qb15 vdd vss bf_cfgbit
+X16 vss bl vss vdd rbl q16 qb16 vdd vss bf_cfgbit
+X17 vss bl vss vdd rbl q17 qb17 vdd vss bf_cfgbit
+X18 vss bl vss vdd rbl q18 qb18 vdd vss bf_cfgbit
+X19 vss bl vss vdd rbl q19 qb19 vdd vss bf_cfgbit
+X20 vss bl vss vdd rbl q20 qb20 vdd vss bf_cfgbit
+X21 vss bl vss vdd rbl q21 qb21 vdd vss bf_cfgbit
+X22 vss bl vss vdd rbl q22 qb22 vdd vss bf_cfgbit
+X23 vss bl vss vdd rbl q23 qb23 vdd vss bf_cfgbit
 .ends others
 
 * --- stimulus -----------------------------------------------------------------------
@@ -60,9 +60,6 @@ VSS  vss 0 0
 VWL  wl  0 PWL(0 {vdd} {t_close} {vdd} {t_close + t_edge} 0
 +              {on1} 0 {on1 + t_edge} {vdd} {off1} {vdd} {off1 + t_edge} 0
 +              {on0} 0 {on0 + t_edge} {vdd} {off0} {vdd} {off0 + t_edge} 0)
-VWLB wlb 0 PWL(0 0 {t_close} 0 {t_close + t_edge} {vdd}
-+              {on1} {vdd} {on1 + t_edge} 0 {off1} 0 {off1 + t_edge} {vdd}
-+              {on0} {vdd} {on0 + t_edge} 0 {off0} 0 {off0 + t_edge} {vdd})
 VD   d   0 PWL(0 0 {d1} 0 {d1 + t_edge} {vdd} {d0} {vdd} {d0 + t_edge} 0)
 
 XDRV d bld vdd vss bf_buf_1
@@ -71,7 +68,7 @@ RW   bld bl {r_wire}
 CW2  bl  0 {c_wire / 2}
 XCOL bl rbl vdd vss others
 
-XDUT wl wlb bl vss vdd rbl q qb vdd vss bf_cfgbit
+XDUT wl bl vss vdd rbl q qb vdd vss bf_cfgbit
 CQ   q   0 5f
 CQB  qb  0 5f
 

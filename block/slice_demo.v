@@ -16,7 +16,6 @@ module slice_demo (a, y, sel, bl, rbl, wl, rwl, req, en, done, VDD, VSS);
   inout        VDD;
   inout        VSS;
 
-  wire [3:0] wlb;
   wire [3:0] rwlb;
   wire [3:0] take;
   wire [3:0] fill;
@@ -31,36 +30,32 @@ module slice_demo (a, y, sel, bl, rbl, wl, rwl, req, en, done, VDD, VSS);
   bf_tiehi tie_one  (.H(one));
 
   // bit 0
-  bf_inv_1   wl_inv0  (.A(wl[0]),  .Y(wlb[0]));
   bf_inv_1   rwl_inv0 (.A(rwl[0]), .Y(rwlb[0]));
-  bf_cfgbit  bit0     (.WL(wl[0]), .WLB(wlb[0]), .BL(bl), .RWL(rwl[0]), .RWLB(rwlb[0]),
+  bf_cfgbit  bit0     (.WL(wl[0]), .BL(bl), .RWL(rwl[0]), .RWLB(rwlb[0]),
                        .RBL(rbl), .Q(take[0]), .QB(fill[0]));
   bf_tbuf    pass0    (.A(a[0]), .OE(take[0]), .Z(line[0]));
   bf_tbuf    hold0    (.A(zero), .OE(fill[0]), .Z(line[0]));
   bf_buf_1   out0     (.A(line[0]), .X(y[0]));
 
   // bit 1
-  bf_inv_1   wl_inv1  (.A(wl[1]),  .Y(wlb[1]));
   bf_inv_1   rwl_inv1 (.A(rwl[1]), .Y(rwlb[1]));
-  bf_cfgbit  bit1     (.WL(wl[1]), .WLB(wlb[1]), .BL(bl), .RWL(rwl[1]), .RWLB(rwlb[1]),
+  bf_cfgbit  bit1     (.WL(wl[1]), .BL(bl), .RWL(rwl[1]), .RWLB(rwlb[1]),
                        .RBL(rbl), .Q(take[1]), .QB(fill[1]));
   bf_tbuf    pass1    (.A(a[1]), .OE(take[1]), .Z(line[1]));
   bf_tbuf    hold1    (.A(zero), .OE(fill[1]), .Z(line[1]));
   bf_buf_1   out1     (.A(line[1]), .X(y[1]));
 
   // bit 2
-  bf_inv_1   wl_inv2  (.A(wl[2]),  .Y(wlb[2]));
   bf_inv_1   rwl_inv2 (.A(rwl[2]), .Y(rwlb[2]));
-  bf_cfgbit  bit2     (.WL(wl[2]), .WLB(wlb[2]), .BL(bl), .RWL(rwl[2]), .RWLB(rwlb[2]),
+  bf_cfgbit  bit2     (.WL(wl[2]), .BL(bl), .RWL(rwl[2]), .RWLB(rwlb[2]),
                        .RBL(rbl), .Q(take[2]), .QB(fill[2]));
   bf_tbuf    pass2    (.A(a[2]), .OE(take[2]), .Z(line[2]));
   bf_tbuf    hold2    (.A(zero), .OE(fill[2]), .Z(line[2]));
   bf_buf_1   out2     (.A(line[2]), .X(y[2]));
 
   // bit 3
-  bf_inv_1   wl_inv3  (.A(wl[3]),  .Y(wlb[3]));
   bf_inv_1   rwl_inv3 (.A(rwl[3]), .Y(rwlb[3]));
-  bf_cfgbit  bit3     (.WL(wl[3]), .WLB(wlb[3]), .BL(bl), .RWL(rwl[3]), .RWLB(rwlb[3]),
+  bf_cfgbit  bit3     (.WL(wl[3]), .BL(bl), .RWL(rwl[3]), .RWLB(rwlb[3]),
                        .RBL(rbl), .Q(take[3]), .QB(fill[3]));
   bf_tbuf    pass3    (.A(a[3]), .OE(take[3]), .Z(line[3]));
   bf_tbuf    hold3    (.A(one),  .OE(fill[3]), .Z(line[3]));

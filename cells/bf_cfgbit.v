@@ -8,29 +8,22 @@
 // Stored node
 // ----------------------------------------------------------------------------
 
-// S is written while WL is high and WLB low, and kept while WL is low and WLB
-// high. Any other enable may turn on the write gate and the keeper together,
-// so S is kept only where BL agrees with it.
-primitive bf_cfgbit_latch (S, WL, WLB, BL);
+// S follows BL while WL is high and is kept while WL is low. An unknown WL may
+// open the write gate with the keeper still on, so S is then kept only where BL
+// agrees with it.
+primitive bf_cfgbit_latch (S, WL, BL);
   output S;
   reg    S;
   input  WL;
-  input  WLB;
   input  BL;
 
   table
-  // WL WLB BL : S : S+
-     1  0   0  : ? : 0;
-     1  0   1  : ? : 1;
-     0  1   ?  : ? : -;
-     0  0   0  : 0 : -;
-     0  0   1  : 1 : -;
-     1  1   0  : 0 : -;
-     1  1   1  : 1 : -;
-     x  ?   0  : 0 : -;
-     x  ?   1  : 1 : -;
-     ?  x   0  : 0 : -;
-     ?  x   1  : 1 : -;
+  // WL BL : S : S+
+     1  0  : ? : 0;
+     1  1  : ? : 1;
+     0  ?  : ? : -;
+     x  0  : 0 : -;
+     x  1  : 1 : -;
   endtable
 endprimitive
 
@@ -38,9 +31,8 @@ endprimitive
 // Cell
 // ----------------------------------------------------------------------------
 
-module bf_cfgbit (WL, WLB, BL, RWL, RWLB, RBL, Q, QB);
+module bf_cfgbit (WL, BL, RWL, RWLB, RBL, Q, QB);
   input  WL;
-  input  WLB;
   input  BL;
   input  RWL;
   input  RWLB;
@@ -53,7 +45,7 @@ module bf_cfgbit (WL, WLB, BL, RWL, RWLB, RBL, Q, QB);
   wire READ;
 
   // write gate, keeper and output inverters
-  bf_cfgbit_latch store (S, WL, WLB, BL);
+  bf_cfgbit_latch store (S, WL, BL);
   not (QB, S);
   not (Q, QB);
 
@@ -64,14 +56,14 @@ module bf_cfgbit (WL, WLB, BL, RWL, RWLB, RBL, Q, QB);
 
   // specify delays written by char/verilog.py from the tt Liberty
   specify
-    (BL => Q) = (0.1172, 0.1063);
-    (posedge WL => (Q : BL)) = (0.1244, 0.1101);
-    (BL => QB) = (0.0816, 0.0883);
-    (posedge WL => (QB : BL)) = (0.0848, 0.0953);
-    (BL => RBL) = (0.1345, 0.1211);
-    (RWL => RBL) = (0.0406, 0.0313, 0.0004, 0.0406, 0.0017, 0.0313);
-    (posedge WL => (RBL : BL)) = (0.1417, 0.1248);
-    $width(posedge WL, 0.0587);
-    $setuphold(negedge WL, BL, 0.0516, -0.0344);
+    (BL => Q) = (0.1255, 0.1135);
+    (posedge WL => (Q : BL)) = (0.1709, 0.1271);
+    (BL => QB) = (0.0856, 0.0942);
+    (posedge WL => (QB : BL)) = (0.0978, 0.1398);
+    (BL => RBL) = (0.1426, 0.1280);
+    (RWL => RBL) = (0.0406, 0.0314, 0.0004, 0.0406, 0.0017, 0.0314);
+    (posedge WL => (RBL : BL)) = (0.1880, 0.1415);
+    $width(posedge WL, 0.0704);
+    $setuphold(negedge WL, BL, 0.0359, -0.0109);
   endspecify
 endmodule

@@ -4,10 +4,9 @@
 
 `timescale 1ns / 1ps
 
-module bf_cfgbit2 (WL0, WLB0, BL0, RWL0, RWLB0, RBL0, Q0, QB0,
-                   WL1, WLB1, BL1, RWL1, RWLB1, RBL1, Q1, QB1);
+module bf_cfgbit2 (WL0, BL0, RWL0, RWLB0, RBL0, Q0, QB0,
+                   WL1, BL1, RWL1, RWLB1, RBL1, Q1, QB1);
   input  WL0;
-  input  WLB0;
   input  BL0;
   input  RWL0;
   input  RWLB0;
@@ -15,7 +14,6 @@ module bf_cfgbit2 (WL0, WLB0, BL0, RWL0, RWLB0, RBL0, Q0, QB0,
   output Q0;
   output QB0;
   input  WL1;
-  input  WLB1;
   input  BL1;
   input  RWL1;
   input  RWLB1;
@@ -23,6 +21,6 @@ module bf_cfgbit2 (WL0, WLB0, BL0, RWL0, RWLB0, RBL0, Q0, QB0,
   output Q1;
   output QB1;
 
-  bf_cfgbit bit0 (.WL(WL0), .WLB(WLB0), .BL(BL0), .RWL(RWL0), .RWLB(RWLB0), .RBL(RBL0), .Q(Q0), .QB(QB0));
-  bf_cfgbit bit1 (.WL(WL1), .WLB(WLB1), .BL(BL1), .RWL(RWL1), .RWLB(RWLB1), .RBL(RBL1), .Q(Q1), .QB(QB1));
+  bf_cfgbit bit0 (.WL(WL0), .BL(BL0), .RWL(RWL0), .RWLB(RWLB0), .RBL(RBL0), .Q(Q0), .QB(QB0));
+  bf_cfgbit bit1 (.WL(WL1), .BL(BL1), .RWL(RWL1), .RWLB(RWLB1), .RBL(RBL1), .Q(Q1), .QB(QB1));
 endmodule

@@ -61,8 +61,8 @@ PINS = {
     "bf_buf_1":   {"A": "A", "X": "X"},
     "bf_nand2_1": {"A": "A", "B": "B", "Y": "Y"},
     "bf_tbuf":    {"A": "A", "Z": "Z", "OE": None},
-    "bf_cfgbit":  {"BL": "D", "WL": "GATE", "WLB": None, "Q": "Q", "QB": None, "RWL": None,
-                   "RWLB": None, "RBL": None},
+    "bf_cfgbit":  {"BL": "D", "WL": "GATE", "Q": "Q", "QB": None, "RWL": None, "RWLB": None,
+                   "RBL": None},
     "bf_mux4":    {"I0": "A0", "I1": "A1", "I2": "A2", "I3": "A3", "S0": "S0", "S1": "S1", "Z": "X"},
 }
 
@@ -73,7 +73,6 @@ LEFT_OUT = {
     ("bf_cfgbit", "QB"): "sg13g2_dlhq_1 has no complement output",
     ("bf_cfgbit", "RWL"): "sg13g2_dlhq_1 has no read port",
     ("bf_cfgbit", "RBL"): "sg13g2_dlhq_1 has no read port",
-    ("bf_cfgbit", "WLB"): "sg13g2_dlhq_1 makes its gate complement inside the cell",
     ("bf_cfgbit", "RWLB"): "sg13g2_dlhq_1 has no read port",
 }
 
@@ -85,7 +84,6 @@ CAPACITANCE_LEFT_OUT = {
                           "and not the input",
     ("bf_cfgbit", "RWL"): "sg13g2_dlhq_1 has no read port",
     ("bf_cfgbit", "RWLB"): "sg13g2_dlhq_1 has no read port",
-    ("bf_cfgbit", "WLB"): "sg13g2_dlhq_1 has no gate complement pin",
 }
 
 # input pins whose arcs are left out but whose capacitance is judged

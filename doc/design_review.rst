@@ -19,7 +19,8 @@ cells. T1 to T3, C1 to C3, C5, C6 and C8 come from the review of the revised pla
 to G12 were found while the library was moved onto the 3.78 um template,
 H1 to H8 while the lean configuration bit was chosen, drawn and benched, and
 J1 to J7 while the Liberty was timed in OpenSTA and the slice block was
-routed, and K1 to K5 while the routing mux was chosen, drawn and benched.
+routed, K1 to K5 while the routing mux was chosen, drawn and benched, and L1
+by the bit-line hold check.
 Section numbers refer to benchfabric architecture. Rows whose part is not
 built yet name the test or run that will cover them.
 
@@ -542,7 +543,8 @@ built yet name the test or run that will cover them.
        estimated 8 sites) failed its write in 6 of 40 mismatch samples at
        mos_fs, 1.08 V and 125 C, and at tt once its keeper was 0.25 um wide.
      - serious
-     - The clocked keeper (12 devices, 9 sites) is chosen. Its keeper is cut
+     - The clocked keeper (12 devices, 9 sites, and 14 devices, 10 sites
+       once it made its own WLB, row L1) is chosen. Its keeper is cut
        while WL is high, so the write never fights it, and none of its 40
        samples failed (slowest write 35 ps). See the candidates below.
      - ``python study/cfgbit/run.py --benches cfgwrite --corners fs
@@ -553,8 +555,9 @@ built yet name the test or run that will cover them.
        1.10 fF between them in one bit, which counts twice because the lines
        switch in opposition.
      - moderate
-     - None yet. A supply track between the pair is a template change. The
-       WL capacitance rows stand on the pending list.
+     - None. The bit now makes its own WLB (L1), whose Metal3 segment still
+       runs beside WL over part of the cell. The WL capacitance rows stand on
+       the pending list.
      - ``make kitcheck``.
    * - H3
      - BL couples 14.4 aF into the stored node of the lean bit, against
@@ -771,8 +774,8 @@ built yet name the test or run that will cover them.
        configuration bit study were drawn that way.
      - moderate
      - Seeds are set with ``.option seed`` in the deck, which repeats, in
-       both studies. The bit study's 40-sample write figures were not drawn
-       again.
+       both studies. The bit study's 40-sample write figures were drawn
+       again with it.
      - tests/test_mux4_bench.py (one seed gives one figure twice).
    * - K5
      - bf_mux4 is 24 sites (43.55 um2) against 21 for sg13g2_mux4_1. Its 24
@@ -783,19 +786,26 @@ built yet name the test or run that will cover them.
      - minor
      - None. The area goal stands on the pending list.
      - Stretch row mux4_area_goal; the routed block.
+   * - L1
+     - With WLB from an inverter of WL, the write PMOS passed BL until WLB
+       rose. At tt a stored 0 needed -12.9 ps of hold where the Liberty
+       allowed -151.1 ps.
+     - serious
+     - bf_cfgbit makes its own WLB.
+     - ``make bithold``
 
 Configuration bit candidates
 ============================
 
 Two lean forms of the configuration bit were simulated on their schematics
 with the project's benches at tt and ss (``python study/cfgbit/run.py``). Both
-take WLB and RWLB as row lines, take QB from the forward inverter and Q from
-a stage that also feeds the read gate, so that neither RBL nor a switch on Q
-reaches the stored node. The keeper form cuts its keeper while WL is high.
-The ratioed form keeps a minimum-width keeper that the write gate must
-overpower. The write is judged from WL at 50 % to the stored node at 50 %,
-the disturb and kick as the largest stored-node excursion, on the column and
-switch of the benches.
+make WLB from WL with an inverter of their own, take RWLB as a row line, take
+QB from the forward inverter and Q from a stage that also feeds the read gate,
+so that neither RBL nor a switch on Q reaches the stored node. The keeper form
+cuts its keeper while WL is high. The ratioed form keeps a minimum-width keeper
+that the write gate must overpower. The write is judged from WL at 50 % to the
+stored node at 50 %, the disturb and kick as the largest stored-node
+excursion, on the column and switch of the benches.
 
 .. list-table::
    :header-rows: 1
@@ -805,38 +815,37 @@ switch of the benches.
      - Clocked keeper (chosen)
      - Weak keeper
    * - Devices
+     - 14
      - 12
-     - 10
    * - Area
-     - 3.88 um of diffusion, 9 sites estimated; drawn 4.32 x 3.78 um,
-       16.33 um2
-     - 3.57 um of diffusion, 8 sites (14.52 um2) estimated; not drawn
+     - 4.71 um of diffusion, 10 sites; drawn 4.80 x 3.78 um, 18.14 um2
+     - 4.08 um of diffusion, 9 sites (16.33 um2) estimated; not drawn
    * - Write, tt and ss
-     - 30 ps, 39 ps
-     - 46 ps, 58 ps
+     - 47 ps, 69 ps
+     - 65 ps, 92 ps
    * - Write at mos_fs, 1.08 V, 125 C, 40 mismatch samples
-     - none failed, slowest 35 ps
-     - 6 failed, slowest passing 443 ps
+     - none failed, slowest 56 ps
+     - 8 failed, slowest passing 680 ps
    * - Read disturb, tt and ss
      - 3.5 mV, 3.5 mV
      - 3.5 mV, 4.0 mV
    * - Kick, tt and ss
-     - 25.7 mV, 33.3 mV
-     - 24.1 mV, 36.7 mV
+     - 25.8 mV, 32.4 mV
+     - 24.1 mV, 36.8 mV
    * - Retention droop, tt and ss
-     - 0.11 mV, 0.21 mV
-     - 0.003 mV, 0.002 mV
+     - 0.11 mV, 0.08 mV
+     - 0.02 mV, 0.02 mV
 
-The weak keeper saves two devices and would meet the 15.42 um2 goal, but its
-write margin is too thin for the fabric's most repeated cell. Its write
-failed in 6 of 40 mismatch samples at the skewed corner (drawn with seeds
-that did not repeat, row K4), and at tt once the
-keeper was widened from 0.15 um to 0.25 um. The clocked keeper never fights
-its write, so it was chosen at the cost of one site.
+The weak keeper saves two devices and a site but still misses the 15.42 um2
+goal, and its write margin is too thin for the fabric's most repeated cell.
+Its write failed in 8 of 40 mismatch samples at the skewed corner (seeds 1 to
+40), and at tt once the keeper was widened from 0.15 um to 0.25 um. The
+clocked keeper fights a write only until the bit's own WLB falls, so it was
+chosen at the cost of one site.
 
-On the extracted layout the chosen bit writes in 32 ps and 43 ps, reads in
-0.76 ns and 1.25 ns with a disturb of 4.1 mV and 4.5 mV, holds 29 mV and
-37 mV of kick and droops 0.12 mV at most over the hold, at tt and ss in the
+On the extracted layout the chosen bit writes in 74 ps and 118 ps, reads in
+0.76 ns and 1.24 ns with a disturb of 4.4 mV and 5.9 mV, holds 26.8 mV and
+32.8 mV of kick and droops 0.09 mV at most over the hold, at tt and ss in the
 sign-off run of this change.
 
 Routing mux candidates

@@ -186,9 +186,12 @@ Configuration lines and routing use fixed Metal3 tracks in every row.
    * - WL, RWL
      - Metal3
      - tracks 1 and 7
-   * - WLB, RWLB
+   * - RWLB
      - Metal3
-     - tracks 2 and 6
+     - track 6
+   * - WLB, inside bf_cfgbit only
+     - Metal3
+     - track 2
    * - BL
      - Metal2
      - 0.24 from the left side of bf_cfgbit
@@ -202,19 +205,22 @@ Configuration lines and routing use fixed Metal3 tracks in every row.
      - Metal4
      - channel and block routing
 
-Because an MX row turns track k into track 8 - k, each word-line pair and the
-routing set map onto themselves. Tracks 0 and 8 stay free, because a rail
-via's Metal3 landing lies within M3.b (5.17) of them. tech/template.py refuses
-a Metal3 track that is shared between a word line and a routing track, that
-lies at a rail or that breaks the symmetry.
+Because an MX row turns track k into track 8 - k, the word-line tracks (the
+WLB segment's track 2 among them) and the routing set map onto themselves.
+Tracks 0 and 8 stay free, because a rail via's Metal3 landing lies within M3.b
+(5.17) of them. tech/template.py refuses a Metal3 track that is shared between
+a word line and a routing track, that lies at a rail or that breaks the
+symmetry.
 
-The complements WLB and RWLB have their own pair because a lean
-configuration bit takes them as lines made once per row, which saves four
-devices in each of the 384 bits of the 4 by 4 array. That costs the fourth
-routing track, and leaves three a row, twelve a slice. bf_cfgbit takes WLB
-and RWLB as pins on tracks 2 and 6. Because a line and its complement switch
-in opposition, the 1.10 fF between WL and WLB in one bit counts twice in the
-load on WL.
+RWLB is a line made once per row, which saves two devices in each of the 384
+bits of the 4 by 4 array. WLB is not a line. bf_cfgbit makes it from WL with
+an inverter of its own, because its write gate passes BL until WLB rises, so
+the bit's setup, hold and pulse width and its write time hold for WL alone,
+whatever drives WL, and no skew between WL and a complement needs a limit.
+Inside bf_cfgbit, track 2 carries the Metal3 segment that takes WLB from the
+inverter back to the write gate, and the LEF writes it as an obstruction.
+Tracks 2 and 6 therefore stay off the routing set in both flips, which
+leaves three routing tracks a row, twelve a slice.
 
 The template's tracks lie half a pitch off the default tracks of the kit's
 technology LEF (Metal1 and Metal3 at multiples of 0.42 um, Metal2 at
@@ -342,9 +348,9 @@ writes.
      - sg13g2_dlygate4sd3_1
    * - bf_cfgbit
      - configuration bit
-     - 4.32
-     - 16.3296
-     - 0.53
+     - 4.80
+     - 18.1440
+     - 0.59
      - sg13g2_dlhq_1
    * - bf_mux4
      - 4:1 routing mux
@@ -354,14 +360,14 @@ writes.
      - sg13g2_mux4_1
 
 Two blocks are drawn from these cells. bf_cfgbit2 holds two bits and a tap
-(9.60 wide) and shows that the word and bit lines of two bits side by side
-stay apart. bf_tapstack (53.76 by 22.68) holds every row cell between taps in
+(10.56 wide) and shows that the word and bit lines of two bits side by side
+stay apart. bf_tapstack (54.24 by 22.68) holds every row cell between taps in
 an MX row and in an R0 row, with rows of bf_tap above and below both, as
 tapcell places taps in alternate rows. Sign-off judges both as cells.
 
 The stretch rows of the specification measure a cell's bounding box, which
 includes the NWell and pSD past the sides, so they read larger than the
-boundary areas above (bf_tbuf 16.63, bf_dlyasym 39.49, bf_cfgbit 20.78 and
+boundary areas above (bf_tbuf 16.63, bf_dlyasym 39.49, bf_cfgbit 22.86 and
 bf_mux4 51.96 um2 in the sign-off run of this datasheet).
 
 Pictures of every cell beside its kit neighbour at one scale, with the Activ
@@ -376,11 +382,13 @@ its two side inputs reach every stage and the gap carries only two tracks.
 Its A and AB side inputs therefore run on two Metal2 lines over the bands,
 and it misses the 25 um2 goal for minimum-length stages. The kit cell makes
 its delay with four stages, two of them long-channel devices. bf_cfgbit holds
-12 devices on 4.32 um, half the area of sg13g2_dlhq_1, and misses the 15.42
-um2 goal by one site. Its diffusion needs one break and 3.88 um with its side
-margins, 0.04 um more than eight sites hold. Its devices are 0.30 um to
-0.75 um wide, so Activ covers 21 % of it against 33 % of the kit latch, whose
-output and clock devices are 0.74 um to 1.12 um wide. bf_tiehi and bf_tielo
+14 devices on 4.80 um, 0.59 times the area of sg13g2_dlhq_1, and misses the
+15.42 um2 goal by two sites. Two of its devices are the inverter that makes
+WLB from WL, as the kit latch makes its gate complement. Its diffusion needs
+one break and 4.71 um with its side margins, 0.39 um more than nine sites
+hold. Its devices are 0.30 um to 0.75 um wide, so Activ covers 21 % of it
+against 33 % of the kit latch, whose output and clock devices are 0.74 um to
+1.12 um wide. bf_tiehi and bf_tielo
 have less Activ than their kit cells (17 % and 13 % of the cell against 38 %
 and 34 %), because each holds two small devices that only hold a rail, and
 they are a quarter narrower. bf_mux4 is a two-level transmission-gate tree

@@ -170,8 +170,7 @@ def stand_in(tmp_path):
 def wired(**changes):
     table = bithold.load_cases()
     table.update(TABLE, static={"RWL": 0}, enable_ns=[0.0186], corners=["tt"],
-                 drivers=[{"cell": "bf_inv_1", "input": "WL", "output": "WLB"},
-                          {"cell": "bf_inv_1", "input": "RWL", "output": "RWLB"}])
+                 drivers=[{"cell": "bf_inv_1", "input": "RWL", "output": "RWLB"}])
     table.update(changes)
     return table
 
@@ -180,15 +179,15 @@ def test_deck_drives_each_input_once(tmp_path):
     folder = stand_in(tmp_path)
     netlists = {name: folder / f"{name}.spice" for name in ("bf_cfgbit", "bf_inv_1")}
     deck = bithold.hold_deck(wired(), CORNER, [(0.0186, 0)], netlists)
-    assert "XD0 enable drive_WLB vdd vss bf_inv_1" in deck
-    assert "XD1 side_RWL drive_RWLB vdd vss bf_inv_1" in deck
-    assert "X1 enable drive_WLB data side_RWL drive_RWLB rbl out qb vdd vss bf_cfgbit" in deck
-    assert "bar_WLB" not in deck
+    assert "XD0 side_RWL drive_RWLB vdd vss bf_inv_1" in deck
+    assert "XD1" not in deck
+    assert "X1 enable data side_RWL drive_RWLB rbl out qb vdd vss bf_cfgbit" in deck
+    assert "bar_RWLB" not in deck
 
 
 @pytest.mark.parametrize("changes, message", [
     ({"drivers": [{"cell": "bf_inv_1", "input": "WL", "output": "WLX"}]}, "not a port"),
-    ({"drivers": [{"cell": "bf_inv_1", "input": "RWLB", "output": "WLB"}]}, "not driven"),
+    ({"static": {}}, "not driven"),
     ({"drivers": []}, "neither static nor driven"),
 ])
 def test_miswired_deck_fails(tmp_path, changes, message):

@@ -282,26 +282,25 @@ def test_blank_capacitance_line_fails(simulated):
 
 # --- complement inputs -------------------------------------------------------
 
-CFGBIT_PORTS = ["WL", "WLB", "BL", "RWL", "RWLB", "RBL", "Q", "QB", "VDD", "VSS"]
+CFGBIT_PORTS = ["WL", "BL", "RWL", "RWLB", "RBL", "Q", "QB", "VDD", "VSS"]
 
 
 def test_complement_follows_a_driven_partner():
     nodes = {"WL": "in", "RWL": "side_RWL", "VDD": "vdd", "VSS": "vss"}
     text = decks.instance("bf_cfgbit", CFGBIT_PORTS, nodes)
-    assert "BWLB bar_WLB 0 V=v(vdd)-v(in)" in text.split("\n")
-    assert "BRWLB bar_RWLB 0 V=v(vdd)-v(side_RWL)" in text.split("\n")
-    assert text.split("\n")[-1] == "X1 in bar_WLB bl side_RWL bar_RWLB rbl q qb vdd vss bf_cfgbit"
+    assert text.split("\n") == ["BRWLB bar_RWLB 0 V=v(vdd)-v(side_RWL)",
+                                "X1 in bl side_RWL bar_RWLB rbl q qb vdd vss bf_cfgbit"]
 
 
 def test_partner_follows_a_driven_complement():
-    text = decks.instance("bf_cfgbit", CFGBIT_PORTS, {"WLB": "in"})
-    assert "BWL bar_WL 0 V=v(vdd)-v(in)" in text.split("\n")
+    text = decks.instance("bf_cfgbit", CFGBIT_PORTS, {"RWLB": "in"})
+    assert "BRWL bar_RWL 0 V=v(vdd)-v(in)" in text.split("\n")
 
 
 def test_complement_set_on_its_own_is_left_alone():
-    text = decks.instance("bf_cfgbit", CFGBIT_PORTS, {"WL": "in", "WLB": "side_WLB"})
-    assert "BWLB" not in text
-    assert "X1 in side_WLB " in text
+    text = decks.instance("bf_cfgbit", CFGBIT_PORTS, {"WL": "in", "RWL": "side_RWL", "RWLB": "side_RWLB"})
+    assert "BRWLB" not in text
+    assert "X1 in bl side_RWL side_RWLB " in text
 
 
 def test_cell_without_complements_has_no_sources():
@@ -316,8 +315,8 @@ def test_bit_line_capacitance_taken_with_the_word_line_low(simulated):
     characterise.job_capacitance(("bf_cfgbit", entry, CORNER, "BL", netlist, "work", SETTING))
     lines = written[0].split("\n")
     assert "VWL side_WL 0 0" in lines
-    assert "BWLB bar_WLB 0 V=v(vdd)-v(side_WL)" in lines
-    assert not any(line.startswith("VWLB") for line in lines)
+    assert "BRWLB bar_RWLB 0 V=v(vdd)-v(side_RWL)" in lines
+    assert not any(line.startswith("VRWLB") for line in lines)
 
 
 def test_leakage_states_of_the_independent_inputs(simulated):
@@ -326,7 +325,7 @@ def test_leakage_states_of_the_independent_inputs(simulated):
     entry = decks.load_table()["bf_cfgbit"]
     result = characterise.job_leakage(("bf_cfgbit", entry, CORNER, "cells/bf_cfgbit.spice", "work"))
     assert sorted(result[4]) == sorted(line.split()[1] for line in states)
-    assert "BWLB bar_WLB 0 V=v(vdd)-v(in_WL)" in written[0].split("\n")
+    assert "BRWLB bar_RWLB 0 V=v(vdd)-v(in_RWL)" in written[0].split("\n")
 
 
 # --- inputs ------------------------------------------------------------------

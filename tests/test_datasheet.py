@@ -244,8 +244,8 @@ def test_method_section_names_the_chosen_method_and_its_figures():
 
 def test_bit_line_state_names_the_word_line_low():
     states = {(cell, pin): state for cell, pin, state in datasheet.capacitance_states(load_table())}
-    assert states[("bf_cfgbit", "BL")] == "WL low (WLB high), RWL low (RWLB high)"
-    assert states[("bf_cfgbit", "WLB")].endswith("WL switching as its complement")
+    assert states[("bf_cfgbit", "BL")] == "WL low, RWL low (RWLB high)"
+    assert states[("bf_cfgbit", "RWLB")].endswith(", RWL switching as its complement")
     assert "RWL low (RWLB high)" in states[("bf_cfgbit", "RBL")]
     assert states[("bf_cfgbit", "RBL")].endswith("driver off")
     assert states[("bf_inv_1", "A")] == "no other input"

@@ -95,10 +95,10 @@ def test_when_expression(code, expression):
     assert liberty.when_expression(["A", "B"], code) == expression
 
 
-@pytest.mark.parametrize("code, expression", [("101", "WL&!BL&RWL&!WLB&!RWLB"),
-                                              ("010", "!WL&BL&!RWL&WLB&RWLB")])
+@pytest.mark.parametrize("code, expression", [("101", "WL&!BL&RWL&!RWLB"),
+                                              ("010", "!WL&BL&!RWL&RWLB")])
 def test_when_expression_with_complements(code, expression):
-    complements = {"WLB": "WL", "RWLB": "RWL"}
+    complements = {"RWLB": "RWL"}
     assert liberty.when_expression(["WL", "BL", "RWL"], code, complements) == expression
 
 

@@ -91,7 +91,7 @@ def test_uncovered_cell_is_named(table):
     ({"cell": "bf_nand2_1", "pin": "A", "output": "Y", "tie": {"A": 1, "B": 1}}, "no other input A"),
     ({"cell": "bf_tbuf", "pin": "OE", "output": "Z", "tie": {"A": 1}}, "0 combinational arcs"),
     ({"cell": "bf_cfgbit", "pin": "BL", "output": "Q",
-      "tie": {"WL": 1, "WLB": 1, "RWL": 0, "RWLB": 1}}, "opposite"),
+      "tie": {"WL": 1, "RWL": 0, "RWLB": 0}}, "opposite"),
     ({"cell": "bf_tiehi", "pin": "H", "output": "H"}, "no arcs"),
 ])
 def test_bad_stage_fails(table, stage, message):
@@ -121,17 +121,17 @@ def test_output_edges_follow_the_inversions(table):
 
 # --- netlists and decks ------------------------------------------------------------
 
-CFGBIT = [{"cell": "bf_cfgbit", "pin": "BL", "output": "Q", "tie": {"WL": 1, "WLB": 0, "RWL": 0, "RWLB": 1}},
+CFGBIT = [{"cell": "bf_cfgbit", "pin": "BL", "output": "Q", "tie": {"WL": 1, "RWL": 0, "RWLB": 1}},
           {"cell": "bf_inv_1", "pin": "A", "output": "Y",
            "loads": [{"cell": "bf_nand2_1", "pin": "B", "tie": {"A": 1}}]}]
-PORTS = {"bf_cfgbit": ["WL", "WLB", "BL", "RWL", "RWLB", "RBL", "Q", "QB", "VDD", "VSS"],
+PORTS = {"bf_cfgbit": ["WL", "BL", "RWL", "RWLB", "RBL", "Q", "QB", "VDD", "VSS"],
          "bf_inv_1": ["A", "Y", "VDD", "VSS"], "bf_nand2_1": ["A", "B", "Y", "VDD", "VSS"]}
 
 
 def test_open_latch_is_clocked_and_ties_use_tie_cells(table):
     path = make_path(table, CFGBIT)
     netlist = paths.sta_netlist(path, table)
-    assert ".WL(enable)" in netlist and ".WLB(tie_zero)" in netlist and ".RWLB(tie_one)" in netlist
+    assert ".WL(enable)" in netlist and ".RWL(tie_zero)" in netlist and ".RWLB(tie_one)" in netlist
     assert "bf_nand2_1 s2_load1 (.B(out), .A(tie_one));" in netlist
     script = paths.sta_script(path, table, TT_LIB, "path.v")
     assert "create_clock -name enable" in script and "set_input_delay" in script
@@ -147,7 +147,7 @@ def test_deck_ties_on_the_supplies(table):
     path = make_path(table, CFGBIT)
     netlists = {cell: Path(f"/cells/{cell}.spice") for cell in PORTS}
     deck = paths.path_deck(path, netlists, PORTS, load_corners()["tt"])
-    assert "Xs1 vdd vss in vss vdd s1_rbl n1 s1_qb vdd vss bf_cfgbit" in deck
+    assert "Xs1 vdd in vss vdd s1_rbl n1 s1_qb vdd vss bf_cfgbit" in deck
     assert "Xs2_load1 vdd out s2_load1_y vdd vss bf_nand2_1" in deck
     assert "CL out 0 0.005p" in deck
     assert "set num_threads=1" in deck

@@ -98,7 +98,7 @@ def test_pulse_is_never_narrower_than_its_edges(tmp_path):
 
 def stuck(tmp_path, level):
     netlist = tmp_path / "stuck.spice"
-    netlist.write_text(".subckt bf_cfgbit WL WLB BL RWL RWLB RBL Q QB VDD VSS\n"
+    netlist.write_text(".subckt bf_cfgbit WL BL RWL RWLB RBL Q QB VDD VSS\n"
                        f"VQ Q 0 {level}\nRQB QB 0 1t\nRRBL RBL 0 1t\n.ends bf_cfgbit\n")
     return netlist.resolve()
 

@@ -70,10 +70,9 @@ def test_disable_deck_with_a_missing_cell_fails(tmp_path):
 
 def test_twin_copy_shares_the_complement_source():
     arc = {"pin": "RWL", "output": "RBL", "type": "three_state_disable", "data": "BL", "settle_ns": 0.3}
-    ports = ["WL", "WLB", "BL", "RWL", "RWLB", "RBL", "Q", "QB", "VDD", "VSS"]
+    ports = ["WL", "BL", "RWL", "RWLB", "RBL", "Q", "QB", "VDD", "VSS"]
     deck = decks.disable_deck("bf_cfgbit", Path("bf_cfgbit.spice"), CORNER, arc, {"WL": 1}, ports, None,
                               [(0, 0, 0.0186, 0.001)]).split("\n")
-    assert sum(line.startswith("BWLB ") for line in deck) == 1
     assert sum(line.startswith("BRWLB ") for line in deck) == 1
     first = next(line for line in deck if line.startswith("X1 ")).split()
     second = next(line for line in deck if line.startswith("X2 ")).split()

@@ -325,10 +325,9 @@ def test_floating_input_gives_x(cell, tmp_path):
 @pytest.mark.parametrize("cell, case, miss", [
     ("bf_dlyasym", "dlyasym_assign.v", "A=z: Z is z, wanted x"),
     ("bf_tbuf",    "tbuf_assign.v",    "A=z OE=1: Z is z, wanted x"),
-    ("bf_cfgbit",  "cfgbit_always.v",  "WL=1 WLB=0 BL=z RWL=1 RWLB=0: Q is z, wanted x"),
-    ("bf_cfgbit",  "cfgbit_always.v",  "WL=z WLB=1 BL=0 RWL=1 RWLB=0: Q is 1, wanted x"),
-    ("bf_cfgbit",  "cfgbit_always.v",  "WL=0 WLB=z BL=0 RWL=1 RWLB=0: QB is 0, wanted x"),
-    ("bf_cfgbit",  "cfgbit_always.v",  "WL=0 WLB=1 BL=1 RWL=0 RWLB=z: RBL is z, wanted x"),
+    ("bf_cfgbit",  "cfgbit_always.v",  "WL=1 BL=z RWL=1 RWLB=0: Q is z, wanted x"),
+    ("bf_cfgbit",  "cfgbit_always.v",  "WL=z BL=0 RWL=1 RWLB=0: Q is 1, wanted x"),
+    ("bf_cfgbit",  "cfgbit_always.v",  "WL=0 BL=1 RWL=0 RWLB=z: RBL is z, wanted x"),
 ])
 def test_passing_model_rejected(cell, case, miss, tmp_path):
     inputs, outputs = model_ports(CASES / case, cell)
@@ -354,7 +353,7 @@ def test_missing_simulator_fails(present, absent, tmp_path, monkeypatch):
 
 
 def test_ports_of_latch_model_leave_out_its_primitive():
-    assert model_ports(MODELS / "bf_cfgbit.v", "bf_cfgbit") == (["WL", "WLB", "BL", "RWL", "RWLB"], ["RBL", "Q", "QB"])
+    assert model_ports(MODELS / "bf_cfgbit.v", "bf_cfgbit") == (["WL", "BL", "RWL", "RWLB"], ["RBL", "Q", "QB"])
 
 
 def test_ports_of_missing_module_fail():

@@ -10,27 +10,29 @@ from layout.cmos import Break, Col, Gate, Strip
 from layout.primitives import Drawing
 
 NAME = "bf_cfgbit"
-PORTS = {"WL": "INPUT", "WLB": "INPUT", "BL": "INPUT", "RWL": "INPUT", "RWLB": "INPUT",
+PORTS = {"WL": "INPUT", "BL": "INPUT", "RWL": "INPUT", "RWLB": "INPUT",
          "RBL": "OUTPUT TRISTATE", "Q": "OUTPUT", "QB": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
 CLASS = "CORE"
-SITES = 9
+SITES = 10
 
-WRITE   = (0.40, 0.40)   # write gate
-KEEPER  = (0.30, 0.30)   # clocked keeper
-FORWARD = (0.40, 0.60)   # forward inverter, S to QB
-OUTPUT  = (0.50, 0.75)   # Q stage
-READ    = (0.40, 0.60)   # read gate
+INVERTER = (0.30, 0.45)   # word-line inverter, WL to WLB
+WRITE    = (0.40, 0.40)   # write gate
+KEEPER   = (0.30, 0.30)   # clocked keeper
+FORWARD  = (0.40, 0.60)   # forward inverter, S to QB
+OUTPUT   = (0.50, 0.75)   # Q stage
+READ     = (0.40, 0.60)   # read gate
 
 # --- strip -----------------------------------------------------------------------------
-# Two islands: write gate, keeper and forward inverter; Q stage and read gate.
+# Two islands: write gate, keeper and forward inverter; word-line inverter, Q
+# stage and read gate, the two inverters on one supply column.
 
 BL_COL, WRITE_GATE, S_COL, KEEP_GATE, STACK_COL, KEEP_DATA, KEEP_SUPPLY, FORWARD_GATE, QB_COL = range(9)
-Q_SUPPLY, Q_STAGE, Q_COL, READ_GATE, RBL_COL = range(10, 15)
+WLB_COL, INVERT_GATE, Q_SUPPLY, Q_STAGE, Q_COL, READ_GATE, RBL_COL = range(10, 17)
 
 # The BL space holds the WL landing and the supply shields between BL and S.
 # The break space puts the RBL column at the right end of the cell.
 BL_SPACE    = 0.32
-BREAK_SPACE = 0.12
+BREAK_SPACE = 0.09
 
 
 def items(straps=None):
@@ -45,9 +47,11 @@ def items(straps=None):
         Gate("QB", "QB", *KEEPER),
         Col("VSS", "VDD", strap=straps.get(KEEP_SUPPLY)),
         Gate("S", "S", *FORWARD),
-        Col("QB", "QB"),
+        Col("QB", "QB", strap=straps.get(QB_COL)),
         Break(space=BREAK_SPACE),
-        # Q stage, read gate
+        # word-line inverter, Q stage, read gate
+        Col("WLB", "WLB", strap=straps.get(WLB_COL)),
+        Gate("WL", "WL", *INVERTER),
         Col("VSS", "VDD", strap=straps.get(Q_SUPPLY)),
         Gate("QB", "QB", *OUTPUT),
         Col("Q", "Q"),
@@ -65,19 +69,22 @@ LANE_STRAP = 0.32
 PAD_WIDTH  = 0.315       # Via1 landing with M1.d at the landing's height
 
 # Metal2 tracks from the left side
-WL_TRACK   = 1           # WL drop
-WLB_TRACK  = 2           # WLB drop
-QB_TRACK   = 5           # QB pin
-RWL_TRACK  = 6           # RWL drop
-RWLB_TRACK = 7           # RWLB drop, and the Q pin below it
+WL_TRACK     = 1         # WL drop to the write gate
+WLB_TRACK    = 2         # WLB drop to the write gate and keeper
+INVERT_TRACK = 4         # WL drop to the word-line inverter
+QB_TRACK     = 5         # QB column join and pin
+JOIN_TRACK   = 6         # WLB column join, up to the WLB segment
+RWL_TRACK    = 7         # RWL drop
+RWLB_TRACK   = 8         # RWLB drop, and the Q pin below it
 
 # Gate contacts beside their fingers, positive to the right
-WRITE_SHIFT  = -0.11     # WL and WLB contacts of the write gate, under the WL drop
-KEEP_SHIFT   = -0.085    # keeper WLB contact, Gat.b clear of the QB finger
-DATA_SHIFT   = 0.085     # keeper QB contact, Gat.b clear of the keeper finger
-FORWARD_SHIFT = -0.09    # forward inverter S contacts, clear of the QB column
-STAGE_SHIFT  = -0.14     # Q-stage QB contact, clear of the Q column
-READ_SHIFT   = -0.115    # read-gate contacts, Gat.b clear of the Q-stage finger
+WRITE_SHIFT   = -0.11    # WL and WLB contacts of the write gate, under the WL drop
+KEEP_SHIFT    = -0.085   # keeper WLB contact, Gat.b clear of the QB finger
+DATA_SHIFT    = 0.085    # keeper QB contact, Gat.b clear of the keeper finger
+FORWARD_SHIFT = 0.09     # forward inverter S contacts, Gat.b clear of the keeper's QB contact
+INVERT_SHIFT  = -0.14    # inverter WL contact, clear of the RWL landing
+STAGE_SHIFT   = -0.11    # Q-stage QB contact, Gat.b clear of the inverter finger
+READ_SHIFT    = -0.115   # read-gate contacts, Gat.b clear of the Q-stage finger
 
 
 def lanes(t, rules):
@@ -197,10 +204,21 @@ def place_straps(drawing, xs, width):
     def span(left, right, x):
         return round(right - left, 6), round((left + right) / 2 - x, 6)
 
+    # QB and WLB join their bands on Metal2, so their straps reach a track on the right
+    def joined(index, track):
+        return span(xs[index] - contact, cmos.track_x(drawing, track) + rules["V1.a"] / 2 + rules["V1.c"],
+                    xs[index])
+
+    wlb_right = joined(WLB_COL, JOIN_TRACK)
+    supply_left = xs[WLB_COL] + wlb_right[1] + wlb_right[0] / 2 + rules["M1.b"]
+    supply_offset = max(0.0, round(supply_left + LANE_STRAP / 2 - xs[Q_SUPPLY], 6))
+
     return {
         BL_COL: span(bl_left, bl_right, xs[BL_COL]),
         KEEP_SUPPLY: (LANE_STRAP, 0.0),
-        Q_SUPPLY: (LANE_STRAP, 0.0),
+        QB_COL: joined(QB_COL, QB_TRACK),
+        WLB_COL: wlb_right,
+        Q_SUPPLY: (LANE_STRAP, supply_offset),
         RBL_COL: span(rbl_left, rbl_right, xs[RBL_COL]),
     }
 
@@ -221,6 +239,7 @@ def draw(template):
 
     draw_write(drawing, strip)
     draw_storage(drawing, strip)
+    draw_inverter(drawing, strip)
     draw_output(drawing, strip, width)
     draw_lines(drawing, strip, width)
     return drawing
@@ -228,9 +247,10 @@ def draw(template):
 
 # --- write gate and keeper word lines --------------------------------------------------------
 # The write NMOS and the keeper PMOS take WL, joined by poly along the upper
-# pad track. The write PMOS and the keeper NMOS take WLB, joined by Metal1 that
-# comes down beside the write gate and runs the lower track across the S column.
-# Both contacts of the write gate sit under the WL drop.
+# pad track. The write PMOS and the keeper NMOS take WLB, the bit's own
+# complement of WL, joined by Metal1 that comes down beside the write gate and
+# runs the lower track across the S column. Both contacts of the write gate
+# sit under the WL drop.
 
 def draw_write(drawing, strip):
     t, rules = drawing.template, drawing.rules
@@ -264,9 +284,10 @@ def draw_write(drawing, strip):
 
 # --- storage node and QB ------------------------------------------------------------------
 # S leaves its column on both lanes for the forward inverter, whose finger
-# joins the two. QB joins its straps down its own column, runs between the
-# pad tracks to the keeper and just above the Q-stage NMOS to the Q stage,
-# where it is pinned.
+# joins the two. QB joins its two straps on Metal2, so that WL can cross the
+# column below the pad tracks. It leaves the keeper on the upper pad track,
+# takes the pin where it meets the Metal2, and reaches the Q stage along the P
+# lane.
 
 def draw_storage(drawing, strip):
     t, rules = drawing.template, drawing.rules
@@ -286,28 +307,65 @@ def draw_storage(drawing, strip):
     drawing.rect("Metal1", middle - wire, 0, middle + wire, vss_top, "VSS")
     drawing.rect("Metal1", middle - wire, vdd_bottom, middle + wire, t.bit_pitch, "VDD")
 
-    # S, labelled for the retention bench
+    # S, labelled for the retention bench; flat pads leave room for the inverter's WL landing
     riser(drawing, strip.strap(S_COL, "n"), x(S_COL), lane["n"], "S")
     riser(drawing, strip.strap(S_COL, "p"), x(S_COL), lane["p"], "S")
     x_f = round(x(FORWARD_GATE) + FORWARD_SHIFT, 6)
     for band in ("n", "p"):
-        side_contact(drawing, x(FORWARD_GATE), FORWARD_SHIFT, lane[band], "S")
+        side_contact(drawing, x(FORWARD_GATE), FORWARD_SHIFT, lane[band], "S", upright=False)
         box = cmos.m1(drawing, "S", [(x(S_COL), lane[band]), (x_f, lane[band])])[0]
         if band == "n":
             label(drawing, "Metal1", "S", ((box[0] + box[2]) / 2, lane[band]))
 
-    # QB column, keeper and Q stage
-    n_strap, p_strap = strip.strap(QB_COL, "n"), strip.strap(QB_COL, "p")
-    drawing.rect("Metal1", x(QB_COL) - wire, n_strap[1], x(QB_COL) + wire, p_strap[3], "QB")
-    middle_y = round((lane["low"] + lane["high"]) / 2, 6)
-    keeper = side_contact(drawing, x(KEEP_DATA), DATA_SHIFT, middle_y, "QB", upright=False)
-    cmos.m1(drawing, "QB", [((keeper[0] + keeper[2]) / 2, middle_y), (x(QB_COL), middle_y)])
+    # QB column, joined on Metal2
+    qb_track = cmos.track_x(drawing, QB_TRACK)
+    join(drawing, strip, QB_COL, qb_track, "QB")
 
-    stage_y = contact_y(t, rules, "n", OUTPUT[0])
-    stage = side_contact(drawing, x(Q_STAGE), STAGE_SHIFT, stage_y, "QB", upright=False)
-    cmos.m1(drawing, "QB", [(x(QB_COL), stage_y), ((stage[0] + stage[2]) / 2, stage_y)])
-    qb_pin = via_pad(drawing, cmos.track_x(drawing, QB_TRACK), stage_y, "QB")
+    # keeper, pin and Q stage
+    keeper = side_contact(drawing, x(KEEP_DATA), DATA_SHIFT, lane["high"], "QB", upright=False)
+    stage = side_contact(drawing, x(Q_STAGE), STAGE_SHIFT, lane["p"], "QB")
+    stage_x = (stage[0] + stage[2]) / 2
+    cmos.m1(drawing, "QB", [((keeper[0] + keeper[2]) / 2, lane["high"]), (qb_track, lane["high"]),
+                            (qb_track, lane["p"]), (stage_x, lane["p"])])
+    prim.via(drawing, 1, qb_track, lane["high"], "QB", lower_long="y", upper_long="y")
+    qb_pin = via_pad(drawing, qb_track, lane["high"], "QB")
     drawing.pin("Metal1", "QB", qb_pin)
+
+
+def join(drawing, strip, index, x, net):
+    """Metal2 on the track at x from the Via1 on a column's N strap to the one on its P strap."""
+    rules = drawing.rules
+    low = strap_via(drawing, strip.strap(index, "n"), "n", x, net)
+    high = strap_via(drawing, strip.strap(index, "p"), "p", x, net)
+    half = rules["Mn.a"] / 2
+    return drawing.rect("Metal2", x - half, low[1], x + half, high[3], net)
+
+
+# --- word-line inverter ---------------------------------------------------------------------
+# The inverter makes WLB beside the Q stage. WL reaches its gate from a drop of
+# its own along the lower pad track, under QB. WLB joins its straps on Metal2
+# and returns to the write gate on a Metal3 segment along the track that the
+# row keeps for it, down the WLB drop.
+
+def draw_inverter(drawing, strip):
+    t, rules = drawing.template, drawing.rules
+    lane = lanes(t, rules)
+
+    # WL to the gate
+    gate = side_contact(drawing, strip.x(INVERT_GATE), INVERT_SHIFT, lane["low"], "WL", upright=False)
+    wl_track = cmos.track_x(drawing, INVERT_TRACK)
+    drop(drawing, wl_track, "WL", lane["low"])
+    cmos.m1(drawing, "WL", [(wl_track, lane["low"]), ((gate[0] + gate[2]) / 2, lane["low"])])
+
+    # WLB up to its segment and back to the write gate's drop
+    join_x = cmos.track_x(drawing, JOIN_TRACK)
+    join(drawing, strip, WLB_COL, join_x, "WLB")
+    line_y = t.track_y(t.word_line_tracks["WLB"])
+    prim.via(drawing, 2, join_x, line_y, "WLB", lower_long="y", upper_long="x")
+    end = rules["Vn.a"] / 2 + rules["Vn.c1"]
+    half = rules["Mn.a"] / 2
+    drawing.rect(t.word_line_layer, cmos.track_x(drawing, WLB_TRACK) - end, line_y - half,
+                 join_x + end, line_y + half, "WLB")
 
 
 # --- Q and the read gate ---------------------------------------------------------------------
@@ -332,7 +390,7 @@ def draw_output(drawing, strip, width):
     rwl = side_contact(drawing, x(READ_GATE), READ_SHIFT, rwl_y, "RWL", upright=False)
     rwlb = side_contact(drawing, x(READ_GATE), READ_SHIFT, rwlb_y, "RWLB", upright=False)
 
-    # RWL across the Q column, its landing clear of the Q-stage contact
+    # RWL across the Q column, its landing clear of the inverter's WL contact
     landing = rules["V1.a"] / 2 + rules["V1.c1"]
     rwl_track = cmos.track_x(drawing, RWL_TRACK)
     rwl_via_y = round(rwl_y - wire + landing, 6)
@@ -365,7 +423,7 @@ def draw_lines(drawing, strip, width):
     t, rules = drawing.template, drawing.rules
     inset = t.config_pin_inset
     half = rules["Mn.a"] / 2
-    for net in ("WL", "WLB", "RWLB", "RWL"):
+    for net in ("WL", "RWLB", "RWL"):
         y = t.track_y(t.word_line_tracks[net])
         box = drawing.rect(t.word_line_layer, inset, y - half, width - inset, y + half, net)
         drawing.pin(t.word_line_layer, net, box)

@@ -2,7 +2,11 @@
 * ratioed.spice  configuration bit candidate with a weak keeper
 * ----------------------------------------------------------------------------
 
-.subckt bf_cfgbit WL WLB BL RWL RWLB RBL Q QB VDD VSS
+.subckt bf_cfgbit WL BL RWL RWLB RBL Q QB VDD VSS
+
+* word-line inverter, as in cells/bf_cfgbit.spice, since the benches drive WL alone
+XNI WLB WL VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XPI WLB WL VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
 
 * write gate, on while WL is high, overpowers the keeper
 XNW S WL BL VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1

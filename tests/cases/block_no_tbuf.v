@@ -15,13 +15,12 @@ module slice_demo (a, y, bl, rbl, wl, rwl, req, en, done, VDD, VSS);
   inout  VDD;
   inout  VSS;
 
-  wire wlb, rwlb, take, fill, zero, one, line, req_late, done_n, spare;
+  wire rwlb, take, fill, zero, one, line, req_late, done_n, spare;
 
   bf_tielo   tie_zero (.L(zero));
   bf_tiehi   tie_one  (.H(one));
-  bf_inv_1   wl_inv   (.A(wl), .Y(wlb));
   bf_inv_1   rwl_inv  (.A(rwl), .Y(rwlb));
-  bf_cfgbit  bit0     (.WL(wl), .WLB(wlb), .BL(bl), .RWL(rwl), .RWLB(rwlb),
+  bf_cfgbit  bit0     (.WL(wl), .BL(bl), .RWL(rwl), .RWLB(rwlb),
                        .RBL(rbl), .Q(take), .QB(fill));
   bf_nand2_1 pick     (.A(a), .B(take), .Y(line));
   bf_buf_1   out      (.A(line), .X(y));

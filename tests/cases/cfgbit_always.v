@@ -4,9 +4,8 @@
 
 `timescale 1ns / 1ps
 
-module bf_cfgbit (WL, WLB, BL, RWL, RWLB, RBL, Q, QB);
+module bf_cfgbit (WL, BL, RWL, RWLB, RBL, Q, QB);
   input  WL;
-  input  WLB;
   input  BL;
   input  RWL;
   input  RWLB;
@@ -16,7 +15,7 @@ module bf_cfgbit (WL, WLB, BL, RWL, RWLB, RBL, Q, QB);
 
   reg S;
 
-  // transparent while WL is high; WLB and RWLB are the row's complements
+  // transparent while WL is high, with RWLB unread as the row's complement of RWL
   always @(WL or BL)
     if (WL)
       S <= BL;

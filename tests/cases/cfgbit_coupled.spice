@@ -15,7 +15,7 @@
 .param g_hold_one  = 0
 .param g_hold_zero = 0
 
-.subckt bf_cfgbit WL WLB BL RWL RWLB RBL Q QB VDD VSS
+.subckt bf_cfgbit WL BL RWL RWLB RBL Q QB VDD VSS
 CS   S 0 {c_s}
 BWR  BL S i={(v(WL) > v(VDD) / 2 ? 1 : 0) * (v(BL) > v(S) ? g_one : g_zero) * (v(BL) - v(S))}
 BRD  S RBL i={(v(RWL) > v(VDD) / 2 ? 1 : 0) * g_read * (v(S) - v(RBL))}

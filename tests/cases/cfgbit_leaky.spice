@@ -10,7 +10,7 @@
 .param g_down  = 0
 .param g_up    = 0
 
-.subckt bf_cfgbit WL WLB BL RWL RWLB RBL Q QB VDD VSS
+.subckt bf_cfgbit WL BL RWL RWLB RBL Q QB VDD VSS
 CS   S 0 10f
 BWR  BL S i={g_write * v(WL) / v(VDD) * (v(BL) - v(S))}
 BLK  BL S i={g_leak * (v(BL) - v(S))}

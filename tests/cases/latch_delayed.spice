@@ -7,7 +7,7 @@
 * when it leaves no sooner than 100 ps before it: setup is 0.1 ns and hold
 * -0.1 ns at every slew.
 
-.subckt bf_cfgbit WL WLB BL RWL RWLB RBL Q QB VDD VSS
+.subckt bf_cfgbit WL BL RWL RWLB RBL Q QB VDD VSS
 TD   BL 0 BLD 0 z0=50 td=100p
 RT   BLD 0 50
 SS   BLD S WL 0 sample

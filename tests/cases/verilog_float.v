@@ -179,95 +179,84 @@ endmodule
 // ----------------------------------------------------------------------------
 
 module float_bf_cfgbit;
-  reg  WL, WLB, BL, RWL, RWLB;
+  reg  WL, BL, RWL, RWLB;
   wire RBL, Q, QB;
 
-  bf_cfgbit dut (.WL(WL), .WLB(WLB), .BL(BL), .RWL(RWL), .RWLB(RWLB), .RBL(RBL), .Q(Q), .QB(QB));
+  bf_cfgbit dut (.WL(WL), .BL(BL), .RWL(RWL), .RWLB(RWLB), .RBL(RBL), .Q(Q), .QB(QB));
 
   task step(input string want);
-    #1 $display("STEP WL=%b WLB=%b BL=%b RWL=%b RWLB=%b : Q=%b QB=%b RBL=%b : %s",
-                WL, WLB, BL, RWL, RWLB, Q, QB, RBL, want);
+    #1 $display("STEP WL=%b BL=%b RWL=%b RWLB=%b : Q=%b QB=%b RBL=%b : %s",
+                WL, BL, RWL, RWLB, Q, QB, RBL, want);
   endtask
 
   // BL is set a step before WL falls, to keep clear of the setup check
   initial begin
     // write, hold and read
-    {WL, WLB, BL, RWL, RWLB} = 5'b10101; step("Q=1 QB=0 RBL=z");
-    {WL, WLB, BL, RWL, RWLB} = 5'b10010; step("Q=0 QB=1 RBL=0");
-    {WL, WLB, BL, RWL, RWLB} = 5'b01010; step("Q=0 QB=1 RBL=0");
-    {WL, WLB, BL, RWL, RWLB} = 5'b01110; step("Q=0 QB=1 RBL=0");
-    {WL, WLB, BL, RWL, RWLB} = 5'b01101; step("Q=0 QB=1 RBL=z");
+    {WL, BL, RWL, RWLB} = 4'b1101; step("Q=1 QB=0 RBL=z");
+    {WL, BL, RWL, RWLB} = 4'b1010; step("Q=0 QB=1 RBL=0");
+    {WL, BL, RWL, RWLB} = 4'b0010; step("Q=0 QB=1 RBL=0");
+    {WL, BL, RWL, RWLB} = 4'b0110; step("Q=0 QB=1 RBL=0");
+    {WL, BL, RWL, RWLB} = 4'b0101; step("Q=0 QB=1 RBL=z");
 
     // BL open and shut
-    {WL, WLB, BL, RWL, RWLB} = 5'b01z10; step("Q=0 QB=1 RBL=0");
-    {WL, WLB, BL, RWL, RWLB} = 5'b10z10; step("Q=x QB=x RBL=x");
-    {WL, WLB, BL, RWL, RWLB} = 5'b10110; step("Q=1 QB=0 RBL=1");
-    {WL, WLB, BL, RWL, RWLB} = 5'b01110; step("Q=1 QB=0 RBL=1");
+    {WL, BL, RWL, RWLB} = 4'b0z10; step("Q=0 QB=1 RBL=0");
+    {WL, BL, RWL, RWLB} = 4'b1z10; step("Q=x QB=x RBL=x");
+    {WL, BL, RWL, RWLB} = 4'b1110; step("Q=1 QB=0 RBL=1");
+    {WL, BL, RWL, RWLB} = 4'b0110; step("Q=1 QB=0 RBL=1");
 
     // WL, with BL against the stored value and with it
-    {WL, WLB, BL, RWL, RWLB} = 5'b01010; step("Q=1 QB=0 RBL=1");
-    {WL, WLB, BL, RWL, RWLB} = 5'bz1010; step("Q=x QB=x RBL=x");
-    {WL, WLB, BL, RWL, RWLB} = 5'b10010; step("Q=0 QB=1 RBL=0");
-    {WL, WLB, BL, RWL, RWLB} = 5'bz1010; step("Q=0 QB=1 RBL=0");
-
-    // WLB, shut and open
-    {WL, WLB, BL, RWL, RWLB} = 5'b10110; step("Q=1 QB=0 RBL=1");
-    {WL, WLB, BL, RWL, RWLB} = 5'b01110; step("Q=1 QB=0 RBL=1");
-    {WL, WLB, BL, RWL, RWLB} = 5'b01010; step("Q=1 QB=0 RBL=1");
-    {WL, WLB, BL, RWL, RWLB} = 5'b0z010; step("Q=x QB=x RBL=x");
-    {WL, WLB, BL, RWL, RWLB} = 5'b10010; step("Q=0 QB=1 RBL=0");
-    {WL, WLB, BL, RWL, RWLB} = 5'b1z010; step("Q=0 QB=1 RBL=0");
-    {WL, WLB, BL, RWL, RWLB} = 5'b1z110; step("Q=x QB=x RBL=x");
+    {WL, BL, RWL, RWLB} = 4'b0010; step("Q=1 QB=0 RBL=1");
+    {WL, BL, RWL, RWLB} = 4'bz010; step("Q=x QB=x RBL=x");
+    {WL, BL, RWL, RWLB} = 4'b1010; step("Q=0 QB=1 RBL=0");
+    {WL, BL, RWL, RWLB} = 4'bz010; step("Q=0 QB=1 RBL=0");
 
     // RWL and RWLB, each with the other device off and on
-    {WL, WLB, BL, RWL, RWLB} = 5'b10110; step("Q=1 QB=0 RBL=1");
-    {WL, WLB, BL, RWL, RWLB} = 5'b011z1; step("Q=1 QB=0 RBL=x");
-    {WL, WLB, BL, RWL, RWLB} = 5'b011z0; step("Q=1 QB=0 RBL=1");
-    {WL, WLB, BL, RWL, RWLB} = 5'b0110z; step("Q=1 QB=0 RBL=x");
-    {WL, WLB, BL, RWL, RWLB} = 5'b0111z; step("Q=1 QB=0 RBL=1");
+    {WL, BL, RWL, RWLB} = 4'b1110; step("Q=1 QB=0 RBL=1");
+    {WL, BL, RWL, RWLB} = 4'b01z1; step("Q=1 QB=0 RBL=x");
+    {WL, BL, RWL, RWLB} = 4'b01z0; step("Q=1 QB=0 RBL=1");
+    {WL, BL, RWL, RWLB} = 4'b010z; step("Q=1 QB=0 RBL=x");
+    {WL, BL, RWL, RWLB} = 4'b011z; step("Q=1 QB=0 RBL=1");
     $display("DONE");
   end
 endmodule
 
 module float_bf_cfgbit2;
-  reg  WL0, WLB0, BL0, RWL0, RWLB0;
-  reg  WL1, WLB1, BL1, RWL1, RWLB1;
+  reg  WL0, BL0, RWL0, RWLB0;
+  reg  WL1, BL1, RWL1, RWLB1;
   wire RBL0, Q0, QB0, RBL1, Q1, QB1;
 
-  bf_cfgbit2 dut (.WL0(WL0), .WLB0(WLB0), .BL0(BL0), .RWL0(RWL0), .RWLB0(RWLB0), .RBL0(RBL0), .Q0(Q0), .QB0(QB0),
-                  .WL1(WL1), .WLB1(WLB1), .BL1(BL1), .RWL1(RWL1), .RWLB1(RWLB1), .RBL1(RBL1), .Q1(Q1), .QB1(QB1));
+  bf_cfgbit2 dut (.WL0(WL0), .BL0(BL0), .RWL0(RWL0), .RWLB0(RWLB0), .RBL0(RBL0), .Q0(Q0), .QB0(QB0),
+                  .WL1(WL1), .BL1(BL1), .RWL1(RWL1), .RWLB1(RWLB1), .RBL1(RBL1), .Q1(Q1), .QB1(QB1));
 
   task step(input string want);
-    #1 $display("STEP WL0=%b WLB0=%b BL0=%b RWL0=%b RWLB0=%b WL1=%b WLB1=%b BL1=%b RWL1=%b RWLB1=%b : Q0=%b QB0=%b RBL0=%b Q1=%b QB1=%b RBL1=%b : %s",
-                WL0, WLB0, BL0, RWL0, RWLB0, WL1, WLB1, BL1, RWL1, RWLB1, Q0, QB0, RBL0, Q1, QB1, RBL1, want);
+    #1 $display("STEP WL0=%b BL0=%b RWL0=%b RWLB0=%b WL1=%b BL1=%b RWL1=%b RWLB1=%b : Q0=%b QB0=%b RBL0=%b Q1=%b QB1=%b RBL1=%b : %s",
+                WL0, BL0, RWL0, RWLB0, WL1, BL1, RWL1, RWLB1, Q0, QB0, RBL0, Q1, QB1, RBL1, want);
   endtask
 
   // bit 0 stores 1 and bit 1 stores 0, and both are read
   task store;
-    {WL0, WLB0, BL0, RWL0, RWLB0, WL1, WLB1, BL1, RWL1, RWLB1} = 10'b10110_10010;
+    {WL0, BL0, RWL0, RWLB0, WL1, BL1, RWL1, RWLB1} = 8'b1110_1010;
     step("Q0=1 QB0=0 RBL0=1 Q1=0 QB1=1 RBL1=0");
-    {WL0, WLB0, BL0, RWL0, RWLB0, WL1, WLB1, BL1, RWL1, RWLB1} = 10'b01110_01010;
+    {WL0, BL0, RWL0, RWLB0, WL1, BL1, RWL1, RWLB1} = 8'b0110_0010;
     step("Q0=1 QB0=0 RBL0=1 Q1=0 QB1=1 RBL1=0");
 
     // BL against the stored value, to show a write through a floating enable
-    {WL0, WLB0, BL0, RWL0, RWLB0, WL1, WLB1, BL1, RWL1, RWLB1} = 10'b01010_01110;
+    {WL0, BL0, RWL0, RWLB0, WL1, BL1, RWL1, RWLB1} = 8'b0010_0110;
     step("Q0=1 QB0=0 RBL0=1 Q1=0 QB1=1 RBL1=0");
   endtask
 
   // each line below floats one input after a fresh store
   initial begin
     store; WL0   = 1'bz; step("Q0=x QB0=x RBL0=x Q1=0 QB1=1 RBL1=0");
-    store; WLB0  = 1'bz; step("Q0=x QB0=x RBL0=x Q1=0 QB1=1 RBL1=0");
     store; RWL0  = 1'bz; RWLB0 = 1'b1; step("Q0=1 QB0=0 RBL0=x Q1=0 QB1=1 RBL1=0");
     store; RWLB0 = 1'bz; RWL0  = 1'b0; step("Q0=1 QB0=0 RBL0=x Q1=0 QB1=1 RBL1=0");
     store; WL1   = 1'bz; step("Q0=1 QB0=0 RBL0=1 Q1=x QB1=x RBL1=x");
-    store; WLB1  = 1'bz; step("Q0=1 QB0=0 RBL0=1 Q1=x QB1=x RBL1=x");
     store; RWL1  = 1'bz; RWLB1 = 1'b1; step("Q0=1 QB0=0 RBL0=1 Q1=0 QB1=1 RBL1=x");
     store; RWLB1 = 1'bz; RWL1  = 1'b0; step("Q0=1 QB0=0 RBL0=1 Q1=0 QB1=1 RBL1=x");
 
     // BL floats while its word line is open
-    store; {WL0, WLB0, BL0} = 3'b10z; step("Q0=x QB0=x RBL0=x Q1=0 QB1=1 RBL1=0");
-    store; {WL1, WLB1, BL1} = 3'b10z; step("Q0=1 QB0=0 RBL0=1 Q1=x QB1=x RBL1=x");
+    store; {WL0, BL0} = 2'b1z; step("Q0=x QB0=x RBL0=x Q1=0 QB1=1 RBL1=0");
+    store; {WL1, BL1} = 2'b1z; step("Q0=1 QB0=0 RBL0=1 Q1=x QB1=x RBL1=x");
     $display("DONE");
   end
 endmodule
