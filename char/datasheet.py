@@ -307,7 +307,10 @@ def method_section(lines, study):
     worst = max(abs(worst_path(chosen["path_error_pct"], corner)[1]) for corner in chosen["ring_error_pct"])
     ratios = [value for name, found in methods.items() if name != CHOSEN for value in found["ratio_to_swing"]]
     lines += wrap(f"The library keeps {METHOD_NAMES[CHOSEN]}, whose paths come within {worst:.2f} % "
-                  "of ngspice apart from the bit-line path, and whose ring is within "
+                  "of ngspice apart from the bit-line path and a line that also loads a bf_mux4 "
+                  "input off the timed path, which OpenSTA times slow because the Liberty states "
+                  "that input's capacitance with its path selected, so that a hold check on such "
+                  "a line is optimistic, and whose ring is within "
                   + " and ".join(f"{abs(value):.2f} %" for value in chosen["ring_error_pct"].values())
                   + f". The other methods give {min(ratios):.2f} to {max(ratios):.2f} times its "
                   "values. The bit-line path drives BL of an open bit, which loads its driver far "

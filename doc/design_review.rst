@@ -19,8 +19,8 @@ cells. T1 to T3, C1 to C3, C5, C6 and C8 come from the review of the revised pla
 to G12 were found while the library was moved onto the 3.78 um template,
 H1 to H8 while the lean configuration bit was chosen, drawn and benched, and
 J1 to J7 while the Liberty was timed in OpenSTA and the slice block was
-routed, K1 to K5 while the routing mux was chosen, drawn and benched, and L1
-by the bit-line hold check.
+routed, K1 to K5 while the routing mux was chosen, drawn and benched, L1 by
+the bit-line hold check, and L2 on a line that also loads a mux input.
 Section numbers refer to benchfabric architecture. Rows whose part is not
 built yet name the test or run that will cover them.
 
@@ -793,6 +793,13 @@ built yet name the test or run that will cover them.
      - serious
      - bf_cfgbit makes its own WLB.
      - ``make bithold``
+   * - L2
+     - The datasheet claimed every path but the bit-line path within its
+       figure, but OpenSTA times a line that also loads a bf_mux4 input off
+       the timed path slow, so hold checks there are optimistic.
+     - minor
+     - The sentence names it.
+     - Reading.
 
 Configuration bit candidates
 ============================

@@ -236,6 +236,8 @@ def test_method_section_names_the_chosen_method_and_its_figures():
     text = " ".join(lines)
     assert "keeps charge over the whole swing" in text
     assert "within 2.50 % of ngspice apart from the bit-line path" in text
+    assert "a line that also loads a bf_mux4 input off the timed path" in text
+    assert "a hold check on such a line is optimistic" in text
     assert "-2.50 % (mixed7), +0.70 % (mixed7)" in text
     assert "-8.00 % (cfgbit), -9.00 % (cfgbit)" in text
 
