@@ -97,15 +97,6 @@ def lanes(t, rules):
     }
 
 
-def contact_y(t, rules, band, width):
-    """Lowest gate-contact height above an NMOS of the given width, Cnt.e clear,
-    or the highest below a PMOS."""
-    reach = rules["Cnt.e"] + rules["Cnt.a"] / 2
-    if band == "n":
-        return round(t.nmos_bottom + width + reach, 6)
-    return round(t.pmos_top - width - reach, 6)
-
-
 # --- drawing helpers ---------------------------------------------------------------------
 
 def poly(drawing, x0, y0, x1, y1):
