@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# bithold.py  bit-line hold of the bit as the block wires it
+# bithold.py  bit-line setup and hold of the bit as the block wires it
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -22,14 +22,25 @@ CASES = ROOT / "char" / "bithold.toml"
 ROW = "project:bithold:"
 
 # --- search and limit ----------------------------------------------------------
-# Ten halvings of the one-nanosecond window resolve the need to about 1 ps. A
-# need may exceed the Liberty's hold by the 5 % or 2 ps that the specification
-# allows a re-simulated table.
+# Ten halvings of the one-nanosecond window resolve the need to about 1 ps; the
+# search moves the window on where a slow edge puts the need outside it. A need
+# may exceed the Liberty's constraint by the 5 % or 2 ps that the specification
+# allows a re-simulated table. An edge slower than the pin's max_transition is
+# refused by the Liberty, as a timer reports it as a slew violation.
 
-WINDOW_NS = sequential.SEARCH_NS
 STEPS = 10
 LIMIT_PCT, LIMIT_PS = 5.0, 2.0
-VALUES = {0: ("zero", "rise_constraint"), 1: ("one", "fall_constraint")}
+CHECKS = {"setup": "setup_falling", "hold": "hold_falling", "pulse": "min_pulse_width"}
+NAMES = {0: "zero", 1: "one"}
+
+
+def constraint_kind(check, value):
+    """The Liberty table of a written value: setup moves the data to it, hold
+    moves it away, and both values share the width of the enable's high pulse."""
+    if check == "pulse":
+        return "rise_constraint"
+    rises = (value == 1) if check == "setup" else (value == 0)
+    return "rise_constraint" if rises else "fall_constraint"
 
 
 class HoldError(Exception):
@@ -41,12 +52,16 @@ class HoldError(Exception):
 @dataclass
 class Case:
     corner: str
+    check: str
+    data_ns: float
     enable_ns: float
     value: int
 
     @property
     def key(self):
-        return f"{self.corner}/{self.enable_ns * 1000:g}ps/{VALUES[self.value][0]}"
+        """corner/check/data slew/enable slew/written value"""
+        return (f"{self.corner}/{self.check}/{self.data_ns * 1000:g}ps/{self.enable_ns * 1000:g}ps/"
+                f"{NAMES[self.value]}")
 
 
 def load_cases(path=CASES):
@@ -61,11 +76,19 @@ def load_cases(path=CASES):
     for key in ("cell", "enable", "data", "output"):
         if not isinstance(table.get(key), str):
             raise HoldError(f"{path}: {key} must be a pin or cell name")
-    slews = table.get("enable_ns")
-    if not isinstance(slews, list) or not slews or not all(positive(value) for value in slews):
-        raise HoldError(f"{path}: enable_ns must be a list of positive slews")
-    if not positive(table.get("data_ns")):
-        raise HoldError(f"{path}: data_ns must be a positive slew")
+    groups = table.get("edges")
+    if not isinstance(groups, list) or not groups:
+        raise HoldError(f"{path}: edges must list at least one group of slews")
+    for group in groups:
+        if set(group) != {"checks", "data_ns", "enable_ns"}:
+            raise HoldError(f"{path}: a group of edges needs checks, data_ns and enable_ns, not {sorted(group)}")
+        checks = group["checks"]
+        if not isinstance(checks, list) or not checks or not all(check in CHECKS for check in checks):
+            raise HoldError(f"{path}: checks must name setup, hold or pulse, not {checks}")
+        for key in ("data_ns", "enable_ns"):
+            slews = group[key]
+            if not isinstance(slews, list) or not slews or not all(positive(value) for value in slews):
+                raise HoldError(f"{path}: {key} must be a list of positive slews")
     if not isinstance(table.get("corners"), list) or not table["corners"]:
         raise HoldError(f"{path}: corners must name at least one corner")
     for driver in table.get("drivers", []):
@@ -79,14 +102,19 @@ def positive(value):
 
 
 def cases(table):
-    return [Case(corner, slew, value) for corner in table["corners"] for slew in table["enable_ns"]
-            for value in VALUES]
+    found = [Case(corner, check, data_ns, enable_ns, value) for corner in table["corners"]
+             for group in table["edges"] for check in group["checks"] for data_ns in group["data_ns"]
+             for enable_ns in group["enable_ns"] for value in NAMES]
+    keys = [case.key for case in found]
+    if len(set(keys)) != len(keys):
+        raise HoldError("the groups of edges name a case twice")
+    return found
 
 
 # --- deck --------------------------------------------------------------------
 
-def hold_deck(table, corner, points, netlists):
-    """One deck that searches the hold need of every (enable slew, value) point.
+def search_deck(table, corner, points, netlists):
+    """One deck that searches the need of every (check, data slew, enable slew, value) point.
 
     The bit's enable and data come from ideal ramps, its static inputs from DC
     sources, and its driven inputs from the extracted driver cells.
@@ -121,36 +149,54 @@ def hold_deck(table, corner, points, netlists):
     lines += [instance(cell, ports, nodes), ".control", "set num_threads=1", "let trials = 0"]
 
     vdd = corner["vdd"]
-    for j, (enable_ns, value) in enumerate(points):
-        ramp = min(table["data_ns"], enable_ns) / (sequential.SLEW_HIGH - sequential.SLEW_LOW)
+    for j, (check, data_ns, enable_ns, value) in enumerate(points):
+        ramp = min(data_ns, enable_ns) / (sequential.SLEW_HIGH - sequential.SLEW_LOW)
         step = max(ramp / sequential.STEPS_PER_RAMP, sequential.MIN_STEP_NS)
-        trial = sequential.trial_lines("hold", value, table["data_ns"], enable_ns, vdd, step)
-        lines += sequential.search_lines(trial, 0, j, WINDOW_NS, None, steps=STEPS)
+        trial = sequential.trial_lines(check, value, data_ns, enable_ns, vdd, step)
+        window = sequential.search_window(check, enable_ns)
+        limits = sequential.search_limits(check, window, data_ns, enable_ns)
+        lines += sequential.search_lines(trial, 0, j, window, None, limits, floor_passes=check == "pulse",
+                                         steps=STEPS)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def parse_needs(lines, count, where):
-    """Hold needs in ns from the RESULT lines; a need at either end of the window
-    is undecided."""
+    """Needs in ns from the RESULT lines; one that passes or fails across the
+    whole search is undecided."""
     table, _ = sequential.parse_constraints(lines, (1, count), where)
-    needs = table[0]
-    for j, need in enumerate(needs):
-        if need <= WINDOW_NS[0] + 1e-9:
-            raise HoldError(f"{where}: point {j} passes across the whole window, so its need is undecided")
-    return needs
+    return table[0]
 
 
 # --- Liberty -------------------------------------------------------------------
 
-def liberty_holds(library_path, table, points):
-    """Hold in ns that the Liberty states at each (enable slew, value) point."""
+def pin_limit(library, cell, pin):
+    """The max_transition of a pin in ns, or the library's default."""
+    found = library.one("cell", cell).one("pin", pin).attributes.get("max_transition")
+    found = found or library.attributes.get("default_max_transition")
+    if found is None:
+        raise HoldError(f"{cell}/{pin} has no max_transition")
+    return float(found)
+
+
+def liberty_needs(library_path, table, points):
+    """The constraint in ns that the Liberty states at each (check, data slew,
+    enable slew, value) point, carried on past the tables' ends as a timer
+    does, or None where an edge is slower than its pin's max_transition."""
     library = libparse.read(library_path)
+    data_limit = pin_limit(library, table["cell"], table["data"])
+    enable_limit = pin_limit(library, table["cell"], table["enable"])
     values = []
-    for enable_ns, value in points:
-        found = libparse.timing_table(library, table["cell"], table["data"], table["enable"],
-                                      VALUES[value][1], timing_type="hold_falling")
-        values.append(found.lookup(table["data_ns"], enable_ns))
+    for check, data_ns, enable_ns, value in points:
+        if check == "pulse":
+            found = libparse.timing_table(library, table["cell"], table["enable"], table["enable"],
+                                          constraint_kind(check, value), timing_type=CHECKS[check])
+        else:
+            found = libparse.timing_table(library, table["cell"], table["data"], table["enable"],
+                                          constraint_kind(check, value), timing_type=CHECKS[check])
+        refused = data_ns > data_limit + 1e-9 or enable_ns > enable_limit + 1e-9
+        values.append(None if refused else
+                      found.lookup(enable_ns) if check == "pulse" else found.lookup(data_ns, enable_ns))
     return values
 
 
@@ -161,7 +207,7 @@ def allowed_ps(liberty_ps):
 
 
 def judge(liberty_ps, need_ps):
-    """Whether the bit's need stays within the Liberty's hold and its tolerance."""
+    """Whether the bit's need stays within the Liberty's setup or hold and its tolerance."""
     if not (math.isfinite(liberty_ps) and math.isfinite(need_ps)):
         raise HoldError(f"hold not a number: Liberty {liberty_ps}, ngspice {need_ps}")
     return need_ps <= allowed_ps(liberty_ps)
@@ -170,11 +216,19 @@ def judge(liberty_ps, need_ps):
 @dataclass
 class Result:
     case: Case
-    liberty_ps: float
+    liberty_ps: float | None        # None where the Liberty refuses the edge
     need_ps: float
 
     @property
+    def refused(self):
+        return self.liberty_ps is None
+
+    @property
     def passed(self):
+        if self.refused:
+            if not math.isfinite(self.need_ps):
+                raise HoldError(f"{self.case.key}: need not a number")
+            return True
         return judge(self.liberty_ps, self.need_ps)
 
     @property
@@ -183,10 +237,11 @@ class Result:
 
 
 def worst(results):
-    """The result with the least margin."""
-    if not results:
-        raise HoldError("no hold result")
-    return min(results, key=lambda result: result.margin_ps)
+    """The judged result with the least margin."""
+    judged = [result for result in results if not result.refused]
+    if not judged:
+        raise HoldError("no judged result")
+    return min(judged, key=lambda result: result.margin_ps)
 
 
 def sort_results(results, listed, known):
@@ -200,9 +255,13 @@ def sort_results(results, listed, known):
 
 
 def report_lines(results):
-    lines = [f"{'case':22s} {'liberty_ps':>10s} {'allowed_ps':>10s} {'need_ps':>8s}  result"]
+    lines = [f"{'case':36s} {'liberty_ps':>10s} {'allowed_ps':>10s} {'need_ps':>8s}  result"]
     for result in results:
-        lines.append(f"{result.case.key:22s} {result.liberty_ps:10.2f} {allowed_ps(result.liberty_ps):10.2f} "
+        if result.refused:
+            lines.append(f"{result.case.key:36s} {'-':>10s} {'-':>10s} {result.need_ps:8.2f}  "
+                         "refused, past max_transition")
+            continue
+        lines.append(f"{result.case.key:36s} {result.liberty_ps:10.2f} {allowed_ps(result.liberty_ps):10.2f} "
                      f"{result.need_ps:8.2f}  {'pass' if result.passed else 'FAIL'}")
     return lines
 
@@ -218,15 +277,16 @@ def run_corner(arguments):
         if not path.is_file():
             raise HoldError(f"extracted netlist {path} not found")
         netlists[name] = path
-    points = [(case.enable_ns, case.value) for case in cases(table) if case.corner == corner["name"]]
-    liberty = liberty_holds(library_path, table, points)
-    needs = parse_needs(run_deck(folder, hold_deck(table, corner, points, netlists)), len(points), folder)
-    return [Result(Case(corner["name"], enable_ns, value), stated * 1000, need * 1000)
-            for (enable_ns, value), stated, need in zip(points, liberty, needs)]
+    points = [(case.check, case.data_ns, case.enable_ns, case.value) for case in cases(table)
+              if case.corner == corner["name"]]
+    liberty = liberty_needs(library_path, table, points)
+    needs = parse_needs(run_deck(folder, search_deck(table, corner, points, netlists)), len(points), folder)
+    return [Result(Case(corner["name"], *point), None if stated is None else stated * 1000, need * 1000)
+            for point, stated, need in zip(points, liberty, needs)]
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="hold the bit's bit-line hold need to its Liberty")
+    parser = argparse.ArgumentParser(description="hold the bit's bit-line setup and hold needs to its Liberty")
     parser.add_argument("--lib", default="build/lib", help="folder of the corner Liberty files")
     parser.add_argument("--extracted", default="build/extracted")
     parser.add_argument("--work", default="build/bithold")
@@ -253,9 +313,11 @@ def main(argv=None):
 
     unlisted, covered, stale = sort_results(results, listed, {case.key for case in cases(table)})
     lines = report_lines(results)
+    refused = sum(result.refused for result in results)
     lines.append(f"least margin {lowest.case.key} {lowest.margin_ps:+.2f} ps")
-    lines.append(f"{len(results) - len(unlisted) - len(covered)} passed, {len(unlisted) + len(covered)} "
-                 f"failed, {len(covered)} of them listed on the pending list")
+    lines.append(f"{len(results) - len(unlisted) - len(covered) - refused} passed, {refused} refused past "
+                 f"max_transition, {len(unlisted) + len(covered)} failed, {len(covered)} of them listed on the "
+                 "pending list")
     lines += [f"pending row {ROW}{key} lists no failing case: remove the row" for key in stale]
     report = Path(args.work) / "report.txt"
     report.parent.mkdir(parents=True, exist_ok=True)

@@ -79,7 +79,8 @@ def job_edge(arguments):
 # control-language text once for every place the search runs it, and ngspice
 # bisects on the offset vector, so the models are loaded once per table.
 
-NO_PASS = 1e9            # written where no offset in the window passes
+NO_PASS = 1e9            # written where no offset in the window passes, and its negative
+                         # where every offset does
 
 
 def trial_lines(kind, value, data_slew, enable_slew, vdd, step_ns):
@@ -146,30 +147,71 @@ def trial_lines(kind, value, data_slew, enable_slew, vdd, step_ns):
     return lines
 
 
-def search_lines(trial, i, j, window, seed_name, steps=BISECTION_STEPS):
+def search_window(kind, enable_slew):
+    """(floor, ceiling) of the full search in ns; a pulse is never narrower
+    than its own two edges."""
+    floor = 1.01 * enable_slew / (SLEW_HIGH - SLEW_LOW) if kind == "pulse" else SEARCH_NS[0]
+    return floor, max(SEARCH_NS[1], floor + SEARCH_NS[1] - SEARCH_NS[0])
+
+
+def search_limits(kind, window, data_slew, enable_slew):
+    """How far a search may move past its window: (lowest, highest) offset in ns.
+
+    A setup or hold need lies within the two ramps of the window, so the search
+    moves out by their sum. A pulse is never narrower than its window's floor,
+    its own two edges.
+    """
+    ramps = (data_slew + enable_slew) / (SLEW_HIGH - SLEW_LOW)
+    floor, ceiling = window
+    return (floor if kind == "pulse" else floor - ramps), ceiling + ramps
+
+
+def search_lines(trial, i, j, window, seed_name, limits=None, floor_passes=False, steps=BISECTION_STEPS):
     """Control lines that bisect one table point into the vector r_i_j.
 
     window is (floor, ceiling) of the full search. A seeded point first tries
-    SEED_SPAN_NS either side of its neighbour's result and falls back to the
-    full window when that misses; the first point searches the full window in
-    steps halvings.
+    SEED_SPAN_NS either side of its neighbour's result, kept above the floor,
+    and falls back to the full window when that holds no threshold; the first
+    point searches the full window in steps halvings. Where the full window
+    holds none, the search moves on by the window's width, as far as limits
+    (lowest, highest) allow. A point that passes at the lowest limit is written
+    as passing there if floor_passes, else as undecided; one that fails at the
+    highest as no pass.
     """
     floor, ceiling = window
-    lines = [f"* point {i} {j}"]
+    lowest, highest = limits or window
+    width = ceiling - floor
+    at_floor = "lowest" if floor_passes else f"{-NO_PASS:g}"
+    lines = [f"* point {i} {j}", f"let lowest = {lowest:.6g}", f"let highest = {highest:.6g}"]
     if seed_name:
         lines += [f"let low = {seed_name} - {SEED_SPAN_NS:g}",
                   f"if low lt {floor:.6g}", f"  let low = {floor:.6g}", "end",
                   f"let high = {seed_name} + {SEED_SPAN_NS:g}",
+                  f"if high lt {floor:.6g}", f"  let high = {floor:.6g}", "end",
                   f"let steps = {SEEDED_STEPS}", "let searched = 0"]
     else:
         lines += [f"let low = {floor:.6g}", f"let high = {ceiling:.6g}",
                   f"let steps = {steps}", "let searched = 1"]
+    whole = [f"let low = {floor:.6g}", f"let high = {ceiling:.6g}", f"let steps = {steps}", "let searched = 1"]
     lines += ["let done = 0", "while done eq 0",
               "  let offset = high", *("  " + line for line in trial), "  let high_passed = passed",
               "  let offset = low", *("  " + line for line in trial), "  let low_passed = passed",
               "  if high_passed",
               "    if low_passed",
-              "      let result = low",
+              "      if searched",
+              "        if low gt lowest + 1e-9",
+              "          let high = low",
+              f"          let low = low - {width:.6g}",
+              "          if low lt lowest",
+              "            let low = lowest",
+              "          end",
+              "        else",
+              f"          let result = {at_floor}",
+              "          let done = 1",
+              "        end",
+              "      else",
+              *("        " + line for line in whole),
+              "      end",
               "    else",
               "      let count = 0",
               "      while count lt steps",
@@ -183,17 +225,22 @@ def search_lines(trial, i, j, window, seed_name, steps=BISECTION_STEPS):
               "        let count = count + 1",
               "      end",
               "      let result = high",
+              "      let done = 1",
               "    end",
-              "    let done = 1",
               "  else",
               "    if searched",
-              f"      let result = {NO_PASS:g}",
-              "      let done = 1",
+              "      if high lt highest - 1e-9",
+              "        let low = high",
+              f"        let high = high + {width:.6g}",
+              "        if high gt highest",
+              "          let high = highest",
+              "        end",
+              "      else",
+              f"        let result = {NO_PASS:g}",
+              "        let done = 1",
+              "      end",
               "    else",
-              f"      let low = {floor:.6g}",
-              f"      let high = {ceiling:.6g}",
-              f"      let steps = {steps}",
-              "      let searched = 1",
+              *("      " + line for line in whole),
               "    end",
               "  end",
               "end",
@@ -217,13 +264,12 @@ def constraint_deck(cell, netlist, corner, latch, side, ports, kind, value, inde
     for i, data_slew in enumerate(data_slews):
         for j, enable_slew in enumerate(enable_slews):
             seed = f"r_{i}_{j - 1}" if j else (f"r_{i - 1}_{j}" if i else None)
-            # a pulse is never narrower than its own two edges
-            floor = 1.01 * enable_slew / (SLEW_HIGH - SLEW_LOW) if kind == "pulse" else SEARCH_NS[0]
-            ceiling = max(SEARCH_NS[1], floor + SEARCH_NS[1] - SEARCH_NS[0])
+            floor, ceiling = search_window(kind, enable_slew)
             ramp = min(data_slew, enable_slew) / (SLEW_HIGH - SLEW_LOW)
             step = max(ramp / STEPS_PER_RAMP, MIN_STEP_NS)
             trial = trial_lines(kind, value, data_slew, enable_slew, vdd, step)
-            lines += search_lines(trial, i, j, (floor, ceiling), seed)
+            limits = search_limits(kind, (floor, ceiling), data_slew, enable_slew)
+            lines += search_lines(trial, i, j, (floor, ceiling), seed, limits, floor_passes=kind == "pulse")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -242,6 +288,8 @@ def parse_constraints(lines, size, where):
         value = number(fields[3], where)
         if not math.isfinite(value) or value >= NO_PASS / 2:
             raise CharError(f"{where}: no pass at point {i} {j}, even across the whole window")
+        if value <= -NO_PASS / 2:
+            raise CharError(f"{where}: point {i} {j} passes across the whole window, so its need is undecided")
         table[i][j] = value
         trials = max(trials, int(number(fields[4], where)))
     if any(value is None for row in table for value in row):

@@ -86,6 +86,67 @@ def test_missed_seed_window_falls_back_to_the_whole_window(tmp_path, monkeypatch
             assert found == pytest.approx(0.1 + FIRST_STEP / 2, abs=FIRST_STEP / 2 + TIME_STEP)
 
 
+# --- search on its own ---------------------------------------------------------
+# A trial that passes from a fixed offset on, with no circuit behind it, shows
+# where the search goes: out of a seed window that holds no threshold on either
+# side, past the first window as far as its limits, and no further.
+
+def searched_alone(tmp_path, threshold, window=(-0.3, 0.7), seed=None, limits=None, floor_passes=False):
+    # a trial below the lowest limit writes a line that the parser refuses
+    lowest = (limits or window)[0]
+    trial = [f"let passed = offset ge {threshold}", "let trials = trials + 1",
+             f"if offset lt {lowest - 1e-6}", '  echo "BELOW $&offset" >> points.txt', "end"]
+    lines = ["* search alone", "V1 a 0 0", "R1 a 0 1", ".control", "op", "let trials = 0"]
+    if seed is not None:
+        lines.append(f"let seed = {seed}")
+    lines += sequential.search_lines(trial, 0, 0, window, "seed" if seed is not None else None, limits,
+                                     floor_passes)
+    lines += [".endc", ".end"]
+    table, _ = sequential.parse_constraints(decks.run_deck(tmp_path / "alone", "\n".join(lines) + "\n"),
+                                            (1, 1), "alone")
+    return table[0][0]
+
+
+@pytest.mark.parametrize("seed", [0.1, 0.45, -0.25])
+def test_seed_window_without_a_threshold_falls_back_to_the_whole_window(tmp_path, seed):
+    # 0.45 puts the seed window wholly above the threshold, -0.25 wholly below it
+    found = searched_alone(tmp_path, 0.1, seed=seed)
+    step = SEEDED_STEP if seed == 0.1 else FIRST_STEP
+    assert 0.1 <= found <= 0.1 + step
+
+
+@pytest.mark.parametrize("threshold", [-0.55, -1.6, 1.2, 2.9])
+def test_search_moves_past_its_window_within_its_limits(tmp_path, threshold):
+    found = searched_alone(tmp_path, threshold, limits=(-2.0, 3.0))
+    assert threshold <= found <= threshold + FIRST_STEP
+
+
+@pytest.mark.parametrize("threshold, message", [(-2.1, "undecided"), (3.1, "no pass"),
+                                                (-0.31, "undecided"), (0.71, "no pass")])
+def test_need_past_the_limits_fails(tmp_path, threshold, message):
+    limits = (-2.0, 3.0) if abs(threshold) > 1 else None
+    with pytest.raises(CharError, match=message):
+        searched_alone(tmp_path, threshold, limits=limits)
+
+
+@pytest.mark.parametrize("seed", [0.0, 0.15, 0.3])
+def test_seeded_pulse_tries_nothing_narrower_than_its_floor(tmp_path, seed):
+    # the neighbour's pulse was narrower, so the seed window reaches below this floor
+    found = searched_alone(tmp_path, 0.25, window=(0.2, 1.2), seed=seed, limits=(0.2, 3.0), floor_passes=True)
+    assert 0.25 <= found <= 0.25 + FIRST_STEP
+
+
+def test_pulse_passing_at_its_floor_is_its_floor(tmp_path):
+    assert searched_alone(tmp_path, -1.0, window=(0.2, 1.2), limits=(0.2, 3.0), floor_passes=True) == 0.2
+
+
+def test_limits_reach_the_ramps_of_a_trial():
+    ramps = (2.5 + 0.0186) / (sequential.SLEW_HIGH - sequential.SLEW_LOW)
+    assert sequential.search_limits("hold", (-0.3, 0.7), 2.5, 0.0186) == pytest.approx((-0.3 - ramps, 0.7 + ramps))
+    assert sequential.search_limits("setup", (-0.3, 0.7), 0.0186, 2.5) == pytest.approx((-0.3 - ramps, 0.7 + ramps))
+    assert sequential.search_limits("pulse", (0.2, 1.2), 0.02, 2.5)[0] == 0.2
+
+
 def test_pulse_is_never_narrower_than_its_edges(tmp_path):
     table = search(tmp_path, "pulse", 1)
     ramps = [slew / (sequential.SLEW_HIGH - sequential.SLEW_LOW) for slew in INDEX["enable_ns"]]
@@ -94,7 +155,8 @@ def test_pulse_is_never_narrower_than_its_edges(tmp_path):
 
 # --- judging at half the supply -----------------------------------------------
 # A stand-in whose Q sits at a fixed level passes every trial or none, so the
-# search ends at the low end of its window or finds no pass.
+# search passes across its whole reach, which leaves the need undecided, or
+# finds no pass.
 
 def stuck(tmp_path, level):
     netlist = tmp_path / "stuck.spice"
@@ -108,12 +170,8 @@ def stuck(tmp_path, level):
 def test_trial_judged_at_half_the_supply(tmp_path, value, level, passes):
     entry = {"latch": LATCH, "constraint_index": {"data_ns": [0.0186], "enable_ns": [0.0186]}}
     arguments = ("bf_cfgbit", entry, CORNER, "setup", value, stuck(tmp_path, level), tmp_path / "run")
-    if passes:
-        table = sequential.job_constraint(arguments)[4]
-        assert table == [[pytest.approx(sequential.SEARCH_NS[0])]]
-    else:
-        with pytest.raises(CharError, match="no pass"):
-            sequential.job_constraint(arguments)
+    with pytest.raises(CharError, match="undecided" if passes else "no pass"):
+        sequential.job_constraint(arguments)
 
 
 # --- read line during a write --------------------------------------------------
