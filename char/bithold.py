@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# bithold.py  bit-line setup and hold of the bit as the block wires it
+# bithold.py  write constraints of the bit as the block wires it
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -286,7 +286,7 @@ def run_corner(arguments):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="hold the bit's bit-line setup and hold needs to its Liberty")
+    parser = argparse.ArgumentParser(description="hold the bit's setup, hold and pulse-width needs to its Liberty")
     parser.add_argument("--lib", default="build/lib", help="folder of the corner Liberty files")
     parser.add_argument("--extracted", default="build/extracted")
     parser.add_argument("--work", default="build/bithold")
@@ -309,7 +309,7 @@ def main(argv=None):
                 results.extend(found)
         lowest = worst(results)
     except (HoldError, CharError, libparse.LibertyError) as error:
-        sys.exit(f"bit-line hold check failed to run: {error}")
+        sys.exit(f"bit-line check failed to run: {error}")
 
     unlisted, covered, stale = sort_results(results, listed, {case.key for case in cases(table)})
     lines = report_lines(results)

@@ -14,7 +14,9 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from char.decks import capacitance_side, load_table, pairs  # noqa: E402
+from char.liberty import MAX_TRANSITION_NS  # noqa: E402
 from char.rst import heading, list_table, wrap  # noqa: E402
+from char.sequential import SEARCH_NS  # noqa: E402
 
 BUDGET_CORE_MINUTES = 30      # characterisation at two corners, architecture section 14
 CORNERS = 2
@@ -35,6 +37,11 @@ PLANNED = {
 
 class DatasheetError(Exception):
     pass
+
+
+def slew_text(slew_ns):
+    """A slew in ps below a nanosecond, else in ns."""
+    return f"{slew_ns * 1000:g} ps" if slew_ns < 1 else f"{slew_ns:g} ns"
 
 
 # --- inputs ------------------------------------------------------------------
@@ -371,14 +378,43 @@ def document(table, cost, schematics, run, study, results, mismatch):
                   "so the disable tables are flat in load.")
 
     heading(lines, 5, "Constraint search")
-    lines += wrap("Setup, hold and minimum pulse width are 3 by 3 tables over data and enable "
-                  "slew, found for each stored value. One ngspice process searches a whole "
-                  "table. Its control script bisects the offset of each point, 8 steps across "
-                  "the full window at the first point and 5 steps within 80 ps of the "
-                  "neighbouring result at the others, and searches the full window again where "
-                  "the narrow one holds no threshold. A trial starts with the enable open, so "
-                  "that the operating point sets the value it starts from, and it is judged by "
-                  "the output half a supply from the wanted level at the end of the trial.")
+    constraint = table["constraint"]
+    data_ns, enable_ns = constraint["data_ns"], constraint["enable_ns"]
+    latch_pins = " and ".join(f"{entry['latch']['enable']} and {entry['latch']['data']} of {cell}"
+                              for cell, entry in table.items() if isinstance(entry, dict) and entry.get("latch"))
+    loops = [(name, cell, entry["latch"].get("load_pf", 0.005)) for cell, entry in table.items()
+             if isinstance(entry, dict) and entry.get("latch") for name in entry["latch"].get("loop_outputs", [])]
+    loop_pins = " and ".join(f"{name} of {cell}" for name, cell, _ in loops)
+    loop_count = len(loops)
+    loop_load_ff = loops[0][2] * 1000 if loops else 0
+    if len({load for _, _, load in loops}) > 1:
+        raise DatasheetError("latches with storage-loop outputs at different loads")
+    data_end = min(max(data_ns), MAX_TRANSITION_NS)
+    enable_end = min(max(enable_ns), MAX_TRANSITION_NS)
+    lines += wrap(f"Setup and hold are {len(data_ns)} by {len(enable_ns)} tables over data and enable "
+                  f"slew, from {slew_text(min(data_ns))} to {slew_text(max(data_ns))} of data slew and "
+                  f"from {slew_text(min(enable_ns))} to {slew_text(max(enable_ns))} of enable slew, "
+                  "found for each stored value. Minimum pulse width is a table over the enable slew "
+                  "at the same points, the wider of the two values. "
+                  + (f"The data and enable pins of a latch ({latch_pins}) take a max_transition of "
+                     + (f"{slew_text(data_end)}, the end of the tables, so " if data_end == enable_end else
+                        f"{slew_text(data_end)} and {slew_text(enable_end)}, the ends of the tables, so ")
+                     + "that a timer reports a slower edge as a slew violation instead of carrying the "
+                     f"tables on past their end. Every other input pin takes {slew_text(MAX_TRANSITION_NS)}. "
+                     if latch_pins else "")
+                  + (f"Setup and pulse width are taken with {loop_pins} at the latch's load of "
+                     f"{loop_load_ff:g} fF and hold with {'it' if loop_count == 1 else 'them'} unloaded, "
+                     "because a load on the storage loop slows the write. " if loop_pins else "")
+                  + "One ngspice process searches a whole table. Its control script bisects the "
+                  "offset of each point, 8 steps across the full window of "
+                  f"{SEARCH_NS[0]:g} ns to {SEARCH_NS[1]:g} ns at the first point and 5 steps within "
+                  "80 ps of the neighbouring result at the others, and searches the full window "
+                  "again where the narrow one holds no threshold. Where the full window holds none "
+                  "either, as behind a slow edge, the search moves on by its width, as far as the "
+                  "two ramps of the trial together reach past either end. A setup or hold that "
+                  "passes even there is an error, not a table entry. A trial starts with the enable "
+                  "open, so that the operating point sets the value it starts from, and it is judged "
+                  "by the output half a supply from the wanted level at the end of the trial.")
 
     heading(lines, 6, "Cost")
     lines += wrap(f"The measured cost is {point_cost * 1e3:.2f} ms a transistor-point over every arc"

@@ -257,8 +257,12 @@ def constraint_deck(cell, netlist, corner, latch, side, ports, kind, value, inde
     nodes = {enable: "enable", data: "data", latch["output"]: "out", "VDD": "vdd", "VSS": "vss"}
     lines += ["Venable enable 0 PWL(0 0 1 0)", "Vdata data 0 PWL(0 0 1 0)"]
     hold_inputs(lines, nodes, side, vdd)
-    lines += [instance(cell, ports, nodes), f"CL out 0 {latch.get('load_pf', 0.005)}p",
-              ".control", "set num_threads=1", "let trials = 0"]
+    load_pf = latch.get("load_pf", 0.005)
+    lines += [instance(cell, ports, nodes), f"CL out 0 {load_pf}p"]
+    # a load on the storage loop slows the write: the worse for setup and pulse width, the better for hold
+    if kind != "hold":
+        lines += [f"CL_{name} {name.lower()} 0 {load_pf}p" for name in latch.get("loop_outputs", [])]
+    lines += [".control", "set num_threads=1", "let trials = 0"]
 
     data_slews, enable_slews = index["data_ns"], index["enable_ns"]
     for i, data_slew in enumerate(data_slews):

@@ -19,8 +19,8 @@ cells. T1 to T3, C1 to C3, C5, C6 and C8 come from the review of the revised pla
 to G12 were found while the library was moved onto the 3.78 um template,
 H1 to H8 while the lean configuration bit was chosen, drawn and benched, and
 J1 to J7 while the Liberty was timed in OpenSTA and the slice block was
-routed, K1 to K5 while the routing mux was chosen, drawn and benched, L1 by
-the bit-line hold check, and L2 on a line that also loads a mux input.
+routed, K1 to K5 while the routing mux was chosen, drawn and benched, L1 and
+L3 by the bit-line check, and L2 on a line that also loads a mux input.
 Section numbers refer to benchfabric architecture. Rows whose part is not
 built yet name the test or run that will cover them.
 
@@ -77,7 +77,7 @@ built yet name the test or run that will cover them.
        stage budgets added up to the whole 60 minutes of CI.
      - serious
      - Table sizes are set from the measured cost of one run, and constraints
-       use 3 by 3 tables with seeded bisection. Budgets are in core-minutes and
+       use seeded bisection. Budgets are in core-minutes and
        add up to 46 minutes on two cores (sections 8 and 14).
      - CI's printed stage times. The delay tables are measured; constraint
        tables are not built yet. The planned library's estimate stands on the
@@ -800,6 +800,13 @@ built yet name the test or run that will cover them.
      - minor
      - The sentence names it.
      - Reading.
+   * - L3
+     - Constraint tables ended at 0.5 ns, but WL and BL took 2.5 ns. Behind a
+       2.5 ns WL edge a written 1 needed -137.9 ps of hold where OpenSTA
+       allowed -400.1 ps.
+     - serious
+     - 7 by 7 tables to a 1.1 ns max_transition.
+     - ``make bithold``
 
 Configuration bit candidates
 ============================

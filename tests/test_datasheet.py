@@ -103,6 +103,15 @@ def test_document_sums_the_library(tmp_path):
     assert "a test record" in text
     assert "bf_cfgbit (planned)" not in text and "bf_mux4 (planned)" not in text
     assert "bf_cfgff (planned)" in text
+    # the constraint section gives the tables' size and slew range from the table
+    constraint = table["constraint"]
+    joined = " ".join(text.split())
+    assert (f"{len(constraint['data_ns'])} by {len(constraint['enable_ns'])} tables over data and enable "
+            "slew, from 18.6 ps to 1.1 ns of data slew and from 18.6 ps to 1.1 ns of enable slew") in joined
+    assert "(WL and BL of bf_cfgbit) take a max_transition of 1.1 ns, the end of the tables" in joined
+    assert "Every other input pin takes 2.5 ns" in joined
+    assert ("Setup and pulse width are taken with QB of bf_cfgbit at the latch's load of 5 fF and hold with it "
+            "unloaded") in joined
     # the built cells' model adds up to their arc and constraint seconds
     built = datasheet.built_rows(table, cost, "cells")
     point_cost, table_cost = datasheet.fit(built)

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 LEF = ROOT / "lef"
 
 CORNER = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 25}
-INDEX = {"slew_ns": [0.05, 0.2], "load_pf": [0.006, 0.012]}
+INDEX = {"slew_ns": [0.05, 2.5], "load_pf": [0.006, 0.012]}
 TABLE = {
     "index": INDEX,
     "bf_inv_1": {"inputs": ["A"], "function": {"Y": "!A"},
@@ -67,7 +67,7 @@ def test_written_library_parses_back(results):
         assert (table.index_1, table.index_2) == (INDEX["slew_ns"], INDEX["load_pf"])
         assert table.values == TABLES[kind]
     table = libparse.timing_table(library, "bf_inv_1", "Y", "A", "cell_rise")
-    assert table.lookup(0.2, 0.006) == pytest.approx(0.0926)
+    assert table.lookup(2.5, 0.006) == pytest.approx(0.0926)
 
     power = cell.one("pin", "Y").one("internal_power")
     for kind in ("rise_power", "fall_power"):
@@ -140,6 +140,52 @@ def test_lef_without_size_fails(tmp_path):
     (tmp_path / "bf_inv_1.lef").write_text("".join(lines))
     with pytest.raises(WriteError, match="has no SIZE"):
         liberty.lef_area(tmp_path, "bf_inv_1")
+
+
+# --- slew limits ------------------------------------------------------------------
+# Every input takes up to 2.5 ns, which the delay tables reach. A latch's data
+# and enable pins take no slower edge than their constraint axes hold.
+
+def test_every_pin_states_the_max_transition(results):
+    text = write(results)
+    assert "default_max_transition : 2.5;" in text
+    assert "      max_transition : 2.5;" in text
+
+
+@pytest.mark.parametrize("end, passes", [(2.5, True), (2.49, False)])
+def test_delay_axis_short_of_max_transition_fails(results, end, passes):
+    table = copy.deepcopy(TABLE)
+    table["index"]["slew_ns"] = [0.05, end]
+    if passes:
+        liberty.library_text(CORNER, table, results, LEF, "test")
+    else:
+        with pytest.raises(WriteError, match="slew_ns axis ends at 2.49 ns"):
+            liberty.library_text(CORNER, table, results, LEF, "test")
+
+
+LATCH_ENTRY = {"inputs": ["WL", "BL", "RWL"], "latch": {"enable": "WL", "data": "BL", "output": "Q"}}
+
+
+@pytest.mark.parametrize("data_end, enable_end", [(1.1, 0.9), (0.9, 1.1)])
+def test_latch_pins_end_at_their_own_constraint_axis(data_end, enable_end):
+    index = {"data_ns": [0.02, data_end], "enable_ns": [0.02, enable_end]}
+    assert liberty.max_transition(LATCH_ENTRY, "BL", index) == data_end
+    assert liberty.max_transition(LATCH_ENTRY, "WL", index) == enable_end
+    assert liberty.max_transition(LATCH_ENTRY, "RWL", index) == liberty.MAX_TRANSITION_NS
+
+
+def test_latch_pin_never_slower_than_the_library_default():
+    index = {"data_ns": [0.02, 3.0], "enable_ns": [0.02, 3.0]}
+    assert liberty.max_transition(LATCH_ENTRY, "BL", index) == liberty.MAX_TRANSITION_NS
+
+
+def test_project_bit_pins_end_at_the_constraint_tables():
+    from char.decks import load_table
+    table = load_table()
+    entry, index = table["bf_cfgbit"], table["constraint"]
+    assert liberty.max_transition(entry, "WL", index) == max(index["enable_ns"])
+    assert liberty.max_transition(entry, "BL", index) == max(index["data_ns"])
+    assert max(table["index"]["slew_ns"]) >= liberty.MAX_TRANSITION_NS
 
 
 # --- latch constraints ---------------------------------------------------------

@@ -204,3 +204,17 @@ def test_open_read_gate_leaves_the_constraint(tmp_path, corner, kind, index):
     closed = searched(tmp_path, corner, kind, index, {"RWL": 0})
     for rbl_ff in (1.0, 4.1):
         assert searched(tmp_path, corner, kind, index, {"RWL": 1}, rbl_ff) == pytest.approx(closed, abs=1e-6)
+
+
+# --- load on the storage loop ---------------------------------------------------
+# QB is a node of the bit's storage loop. Its load slows the write, so setup
+# and pulse width are searched with it loaded and hold with it unloaded.
+
+@pytest.mark.parametrize("kind, loaded", [("setup", True), ("pulse", True), ("hold", False)])
+def test_loop_output_loaded_where_a_slow_write_is_the_worse(kind, loaded):
+    entry = decks.load_table()["bf_cfgbit"]
+    ports = ["WL", "BL", "RWL", "RWLB", "RBL", "Q", "QB", "VDD", "VSS"]
+    deck = sequential.constraint_deck("bf_cfgbit", Path("bf_cfgbit.spice"), CORNER, entry["latch"], {"RWL": 0},
+                                      ports, kind, 1, {"data_ns": [0.0186], "enable_ns": [0.0186]})
+    assert ("CL_QB qb 0 0.005p" in deck.split("\n")) is loaded
+    assert "CL out 0 0.005p" in deck.split("\n")
