@@ -17,7 +17,7 @@ LAYOUT_SOURCES := $(filter-out layout/render.py,$(wildcard tech/*.py tech/*.toml
 CHAR_SOURCES   := $(wildcard char/*.py char/*.toml) signoff/slices.limits.toml
 BLOCK_SOURCES  := block/slice_demo.v block/pnr.tcl block/check.py block/merge.py
 
-.PHONY: all venv cells extract lib verilog block midpoints calibration kitcheck paths bithold signoff test unit views clean
+.PHONY: all venv cells extract lib verilog block midpoints calibration kitcheck paths bithold disable signoff test unit views clean
 
 all: signoff
 
@@ -107,6 +107,9 @@ paths: lib
 bithold: lib
 	$(PYTHON) -m char.bithold --lib build/lib --extracted build/extracted --work build/bithold
 
+disable: lib
+	$(PYTHON) -m char.disable --lib build/lib --extracted build/extracted --work build/disable
+
 # --- checks ------------------------------------------------------------------
 
 signoff: verilog block
@@ -115,7 +118,7 @@ signoff: verilog block
 unit: extract
 	$(PYTHON) -m pytest -q tests
 
-test: unit midpoints calibration kitcheck paths bithold signoff
+test: unit midpoints calibration kitcheck paths bithold disable signoff
 
 clean:
 	rm -rf build

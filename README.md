@@ -9,7 +9,7 @@ The whole set-up on a fresh machine is one of two commands, run from the reposit
 | Command | Does |
 |---|---|
 | `make` | installs the Python requirements into `.venv`, draws every cell, writes its LEF, extracts it, characterises it at tt and ss, places and routes the slice block and runs sign-off |
-| `make test` | the unit tests, the check of the Liberty tables between grid points, the ring calibration, the limits against the kit's cells, the path check, the bit-line check, then the same sign-off |
+| `make test` | the unit tests, the check of the Liberty tables between grid points, the ring calibration, the limits against the kit's cells, the path check, the bit-line check, the three-state disable check, then the same sign-off |
 
 The following tools must be installed on the machine and are not installed by the Makefile: the `signoff` command, KLayout, Magic, Netgen, ngspice, OpenROAD, OpenSTA (`sta`), Icarus Verilog, Python 3.11 and the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`).
 
@@ -39,7 +39,7 @@ After a deliberate change, `make views` copies the rebuilt LEF, Liberty and Veri
 
 `char/cells.toml` names each cell's arcs and the table index. One ngspice process runs every point of one arc at one corner, single-threaded, and a pool of one worker a core runs the arcs, each in its own folder under `build/char`. Delays are taken at 50 % and slews from 20 % to 80 % of the supply, with a linear input ramp. Pin capacitance is the charge over swing under a ramp, and leakage is read for every input state. The tables of a three-state output are indexed by the total load on the pin, its own capacitance included, as a timer adds it.
 
-`char/midpoints.py` compares each delay and transition table with ngspice halfway between grid points (`make midpoints`). `char/calibration.py` compares the period of a five-stage bf_inv_1 ring in ngspice with the period that `char/ring.py` predicts from the Liberty tables (`make calibration`), and fails past its 2.5 % share of the ring budget unless the corner stands on the pending list. `char/paths.py` times the mixed paths of `char/paths.toml`, which cover every cell with arcs, in OpenSTA with the Liberty and in ngspice on the extracted cells, and holds each path delay within 5 % at tt and ss (`make paths`). `char/bithold.py` searches the setup, hold and pulse width that bf_cfgbit needs with its inputs driven as the routed block drives them, at the data and enable slews of `char/bithold.toml`, between the points of its constraint tables and past their 1.1 ns end, and holds each within 5 % or 2 ps of the Liberty's setup, hold or pulse width, read as a timer reads it, at tt and ss (`make bithold`). An edge past the max_transition of WL or BL is reported as refused, because a timer reports it as a slew violation. `make kitcheck` holds the delay and input capacitance of every cell at the kit comparison's common point to its limit against the nearest sg13g2_stdcell cell (`char/compare.py --check`). After one cell changes, `python -m char.characterise CELL --update` characterises it alone into the existing results. Each run also records the ngspice processor time of every cell in `build/char/cost.json`, from which the characterisation datasheet models the cost of the planned library against its budget.
+`char/midpoints.py` compares each delay and transition table with ngspice halfway between grid points (`make midpoints`). `char/calibration.py` compares the period of a five-stage bf_inv_1 ring in ngspice with the period that `char/ring.py` predicts from the Liberty tables (`make calibration`), and fails past its 2.5 % share of the ring budget unless the corner stands on the pending list. `char/paths.py` times the mixed paths of `char/paths.toml`, which cover every cell with arcs, in OpenSTA with the Liberty and in ngspice on the extracted cells, and holds each path delay within 5 % at tt and ss (`make paths`). `char/bithold.py` searches the setup, hold and pulse width that bf_cfgbit needs with its inputs driven as the routed block drives them, at the data and enable slews of `char/bithold.toml`, between the points of its constraint tables and past their 1.1 ns end, and holds each within 5 % or 2 ps of the Liberty's setup, hold or pulse width, read as a timer reads it, at tt and ss (`make bithold`). An edge past the max_transition of WL or BL is reported as refused, because a timer reports it as a slew violation. `char/disable.py` times the three-state disable of each cell of `char/disable.toml` by the method of section 4 of the characterisation datasheet, on two copies that share only their inputs, from a deck written apart from the characterisation's, and holds it within 5 % or 2 ps of the Liberty at tt and ss (`make disable`). `make kitcheck` holds the delay and input capacitance of every cell at the kit comparison's common point to its limit against the nearest sg13g2_stdcell cell (`char/compare.py --check`). After one cell changes, `python -m char.characterise CELL --update` characterises it alone into the existing results. Each run also records the ngspice processor time of every cell in `build/char/cost.json`, from which the characterisation datasheet models the cost of the planned library against its budget.
 
 The benches in `benches/` are plain ngspice decks that sign-off runs at tt and ss on the extracted cells: the delay-line ratio (`dlyasym.sp`), the retention, write, read-disturb and kick of the configuration bit (`cfgbit.sp`, `cfgwrite.sp`, `cfgread.sp`, `cfgkick.sp`), and the delay spread of the routing mux's four paths (`mux4.sp`). Their limits and reasons are in `signoff/slices.toml`. `python study/cfgbit/run.py` runs the bit benches on the two candidate circuits of the design review, `python study/mux4/run.py` simulates the mux forms, and `python study/mux4/mismatch.py --out study/mux4/mismatch.json` writes the spread over mismatch samples that the characterisation datasheet prints.
 
