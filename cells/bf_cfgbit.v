@@ -61,7 +61,7 @@ module bf_cfgbit (WL, BL, RWL, RWLB, RBL, Q, QB);
     (BL => QB) = (0.0856, 0.0942);
     (posedge WL => (QB : BL)) = (0.0978, 0.1398);
     (BL => RBL) = (0.1426, 0.1280);
-    (RWL => RBL) = (0.0406, 0.0314, 0.0004, 0.0406, 0.0017, 0.0314);
+    (RWL => RBL) = (0.0406, 0.0314, 0.0015, 0.0406, 0.0026, 0.0314);
     (posedge WL => (RBL : BL)) = (0.1880, 0.1415);
     $width(posedge WL, 0.0743);
     $setuphold(negedge WL, BL, 0.0437, -0.0109);

@@ -23,6 +23,8 @@ INTRINSIC_NS = 0.15                 # settling allowance of a one-stage cell, be
 DRIVE_NS_PER_PF = 25.0              # settling allowance for the load of a drive-1 output
 DISABLE_PROBE = 0.05                # a disabled output is held this far either side of its driven rail
 DISABLE_OFF = 0.1                   # a driver is off at a tenth of its held conductance
+# a twentieth of a slow enable ramp as the largest step moved a turn-off by up to 7.5 ps
+DISABLE_STEP_NS = 0.005
 
 
 class CharError(Exception):
@@ -243,9 +245,9 @@ def enable_deck(cell, netlist, corner, arc, side, ports, index, points=None):
 
 
 def disable_deck(cell, netlist, corner, arc, side, ports, index, points=None):
-    """Two transients a table point: the enable falls with the driver holding the output high, then low.
+    """Two transients an enable slew: the enable falls with the driver holding the output high, then low.
 
-    Two copies of the cell share every input. One output is held DISABLE_PROBE above
+    Two copies of the cell share every input and nothing else. One output is held DISABLE_PROBE above
     the rail that the driver holds and the other as far below, so the difference of
     their currents is the driver's conductance alone: currents through the cell's
     own capacitance, from the enable edge among them, are the same in both and
@@ -261,15 +263,21 @@ def disable_deck(cell, netlist, corner, arc, side, ports, index, points=None):
     nodes = {pin: "in", output: "above", data: "data", "VDD": "vdd", "VSS": "vss"}
     hold_inputs(lines, nodes, side, vdd)
     first = instance(cell, ports, nodes)
+    # the second copy shares the inputs only: its other outputs get nets of their own
     twin = dict(nodes, **{output: "below"})
+    twin.update({port: f"twin_{port.lower()}" for port in ports if port not in twin})
     second = instance(cell, ports, twin).split("\n")[-1].replace("X1 ", "X2 ", 1)
     lines += [first, second, ".control", "set num_threads=1"]
 
+    # no load takes part, so each slew is simulated once for every point that has it
+    by_slew = {}
     for i, j, slew, _ in points or grid(index):
+        by_slew.setdefault(slew, []).append((i, j))
+    for slew, places in by_slew.items():
         ramp, settle = arc_window(arc, slew, 0.0)
         start = 0.02 + settle
         stop = start + ramp + settle
-        step = max(ramp / 20, 0.0005)
+        step = min(max(ramp / 20, 0.0005), DISABLE_STEP_NS)
         edge = " ".join(f"{value * 1e-9:.6g} {level:g}" for value, level in
                         ((0, vdd), (start, vdd), (start + ramp, 0), (stop + 1, 0)))
         # a driver holding the output high turns off in cell_fall, one holding it low in cell_rise
@@ -289,9 +297,8 @@ def disable_deck(cell, netlist, corner, arc, side, ports, index, points=None):
                 "targ conductance val=$&off_mark fall=last",
                 f"meas tran s_{edge_name} trig conductance val=$&high_mark fall=last "
                 "targ conductance val=$&low_mark fall=last",
-                f'echo "OFF {i} {j} {edge_name} $&d_{edge_name} $&s_{edge_name}" >> points.txt',
-                "destroy all",
-            ]
+            ] + [f'echo "OFF {i} {j} {edge_name} $&d_{edge_name} $&s_{edge_name}" >> points.txt'
+                 for i, j in places] + ["destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

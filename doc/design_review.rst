@@ -20,7 +20,8 @@ to G12 were found while the library was moved onto the 3.78 um template,
 H1 to H8 while the lean configuration bit was chosen, drawn and benched, and
 J1 to J7 while the Liberty was timed in OpenSTA and the slice block was
 routed, K1 to K5 while the routing mux was chosen, drawn and benched, L1 and
-L3 by the bit-line check, and L2 on a line that also loads a mux input.
+L3 by the bit-line check, L2 on a line that also loads a mux input, and L4 by
+the three-state disable check.
 Section numbers refer to benchfabric architecture. Rows whose part is not
 built yet name the test or run that will cover them.
 
@@ -807,6 +808,12 @@ built yet name the test or run that will cover them.
      - serious
      - 7 by 7 tables to a 1.1 ns max_transition.
      - ``make bithold``
+   * - L4
+     - The disable deck's two copies shared Q and QB, so RWL-to-RBL disable
+       delays read a third of their value at tt and went negative at ss.
+     - serious
+     - Each copy has its own output nets.
+     - ``make disable``
 
 Configuration bit candidates
 ============================

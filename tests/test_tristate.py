@@ -63,21 +63,31 @@ def test_disable_tables_hold_no_load(tmp_path):
     assert light == heavy
 
 
+def test_disable_deck_runs_each_slew_once_at_a_fine_step():
+    points = [(0, 0, 0.0186, 0.001), (0, 1, 0.0186, 0.3), (1, 0, 2.5, 0.001), (1, 1, 2.5, 0.3)]
+    deck = decks.disable_deck("bf_tbuf", GRADED.resolve(), CORNER, DISABLE, {}, PORTS, None, points).split("\n")
+    runs = [line.split() for line in deck if line.startswith("tran ")]
+    assert len(runs) == 4
+    assert all(float(run[4].rstrip("n")) <= decks.DISABLE_STEP_NS for run in runs)
+    assert sum(line.startswith('echo "OFF') for line in deck) == 8
+
+
 def test_disable_deck_with_a_missing_cell_fails(tmp_path):
     with pytest.raises(CharError):
         disabled([(0, 0, 0.0186, 0.001)], netlist=tmp_path / "missing.spice", folder=tmp_path / "run")
 
 
-def test_twin_copy_shares_the_complement_source():
+def test_twin_copy_shares_the_inputs_and_nothing_else():
+    # Q and QB shared between the copies put their read gates in series through one Q net
     arc = {"pin": "RWL", "output": "RBL", "type": "three_state_disable", "data": "BL", "settle_ns": 0.3}
     ports = ["WL", "BL", "RWL", "RWLB", "RBL", "Q", "QB", "VDD", "VSS"]
     deck = decks.disable_deck("bf_cfgbit", Path("bf_cfgbit.spice"), CORNER, arc, {"WL": 1}, ports, None,
                               [(0, 0, 0.0186, 0.001)]).split("\n")
     assert sum(line.startswith("BRWLB ") for line in deck) == 1
-    first = next(line for line in deck if line.startswith("X1 ")).split()
-    second = next(line for line in deck if line.startswith("X2 ")).split()
-    assert [a for a, b in zip(first, second) if a != b] == ["X1", "above"]
-    assert [b for a, b in zip(first, second) if a != b] == ["X2", "below"]
+    first = dict(zip(["X"] + ports, next(line for line in deck if line.startswith("X1 ")).split()))
+    second = dict(zip(["X"] + ports, next(line for line in deck if line.startswith("X2 ")).split()))
+    assert {port for port in ports if first[port] == second[port]} == {"WL", "BL", "RWL", "RWLB", "VDD", "VSS"}
+    assert (first["RBL"], second["RBL"]) == ("above", "below")
 
 
 # --- total-load axis on the extracted cells -----------------------------------
