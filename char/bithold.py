@@ -15,7 +15,7 @@ from char import libparse, sequential
 from char.decks import (CharError, header, hold_inputs, instance, load_corners, load_table, run_deck,
                         subckt_ports)
 from char.liberty import library_name
-from char.midpoints import PENDING, listed_misses
+from char.midpoints import PENDING, listed_misses, sort_results
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "char" / "bithold.toml"
@@ -242,16 +242,6 @@ def worst(results):
     if not judged:
         raise HoldError("no judged result")
     return min(judged, key=lambda result: result.margin_ps)
-
-
-def sort_results(results, listed, known):
-    """Unlisted misses, listed misses, and listed keys that no longer miss or name no case."""
-    misses = [result for result in results if not result.passed]
-    unlisted = [result for result in misses if result.case.key not in listed]
-    covered = [result for result in misses if result.case.key in listed]
-    missed = {result.case.key for result in misses}
-    stale = sorted(key for key in listed if key not in missed or key not in known)
-    return unlisted, covered, stale
 
 
 def report_lines(results):

@@ -14,7 +14,7 @@ from pathlib import Path
 from char import libparse
 from char.decks import CharError, complement_pairs, load_corners, load_table, run_deck, subckt_ports
 from char.liberty import library_name
-from char.midpoints import PENDING, listed_misses
+from char.midpoints import PENDING, listed_misses, sort_results
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "char" / "disable.toml"
@@ -203,16 +203,6 @@ def worst(results):
     if not results:
         raise DisableError("no disable result")
     return max(results, key=lambda result: abs(result.error_ps))
-
-
-def sort_results(results, listed, known):
-    """Unlisted misses, listed misses, and listed keys that no longer miss or name no case."""
-    misses = [result for result in results if not result.passed]
-    unlisted = [result for result in misses if result.case.key not in listed]
-    covered = [result for result in misses if result.case.key in listed]
-    missed = {result.case.key for result in misses}
-    stale = sorted(key for key in listed if key not in missed or key not in known)
-    return unlisted, covered, stale
 
 
 # --- run ---------------------------------------------------------------------

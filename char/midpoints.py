@@ -56,6 +56,17 @@ def sort_rows(rows, listed):
     return unlisted, covered, stale
 
 
+def sort_results(results, listed, known):
+    """Of results that carry a case key: unlisted misses, listed misses,
+    and listed keys that no longer miss or name no case."""
+    misses = [result for result in results if not result.passed]
+    unlisted = [result for result in misses if result.case.key not in listed]
+    covered = [result for result in misses if result.case.key in listed]
+    missed = {result.case.key for result in misses}
+    stale = sorted(key for key in listed if key not in missed or key not in known)
+    return unlisted, covered, stale
+
+
 def halfway(index):
     return [(low + high) / 2 for low, high in zip(index, index[1:])]
 
