@@ -802,9 +802,8 @@ built yet name the test or run that will cover them.
      - The sentence names it.
      - Reading.
    * - L3
-     - Constraint tables ended at 0.5 ns, but WL and BL took 2.5 ns. Behind a
-       2.5 ns WL edge a written 1 needed -137.9 ps of hold where OpenSTA
-       allowed -400.1 ps.
+     - Constraint tables ended at 0.5 ns while WL took 2.5 ns. There a
+       written 1 needed -137.9 ps of hold, not the -400.1 ps allowed.
      - serious
      - 7 by 7 tables to a 1.1 ns max_transition.
      - ``make bithold``
