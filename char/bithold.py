@@ -188,15 +188,16 @@ def liberty_needs(library_path, table, points):
     enable_limit = pin_limit(library, table["cell"], table["enable"])
     values = []
     for check, data_ns, enable_ns, value in points:
-        if check == "pulse":
-            found = libparse.timing_table(library, table["cell"], table["enable"], table["enable"],
-                                          constraint_kind(check, value), timing_type=CHECKS[check])
+        # pulse width is a one-dimensional table on the enable pin itself
+        pin = table["enable"] if check == "pulse" else table["data"]
+        found = libparse.timing_table(library, table["cell"], pin, table["enable"],
+                                      constraint_kind(check, value), timing_type=CHECKS[check])
+        if data_ns > data_limit + 1e-9 or enable_ns > enable_limit + 1e-9:
+            values.append(None)
+        elif check == "pulse":
+            values.append(found.lookup(enable_ns))
         else:
-            found = libparse.timing_table(library, table["cell"], table["data"], table["enable"],
-                                          constraint_kind(check, value), timing_type=CHECKS[check])
-        refused = data_ns > data_limit + 1e-9 or enable_ns > enable_limit + 1e-9
-        values.append(None if refused else
-                      found.lookup(enable_ns) if check == "pulse" else found.lookup(data_ns, enable_ns))
+            values.append(found.lookup(data_ns, enable_ns))
     return values
 
 
@@ -207,9 +208,9 @@ def allowed_ps(liberty_ps):
 
 
 def judge(liberty_ps, need_ps):
-    """Whether the bit's need stays within the Liberty's setup or hold and its tolerance."""
+    """Whether the bit's need stays within the Liberty's constraint and its tolerance."""
     if not (math.isfinite(liberty_ps) and math.isfinite(need_ps)):
-        raise HoldError(f"hold not a number: Liberty {liberty_ps}, ngspice {need_ps}")
+        raise HoldError(f"need not a number: Liberty {liberty_ps}, ngspice {need_ps}")
     return need_ps <= allowed_ps(liberty_ps)
 
 

@@ -12,7 +12,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from char import libparse
-from char.decks import CharError, complement_pairs, load_corners, load_table, run_deck, subckt_ports
+from char.decks import (SLEW_HIGH, SLEW_LOW, CharError, complement_pairs, load_corners, load_table, run_deck,
+                        subckt_ports)
 from char.liberty import library_name
 from char.midpoints import PENDING, listed_misses, sort_results
 
@@ -112,7 +113,7 @@ def disable_deck(cell, entry, arc, netlist, corner, slew_ns, edge):
     ports = subckt_ports(netlist, cell)
     pin, output, data = arc["pin"], arc["output"], arc["data"]
     level = EDGES[edge] * vdd
-    ramp = slew_ns / 0.6
+    ramp = slew_ns / (SLEW_HIGH - SLEW_LOW)
     start = SETTLE_NS
     stop = start + ramp + SETTLE_NS
 
@@ -162,15 +163,8 @@ def parse_delay(lines, where):
 
 def liberty_delay(library, cell, arc, slew_ns, edge):
     """The disable delay in ns of the Liberty, at the first load of its flat tables."""
-    group = library.one("cell", cell).one("pin", arc["output"])
-    found = []
-    for timing in group.find("timing"):
-        if (timing.attributes.get("related_pin") == arc["pin"]
-                and timing.attributes.get("timing_type") == "three_state_disable"):
-            found += timing.find(f"cell_{edge}")
-    if len(found) != 1:
-        raise DisableError(f"{cell} has {len(found)} cell_{edge} disable tables from {arc['pin']}")
-    table = libparse.Table(found[0], libparse.templates(library))
+    table = libparse.timing_table(library, cell, arc["output"], arc["pin"], f"cell_{edge}",
+                                  timing_type="three_state_disable")
     return table.lookup(slew_ns, table.index_2[0])
 
 

@@ -205,3 +205,14 @@ def test_missing_netlist_or_liberty_fails_to_run(tmp_path):
         disable.main(["--lib", str(tmp_path), "--extracted", str(tmp_path), "--work", str(tmp_path / "work"),
                       "--pending", str(tmp_path / "none")])
     assert "failed to run" in str(stop.value.code)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_liberty_without_the_disable_table_fails(tmp_path, edge):
+    text = (CASES / "disable_tbuf.lib").read_text().replace("RISE", "0.09").replace("FALL", "0.2")
+    arc = {"pin": "OE", "output": "Z"}
+    assert disable.liberty_delay(libparse.parse(text), "bf_tbuf", arc, 0.3, edge) == pytest.approx(
+        0.09 if edge == "rise" else 0.2)
+    with pytest.raises(libparse.LibertyError):
+        disable.liberty_delay(libparse.parse(text.replace(f"cell_{edge} (", f"{edge}_power (")), "bf_tbuf", arc,
+                              0.3, edge)
